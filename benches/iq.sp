@@ -1,0 +1,17 @@
+rigor-vref active supply current
+.include $ROOT/spice/vref_top.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/nodeset.spice
+xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
+vsup vsrc 0 {vdd}
+vpd pd_src 0 0
+
+.control
+* from a transient, because a failed operating point can leave a latch undecided
+tran 10n 40u
+meas tran ianalog avg i(vsup) from=20u to=40u
+meas tran ilogic avg i(vdvdd) from=20u to=40u
+let active_ua = -1e6*(ianalog+ilogic)
+echo "active_ua = $&active_ua"
+.endc
+.end

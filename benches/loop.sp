@@ -1,0 +1,35 @@
+rigor-vref loop gain of the core and the pre-regulator
+.include $ROOT/spice/vref_top.spice
+.include $ROOT/benches/harness.spice
+xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok
++ core_x core_y pre_x pre_y vref_macro
+vsup vsrc 0 {vdd}
+vpd pd_src 0 0
+
+* tian probes, one in each loop, both idle at dc
+vi_core core_x core_y dc 0 ac 0
+ii_core 0 core_x dc 0 ac 0
+vi_pre pre_x pre_y dc 0 ac 0
+ii_pre 0 pre_x dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+alter vi_core ac = 1
+ac dec 20 1 10g
+wrdata core_voltage.txt v(core_x) i(vi_core)
+alter vi_core ac = 0
+alter ii_core ac = 1
+ac dec 20 1 10g
+wrdata core_current.txt v(core_x) i(vi_core)
+alter ii_core ac = 0
+alter vi_pre ac = 1
+ac dec 20 1 10g
+wrdata pre_voltage.txt v(pre_x) i(vi_pre)
+alter vi_pre ac = 0
+alter ii_pre ac = 1
+ac dec 20 1 10g
+wrdata pre_current.txt v(pre_x) i(vi_pre)
+.endc
+.end

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it
+and were given only the requirements and the plan. They worked concrete cases
+through it and reported the faults below, each with a failing case. The plan
+was then fixed. The last column names the bench, row or test of this project
+that covers each finding. Figures quoted in that column come from the run named
+in the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With VEB = 0.727 V and dVEB = 54.6 mV at 6 uA, the zero-TC point of
+       VEB1 + (R2/R1) VT ln 8 lies near 1.23 V in ngspice. A ratio of 10.2 gives
+       1.284 V, and a trim down to 1.200 V then leaves 67 to 80 ppm/C.
+     - binding row (drift)
+     - The core runs at its own zero-TC point and vref is taken from the fixed
+       divider R5/R6.
+     - trim bench, rows drift and drift_mismatch at every corner
+   * - R2
+     - ngspice loses the body temperature coefficient of res_xhigh_po (about
+       -2.5e-3/C in the model card). With it, a core centred on ngspice alone
+       drifts 63 to 88 ppm/C.
+     - binding row in silicon, not visible in CI
+     - vtop is centred between the two views (about 1.21 to 1.22 V, divider
+       0.983 to 0.990), where both give 32 to 42 ppm/C. R5 stays near 60 kohm
+       for the output pole.
+     - trim bench (drift); the model's drift with the stated tc1, once the
+       model is built (listed as pending)
+   * - R3
+     - Trimming R2B alone also moves I1/I2 and VEB1, so vref moves 9.1 uV/ohm.
+       A 370 ohm LSB is 3.4 mV and the 31 to 32 carry with 50 ohm switches is
+       5.2 mV, against the 4 mV step row. A trim that assumes 2.4 mV misses by
+       several codes in a third of the mismatch samples.
+     - design row (trim_step_max), binding row (trim_error_mismatch)
+     - 265 ohm LSB, an always-on series switch beside each bypass switch so
+       every code has six switch resistances, switches of 35 ohm or less, and a
+       trim that measures its slope from mid code +-8 and steps until the error
+       changes sign.
+     - rows trim_step_max, trim_step_min, trim_span at every corner; pytest
+       case with a 3.4 mV LSB (tests/test_trim.py)
+   * - R4
+     - In a ramp from 0 V the core OTA has no headroom below about 1.95 V at
+       ss_cold while the start-up has already pulled B, so vtop follows vcore
+       and vref peaks at 1.6 to 1.9 V. The start-up then sees vref high and
+       stays released.
+     - design rows (ramp_peak, wake_peak)
+     - A supply monitor holds the power-down state until vdda clears a replica
+       of the core OTA's need, with 0.1 V of hysteresis, and gates the release
+       of A.
+     - ramp rows at 2.7 and 5.5 V with 10 us and 10 ms ramps; wake rows
+   * - R5
+     - A PMOS pair in OTA2 with inputs at 1.2 V needs 2.57 V at ss_cold, which
+       leaves 0.13 V at 2.7 V and none during a ramp.
+     - design rows (dropout, pre_pm at 2.7 V)
+     - OTA2 compares vref/2 from a tap of R5/R6 with vpre R4/(R3+R4), both near
+       0.6 V.
+     - loop rows at 2.7 V; dropout rows
+   * - R6
+     - With the core's compensation capacitor from B to vtop, the 1 MHz
+       rejection adds up to 13 to 16 dB at ff_hot and 5.5 V.
+     - binding row (psrr_1mhz)
+     - The capacitor runs from B to vcore, so the source-gate voltage of Mdrv
+       holds at high frequency.
+     - rows psrr_1mhz and ripple_1mhz; the psrr bench prints each stage's
+       ratio at 1 MHz (stage_*_1mhz_db)
+   * - R7
+     - The Rf-Cf load gives a pole near 8 kHz and a zero near 1 MHz, and R3/R4
+       with the OTA2 gate a pole near 5 MHz. The best margin is about 42 deg,
+       and about 31 deg at 2.7 V with Mpass out of saturation.
+     - design row (pre_pm)
+     - The nulling resistor stays, and a feed-forward capacitor across R3 is
+       added where the margin at 2.7 V is short.
+     - loop rows at 2.7, 3.0 and 5.5 V; the sweep from 2.7 to 3.2 V at ss_cold
+       and tt is recorded in the design notes
+   * - R8
+     - The load is 26.4 uA at 125 C against 16.5 uA at -40 C and mobility at
+       125 C is about half, so a pass device sized at ss_cold gives 0.23 to
+       0.28 V of dropout when hot.
+     - design row (dropout)
+     - Mpass is sized for 0.15 V at ss, 125 C, 2.7 V and 27 uA.
+     - dropout rows at -40 and 125 C at every corner
+   * - R9
+     - At 125 C the core side draws 24.5 uA at mid code and 26.8 uA at code
+       63, which through 4.0 kohm is 98 to 107 mV against the 0.1 V row.
+     - design row (filter_drop)
+     - Rf = 3.5 kohm with Cf = 46 pF.
+     - dc bench, worst drop of codes 0, 32 and 63 (filter_drop)
+   * - R10
+     - At ss, -40 C, 5.5 V and dvdd = 1.62 V the pd level shifter's input
+       NMOS must overpower the cross-coupled PMOS by a strength ratio near 18.
+       With the usual margin the shifter stays high and the macro never wakes.
+     - binding row (wake_time)
+     - Long-L or current-limited PMOS loads, ratio 25 or more.
+     - wake rows at 2.7 and 5.5 V at every corner
+   * - R11
+     - A trim write while active moves vref by up to 75 mV with ready high, and
+       a brown-out leaves ready high.
+     - margin, no row
+     - The controller resets with pd high and ready low, takes trim writes
+       only with pd high, and ready needs vok.
+     - the controller's bench, once built (listed as pending)
+   * - R12
+     - 60 dB on 100 mVpp is 100 uVpp at vref, below what a transient resolves
+       at the default tolerance.
+     - design row (ripple_100hz)
+     - reltol 1e-6 and vntol 1e-9, whole periods after settling, the two tones
+       in separate runs, and a zero-ripple run that shows the floor.
+     - ripple bench (floor_uvpp against the 10 uVpp that 20 dB under the row
+       needs)
+   * - R13
+     - An untrimmed sample 50 mV high sets vpre = 2.60 V, which leaves 0.1 V
+       across Mpass at 2.7 V, so PSRR under mismatch reads low for a reason a
+       trimmed part never has.
+     - binding row (psrr_100hz_mismatch)
+     - The psrr deck trims each sample first, at 5.0 V.
+     - psrr bench (vref_trimmed_v), row psrr_100hz_mismatch
+   * - R14
+     - After a PTAT trim 1 mV of offset becomes about 28 ppm/C, so with a sigma
+       of 1.5 mV about a third of parts exceed 50 ppm/C.
+     - margin (drift_mismatch is reported)
+     - The core OTA is sized for a sigma near 0.5 mV.
+     - row ota_offset; row drift_mismatch
+   * - R15
+     - At reltol 1e-3 the first point of a temperature sweep sat 0.2 mV away
+       from a converged operating point.
+     - design row (model_agreement)
+     - The trim and model decks set reltol to 1e-6.
+     - trim bench deck (reltol 1e-6); the model deck once built

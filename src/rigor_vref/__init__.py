@@ -1,0 +1,1 @@
+"""Production trim and bench measurements of the rigor-vref bandgap macro."""
