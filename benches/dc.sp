@@ -1,4 +1,4 @@
-rigor-vref dc operating point over the trim codes
+rigor-vref dc operating point at codes 32, 0 and 63
 .include $ROOT/spice/vref_top.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/nodeset.spice
@@ -7,19 +7,32 @@ vsup vsrc 0 {vdd}
 vpd pd_src 0 0
 
 .control
-* an operating point that newton cannot reach comes from a supply ramp instead
-optran 1 0 0 50n 200u 20u
-dc vcode 0 63 1
-let vref_v = v(vref)[32]
-let vos_mv = 1e3*(v(xdut.xmacro.na)[32]-v(xdut.xmacro.nb)[32])
+* newton from nodesets lands on false points of the xhigh_po model, so every
+* operating point comes from a 20 us supply ramp and 80 us of settling
+optran 0 0 0 500n 100u 20u
+op
+let vref_v = v(vref)
+let vos_mv = 1e3*(v(xdut.xmacro.na)-v(xdut.xmacro.nb))
 let drop = v(xdut.vpre)-v(xdut.xmacro.vcore)
-let drops = vector(3)
-let drops[0] = drop[0]
-let drops[1] = drop[32]
-let drops[2] = drop[63]
-let drop_v = vecmax(drops)
 echo "vref_v = $&vref_v"
 echo "vos_mv = $&vos_mv"
+set drop_mid = $&drop
+
+alter vcode dc = 0
+op
+let drop = v(xdut.vpre)-v(xdut.xmacro.vcore)
+set drop_low = $&drop
+
+alter vcode dc = 63
+op
+let drop = v(xdut.vpre)-v(xdut.xmacro.vcore)
+set drop_high = $&drop
+
+let drops = vector(3)
+let drops[0] = $drop_low
+let drops[1] = $drop_mid
+let drops[2] = $drop_high
+let drop_v = vecmax(drops)
 echo "drop_v = $&drop_v"
 .endc
 .end

@@ -3,16 +3,18 @@ rigor-vref pre-regulator dropout
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
-vsup vsrc 0 {vdd}
+* the supply falls slowly enough for the loop to follow it at every instant
+vsup vsrc 0 pwl(0 {vdd} 100u {vdd} 2.1m 2.0)
 vpd pd_src 0 0
-.csparam supply={vdd}
+.save v(vdda) v(xdut.vpre)
 
 .control
-op
-let regulated = v(xdut.vpre)
+optran 0 0 0 500n 100u 20u
+tran 1u 2.1m
+meas tran regulated find v(xdut.vpre) at=95u
 let edge = 0.99*regulated
-dc vsup $&supply 2.0 -5m
-meas dc dropout_v find v(vdda)-v(xdut.vpre) when v(xdut.vpre)=$&edge fall=1
+let headroom = v(vdda)-v(xdut.vpre)
+meas tran dropout_v find headroom when v(xdut.vpre)=$&edge fall=1
 echo "vpre_reg_v = $&regulated"
 echo "dropout_v = $&dropout_v"
 .endc

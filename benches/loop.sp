@@ -1,6 +1,7 @@
 rigor-vref loop gain of the core and the pre-regulator
 .include $ROOT/spice/vref_top.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/nodeset_macro.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok
 + core_x core_y pre_x pre_y vref_macro
 vsup vsrc 0 {vdd}
@@ -13,6 +14,9 @@ vi_pre pre_x pre_y dc 0 ac 0
 ii_pre 0 pre_x dc 0 ac 0
 
 .control
+* newton from nodesets lands on false points of the xhigh_po model, so the
+* operating point comes from a 20 us supply ramp and 80 us of settling
+optran 0 0 0 500n 100u 20u
 set wr_singlescale
 set wr_vecnames
 op

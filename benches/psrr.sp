@@ -8,53 +8,28 @@ vpd pd_src 0 0
 .csparam supply={vdd}
 
 .control
+* newton from nodesets lands on false points of the xhigh_po model, so the
+* operating point comes from a 20 us supply ramp and 80 us of settling
+optran 0 0 0 500n 100u 20u
 * successive-approximation trim at 5.0 V: leaves vref within one step below 1.200 V
 alter vsup dc = 5.0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0
-alter vtrim5 dc = $&dvdd_level
-op
-let vr = v(vref)
-if vr > 1.2
-  alter vtrim5 dc = 0
+let trial = 0
+let weight = 32
+while weight >= 1
+  let trial = trial + weight
+  alter vcode dc = $&trial
+  op
+  let vr = v(vref)
+  if vr > 1.2
+    let trial = trial - weight
+  end
+  let weight = weight / 2
 end
-alter vtrim4 dc = $&dvdd_level
-op
-let vr = v(vref)
-if vr > 1.2
-  alter vtrim4 dc = 0
-end
-alter vtrim3 dc = $&dvdd_level
-op
-let vr = v(vref)
-if vr > 1.2
-  alter vtrim3 dc = 0
-end
-alter vtrim2 dc = $&dvdd_level
-op
-let vr = v(vref)
-if vr > 1.2
-  alter vtrim2 dc = 0
-end
-alter vtrim1 dc = $&dvdd_level
-op
-let vr = v(vref)
-if vr > 1.2
-  alter vtrim1 dc = 0
-end
-alter vtrim0 dc = $&dvdd_level
-op
-let vr = v(vref)
-if vr > 1.2
-  alter vtrim0 dc = 0
-end
-
+alter vcode dc = $&trial
 alter vsup dc = $&supply
 op
 let trimmed = v(vref)
+echo "trim_code = $&trial"
 echo "vref_trimmed_v = $&trimmed"
 set wr_singlescale
 set wr_vecnames

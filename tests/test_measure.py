@@ -25,6 +25,18 @@ def test_box_drift_of_a_falling_line_is_positive():
     assert box_drift_ppm(temperatures, volts, nominal=1.2) == pytest.approx(10 / 1.2, rel=1e-9)
 
 
+def test_refined_box_drift_finds_the_top_between_samples():
+    coarse = np.array([-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125], dtype=float)
+    volts = 1.2 - 3e-7 * (coarse - 42.5) ** 2
+    expected = 3e-7 * 82.5 ** 2 / (1.2 * 165) * 1e6
+    plain = box_drift_ppm(coarse, volts, nominal=1.2)
+    assert plain < expected * 0.995
+    assert box_drift_ppm(coarse, volts, nominal=1.2, refine=True) == pytest.approx(expected, rel=1e-9)
+    assert box_drift_ppm(coarse[::-1], volts[::-1], nominal=1.2, refine=True) == pytest.approx(expected, rel=1e-9)
+    # a bow the other way puts the refined extreme at the bottom
+    assert box_drift_ppm(coarse, 2.4 - volts, nominal=1.2, refine=True) == pytest.approx(expected, rel=1e-9)
+
+
 def test_box_drift_refuses_one_temperature():
     with pytest.raises(MeasureError):
         box_drift_ppm([27.0, 27.0], [1.2, 1.2])

@@ -769,3 +769,8 @@ C {devices/lab_pin.sym} 420 680 0 0 {name=l290 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 400 650 0 0 {name=l291 sig_type=std_logic lab=vssa}
 T {r6 eight long units each side (2.16 mohm), the ratio sets vref = 1.200 V at mid code with 0.27 uA} 0 320 0 0 0.25 0.25 {}
 T {long units keep the deck small; at 7 mV per short unit the voltage coefficient did not need them} 0 345 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 650 0 0 {name=Cvh model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 620 0 0 {name=l292 sig_type=std_logic lab=vhalf}
+C {devices/lab_pin.sym} -200 680 0 0 {name=l293 sig_type=std_logic lab=vssa}
+T {5 pf on vhalf, a 30 khz pole with r6, keeps the pre-regulator from closing a loop} -200 560 0 0 0.25 0.25 {}
+T {through vpre and the trim gates near the core crossover (pm 47 -> 57 deg, gm 8 -> 16 dB)} -200 585 0 0 0.25 0.25 {}

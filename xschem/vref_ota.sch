@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 420 -330 0 0 {name=l27 sig_type=std_logic lab=rbn}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l28 sig_type=std_logic lab=pdbi}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l30 sig_type=std_logic lab=vssa}
-T {tail bias from vcore through 1.1 mohm, not from mdrv, so gb cannot feed back} 360 -360 0 0 0.2 0.2 {}
+T {tail bias from vcore through 1.2 mohm, not from mdrv, so gb cannot feed back} 360 -360 0 0 0.2 0.2 {}
 T {on its own tail; 1 uA at 2.42 V, 3.4 uA at 5.4 V speeds the start-up} 360 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -500 0 0 {name=Mtail
 L=4

@@ -13,8 +13,9 @@ T {twice mn3 at twice its current, so no systematic offset} 1460 930 0 0 0.2 0.2
 T {nulling resistor 110 kohm, the loop is unstable without it} 2160 430.0 0 0 0.2 0.2 {}
 T {miller cap 2.5 pF in 2 units, pm 54 deg and gm 14 dB at the worst corners} 2510.0 430 0 0 0.2 0.2 {}
 T {stays saturated with 0.2 V across it at 2.7 V, dropout 9 mV at ss, 125 C and 27 uA} 3210.0 -70 0 0 0.2 0.2 {}
-T {r3, 19 units of 50 kohm} 4260.0 -70.0 0 0 0.2 0.2 {}
+T {r3, 19 units of 50 kohm, 2.85 um wide so each unit is long and sees little field} 4260.0 -70.0 0 0 0.2 0.2 {}
 T {r4, 6 units, 2 uA at 2.5 V, ratio exact in units} 4260.0 430 0 0 0.2 0.2 {}
+T {1.8 pF at the pass drain, slows the 5.5 V turn-on edge that the divider cannot follow} 3210.0 -570 0 0 0.2 0.2 {}
 T {replica of mpass at 1/40} 3210.0 430 0 0 0.2 0.2 {}
 T {sinks 1/20 of n1, so k falls once mpass carries under a few uA} 3210.0 930 0 0 0.2 0.2 {}
 T {lifts x while mpass is starved, which keeps ga from winding up to vdda} 3910.0 430 0 0 0.2 0.2 {}
@@ -150,206 +151,209 @@ C {devices/lab_pin.sym} 3130.0 0 0 0 {name=l40 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 3170.0 30 0 0 {name=l41 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} 3170.0 -30 0 0 {name=l42 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3170.0 0 0 0 {name=l43 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4200.0 0.0 0 0 {name=R3_1
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4200.0 0.0 0 0 {name=R3_1
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4200.0 -30.0 0 0 {name=l44 sig_type=std_logic lab=vsense}
 C {devices/lab_pin.sym} 4200.0 30.0 0 0 {name=l45 sig_type=std_logic lab=r3_1}
 C {devices/lab_pin.sym} 4180.0 0.0 0 0 {name=l46 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4410.0 0.0 0 0 {name=R3_2
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4410.0 0.0 0 0 {name=R3_2
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4410.0 -30.0 0 0 {name=l47 sig_type=std_logic lab=r3_1}
 C {devices/lab_pin.sym} 4410.0 30.0 0 0 {name=l48 sig_type=std_logic lab=r3_2}
 C {devices/lab_pin.sym} 4390.0 0.0 0 0 {name=l49 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4620.0 0.0 0 0 {name=R3_3
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4620.0 0.0 0 0 {name=R3_3
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4620.0 -30.0 0 0 {name=l50 sig_type=std_logic lab=r3_2}
 C {devices/lab_pin.sym} 4620.0 30.0 0 0 {name=l51 sig_type=std_logic lab=r3_3}
 C {devices/lab_pin.sym} 4600.0 0.0 0 0 {name=l52 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4830.0 0.0 0 0 {name=R3_4
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4830.0 0.0 0 0 {name=R3_4
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4830.0 -30.0 0 0 {name=l53 sig_type=std_logic lab=r3_3}
 C {devices/lab_pin.sym} 4830.0 30.0 0 0 {name=l54 sig_type=std_logic lab=r3_4}
 C {devices/lab_pin.sym} 4810.0 0.0 0 0 {name=l55 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5040.0 0.0 0 0 {name=R3_5
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5040.0 0.0 0 0 {name=R3_5
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5040.0 -30.0 0 0 {name=l56 sig_type=std_logic lab=r3_4}
 C {devices/lab_pin.sym} 5040.0 30.0 0 0 {name=l57 sig_type=std_logic lab=r3_5}
 C {devices/lab_pin.sym} 5020.0 0.0 0 0 {name=l58 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5250.0 0.0 0 0 {name=R3_6
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5250.0 0.0 0 0 {name=R3_6
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5250.0 -30.0 0 0 {name=l59 sig_type=std_logic lab=r3_5}
 C {devices/lab_pin.sym} 5250.0 30.0 0 0 {name=l60 sig_type=std_logic lab=r3_6}
 C {devices/lab_pin.sym} 5230.0 0.0 0 0 {name=l61 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5460.0 0.0 0 0 {name=R3_7
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5460.0 0.0 0 0 {name=R3_7
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5460.0 -30.0 0 0 {name=l62 sig_type=std_logic lab=r3_6}
 C {devices/lab_pin.sym} 5460.0 30.0 0 0 {name=l63 sig_type=std_logic lab=r3_7}
 C {devices/lab_pin.sym} 5440.0 0.0 0 0 {name=l64 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5670.0 0.0 0 0 {name=R3_8
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5670.0 0.0 0 0 {name=R3_8
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5670.0 -30.0 0 0 {name=l65 sig_type=std_logic lab=r3_7}
 C {devices/lab_pin.sym} 5670.0 30.0 0 0 {name=l66 sig_type=std_logic lab=r3_8}
 C {devices/lab_pin.sym} 5650.0 0.0 0 0 {name=l67 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5880.0 0.0 0 0 {name=R3_9
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5880.0 0.0 0 0 {name=R3_9
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5880.0 -30.0 0 0 {name=l68 sig_type=std_logic lab=r3_8}
 C {devices/lab_pin.sym} 5880.0 30.0 0 0 {name=l69 sig_type=std_logic lab=r3_9}
 C {devices/lab_pin.sym} 5860.0 0.0 0 0 {name=l70 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 6089.999999999999 0.0 0 0 {name=R3_10
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 6089.999999999999 0.0 0 0 {name=R3_10
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 6089.999999999999 -30.0 0 0 {name=l71 sig_type=std_logic lab=r3_9}
 C {devices/lab_pin.sym} 6089.999999999999 30.0 0 0 {name=l72 sig_type=std_logic lab=r3_10}
 C {devices/lab_pin.sym} 6069.999999999999 0.0 0 0 {name=l73 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4200.0 150.0 0 0 {name=R3_11
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4200.0 150.0 0 0 {name=R3_11
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4200.0 120.0 0 0 {name=l74 sig_type=std_logic lab=r3_10}
 C {devices/lab_pin.sym} 4200.0 180.0 0 0 {name=l75 sig_type=std_logic lab=r3_11}
 C {devices/lab_pin.sym} 4180.0 150.0 0 0 {name=l76 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4410.0 150.0 0 0 {name=R3_12
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4410.0 150.0 0 0 {name=R3_12
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4410.0 120.0 0 0 {name=l77 sig_type=std_logic lab=r3_11}
 C {devices/lab_pin.sym} 4410.0 180.0 0 0 {name=l78 sig_type=std_logic lab=r3_12}
 C {devices/lab_pin.sym} 4390.0 150.0 0 0 {name=l79 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4620.0 150.0 0 0 {name=R3_13
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4620.0 150.0 0 0 {name=R3_13
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4620.0 120.0 0 0 {name=l80 sig_type=std_logic lab=r3_12}
 C {devices/lab_pin.sym} 4620.0 180.0 0 0 {name=l81 sig_type=std_logic lab=r3_13}
 C {devices/lab_pin.sym} 4600.0 150.0 0 0 {name=l82 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4830.0 150.0 0 0 {name=R3_14
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4830.0 150.0 0 0 {name=R3_14
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4830.0 120.0 0 0 {name=l83 sig_type=std_logic lab=r3_13}
 C {devices/lab_pin.sym} 4830.0 180.0 0 0 {name=l84 sig_type=std_logic lab=r3_14}
 C {devices/lab_pin.sym} 4810.0 150.0 0 0 {name=l85 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5040.0 150.0 0 0 {name=R3_15
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5040.0 150.0 0 0 {name=R3_15
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5040.0 120.0 0 0 {name=l86 sig_type=std_logic lab=r3_14}
 C {devices/lab_pin.sym} 5040.0 180.0 0 0 {name=l87 sig_type=std_logic lab=r3_15}
 C {devices/lab_pin.sym} 5020.0 150.0 0 0 {name=l88 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5250.0 150.0 0 0 {name=R3_16
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5250.0 150.0 0 0 {name=R3_16
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5250.0 120.0 0 0 {name=l89 sig_type=std_logic lab=r3_15}
 C {devices/lab_pin.sym} 5250.0 180.0 0 0 {name=l90 sig_type=std_logic lab=r3_16}
 C {devices/lab_pin.sym} 5230.0 150.0 0 0 {name=l91 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5460.0 150.0 0 0 {name=R3_17
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5460.0 150.0 0 0 {name=R3_17
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5460.0 120.0 0 0 {name=l92 sig_type=std_logic lab=r3_16}
 C {devices/lab_pin.sym} 5460.0 180.0 0 0 {name=l93 sig_type=std_logic lab=r3_17}
 C {devices/lab_pin.sym} 5440.0 150.0 0 0 {name=l94 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5670.0 150.0 0 0 {name=R3_18
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5670.0 150.0 0 0 {name=R3_18
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5670.0 120.0 0 0 {name=l95 sig_type=std_logic lab=r3_17}
 C {devices/lab_pin.sym} 5670.0 180.0 0 0 {name=l96 sig_type=std_logic lab=r3_18}
 C {devices/lab_pin.sym} 5650.0 150.0 0 0 {name=l97 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5880.0 150.0 0 0 {name=R3_19
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5880.0 150.0 0 0 {name=R3_19
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5880.0 120.0 0 0 {name=l98 sig_type=std_logic lab=r3_18}
 C {devices/lab_pin.sym} 5880.0 180.0 0 0 {name=l99 sig_type=std_logic lab=vfb}
 C {devices/lab_pin.sym} 5860.0 150.0 0 0 {name=l100 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4200.0 500 0 0 {name=R4_1
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4200.0 500 0 0 {name=R4_1
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4200.0 470 0 0 {name=l101 sig_type=std_logic lab=vfb}
 C {devices/lab_pin.sym} 4200.0 530 0 0 {name=l102 sig_type=std_logic lab=r4_1}
 C {devices/lab_pin.sym} 4180.0 500 0 0 {name=l103 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4410.0 500 0 0 {name=R4_2
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4410.0 500 0 0 {name=R4_2
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4410.0 470 0 0 {name=l104 sig_type=std_logic lab=r4_1}
 C {devices/lab_pin.sym} 4410.0 530 0 0 {name=l105 sig_type=std_logic lab=r4_2}
 C {devices/lab_pin.sym} 4390.0 500 0 0 {name=l106 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4620.0 500 0 0 {name=R4_3
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4620.0 500 0 0 {name=R4_3
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4620.0 470 0 0 {name=l107 sig_type=std_logic lab=r4_2}
 C {devices/lab_pin.sym} 4620.0 530 0 0 {name=l108 sig_type=std_logic lab=r4_3}
 C {devices/lab_pin.sym} 4600.0 500 0 0 {name=l109 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4830.0 500 0 0 {name=R4_4
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 4830.0 500 0 0 {name=R4_4
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4830.0 470 0 0 {name=l110 sig_type=std_logic lab=r4_3}
 C {devices/lab_pin.sym} 4830.0 530 0 0 {name=l111 sig_type=std_logic lab=r4_4}
 C {devices/lab_pin.sym} 4810.0 500 0 0 {name=l112 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5040.0 500 0 0 {name=R4_5
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5040.0 500 0 0 {name=R4_5
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5040.0 470 0 0 {name=l113 sig_type=std_logic lab=r4_4}
 C {devices/lab_pin.sym} 5040.0 530 0 0 {name=l114 sig_type=std_logic lab=r4_5}
 C {devices/lab_pin.sym} 5020.0 500 0 0 {name=l115 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5250.0 500 0 0 {name=R4_6
-L=33.82
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 5250.0 500 0 0 {name=R4_6
+L=69.8
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5250.0 470 0 0 {name=l116 sig_type=std_logic lab=r4_5}
 C {devices/lab_pin.sym} 5250.0 530 0 0 {name=l117 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 5230.0 500 0 0 {name=l118 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150.0 -500 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3150.0 -530 0 0 {name=l119 sig_type=std_logic lab=vpre}
+C {devices/lab_pin.sym} 3150.0 -470 0 0 {name=l120 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3150.0 500 0 0 {name=MPR
 L=0.5
 W=1
@@ -358,10 +362,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3130.0 500 0 0 {name=l119 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 3170.0 530 0 0 {name=l120 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 3170.0 470 0 0 {name=l121 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3170.0 500 0 0 {name=l122 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3130.0 500 0 0 {name=l121 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 3170.0 530 0 0 {name=l122 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 3170.0 470 0 0 {name=l123 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3170.0 500 0 0 {name=l124 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3150.0 1000 0 0 {name=MNK
 L=20
 W=1
@@ -370,10 +374,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3130.0 1000 0 0 {name=l123 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 3170.0 970 0 0 {name=l124 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 3170.0 1030 0 0 {name=l125 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 3170.0 1000 0 0 {name=l126 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3130.0 1000 0 0 {name=l125 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 3170.0 970 0 0 {name=l126 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 3170.0 1030 0 0 {name=l127 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3170.0 1000 0 0 {name=l128 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3850.0 500 0 0 {name=MPX
 L=8
 W=1
@@ -382,10 +386,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3830.0 500 0 0 {name=l127 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 3870.0 530 0 0 {name=l128 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 3870.0 470 0 0 {name=l129 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3870.0 500 0 0 {name=l130 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3830.0 500 0 0 {name=l129 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 3870.0 530 0 0 {name=l130 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 3870.0 470 0 0 {name=l131 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3870.0 500 0 0 {name=l132 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -500 0 0 {name=MPD3
 L=0.5
 W=1
@@ -394,10 +398,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -500 0 0 {name=l131 sig_type=std_logic lab=pdbi}
-C {devices/lab_pin.sym} 1420 -470 0 0 {name=l132 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 1420 -530 0 0 {name=l133 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1420 -500 0 0 {name=l134 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1380 -500 0 0 {name=l133 sig_type=std_logic lab=pdbi}
+C {devices/lab_pin.sym} 1420 -470 0 0 {name=l134 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 1420 -530 0 0 {name=l135 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1420 -500 0 0 {name=l136 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -500 0 0 {name=MPD1
 L=0.5
 W=1
@@ -406,10 +410,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -500 0 0 {name=l135 sig_type=std_logic lab=pdbi}
-C {devices/lab_pin.sym} 20 -470 0 0 {name=l136 sig_type=std_logic lab=ipre}
-C {devices/lab_pin.sym} 20 -530 0 0 {name=l137 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 -500 0 0 {name=l138 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l137 sig_type=std_logic lab=pdbi}
+C {devices/lab_pin.sym} 20 -470 0 0 {name=l138 sig_type=std_logic lab=ipre}
+C {devices/lab_pin.sym} 20 -530 0 0 {name=l139 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 -500 0 0 {name=l140 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -500 0 0 {name=MPD2
 L=0.5
 W=1
@@ -418,10 +422,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -500 0 0 {name=l139 sig_type=std_logic lab=pdbi}
-C {devices/lab_pin.sym} 720 -470 0 0 {name=l140 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 720 -530 0 0 {name=l141 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 720 -500 0 0 {name=l142 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l141 sig_type=std_logic lab=pdbi}
+C {devices/lab_pin.sym} 720 -470 0 0 {name=l142 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 720 -530 0 0 {name=l143 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 720 -500 0 0 {name=l144 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1500 0 0 {name=MND1
 L=0.5
 W=1
@@ -430,10 +434,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l143 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 20 1470 0 0 {name=l144 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l145 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 1500 0 0 {name=l146 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l145 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l146 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l147 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l148 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1500 0 0 {name=MND2
 L=0.5
 W=1
@@ -442,7 +446,7 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 1500 0 0 {name=l147 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 720 1470 0 0 {name=l148 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 720 1530 0 0 {name=l149 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 720 1500 0 0 {name=l150 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l149 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 720 1470 0 0 {name=l150 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 720 1530 0 0 {name=l151 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 720 1500 0 0 {name=l152 sig_type=std_logic lab=vssa}

@@ -729,8 +729,8 @@ C {devices/lab_pin.sym} 2340 2030 0 0 {name=l229 sig_type=std_logic lab=kn}
 C {devices/lab_pin.sym} 2320 2000 0 0 {name=l230 sig_type=std_logic lab=vssa}
 T {limits the gb pull-down to 1.2 to 4.6 uA} 2300 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 2000 0 0 {name=MN15
-L=0.5
-W=2
+L=20
+W=0.42
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -740,8 +740,21 @@ C {devices/lab_pin.sym} 2620 1970 0 1 {name=l231 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 2580 2000 0 0 {name=l232 sig_type=std_logic lab=kicka}
 C {devices/lab_pin.sym} 2620 2030 0 1 {name=l233 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2620 2000 0 1 {name=l234 sig_type=std_logic lab=vssa}
-T {holds the pass gate low} 2560 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2860 2000 0 0 {name=MN16
+T {soft pull, 2.5 to 13 uA, ga falls a few V/us} 2560 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2860 2000 0 0 {name=MN21
+L=4
+W=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2880 1970 0 1 {name=l235 sig_type=std_logic lab=ga_h}
+C {devices/lab_pin.sym} 2840 2000 0 0 {name=l236 sig_type=std_logic lab=kicka}
+C {devices/lab_pin.sym} 2880 2030 0 1 {name=l237 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2880 2000 0 1 {name=l238 sig_type=std_logic lab=vssa}
+T {firm hold, beats the ota2 pull-up of 8 uA} 2820 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3120 2000 0 0 {name=MN22
 L=1
 W=1
 nf=1
@@ -749,11 +762,49 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2880 1970 0 1 {name=l235 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 2840 2000 0 0 {name=l236 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 2880 2030 0 1 {name=l237 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2880 2000 0 1 {name=l238 sig_type=std_logic lab=vssa}
-T {discharges vref in power-down} 2820 2050 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3140 1970 0 1 {name=l239 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 3100 2000 0 0 {name=l240 sig_type=std_logic lab=galow}
+C {devices/lab_pin.sym} 3140 2030 0 1 {name=l241 sig_type=std_logic lab=ga_h}
+C {devices/lab_pin.sym} 3140 2000 0 1 {name=l242 sig_type=std_logic lab=vssa}
+T {joins in only once ga is already low} 3080 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3380 2000 0 0 {name=MN23
+L=2
+W=0.42
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3400 1970 0 1 {name=l243 sig_type=std_logic lab=galow}
+C {devices/lab_pin.sym} 3360 2000 0 0 {name=l244 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 3400 2030 0 1 {name=l245 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3400 2000 0 1 {name=l246 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3640 2000 0 0 {name=MP23
+L=20
+W=0.42
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 1970 0 1 {name=l247 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3620 2000 0 0 {name=l248 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 3660 2030 0 1 {name=l249 sig_type=std_logic lab=galow}
+C {devices/lab_pin.sym} 3660 2000 0 1 {name=l250 sig_type=std_logic lab=vdda}
+T {long, little current with ga at vdda - 1.1 V} 3600 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 2000 0 0 {name=MN16
+L=1
+W=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 1970 0 1 {name=l251 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 3880 2000 0 0 {name=l252 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 3920 2030 0 1 {name=l253 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3920 2000 0 1 {name=l254 sig_type=std_logic lab=vssa}
+T {discharges vref in power-down} 3860 2050 0 0 0.2 0.2 {}
 T {vok} 0 2280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=MNL17
 L=0.5
@@ -763,10 +814,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l239 sig_type=std_logic lab=kdab}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l240 sig_type=std_logic lab=oka}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l241 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=l242 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l255 sig_type=std_logic lab=kdab}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l256 sig_type=std_logic lab=oka}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l257 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l258 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 2400 0 0 {name=MPL17
 L=0.5
 W=2
@@ -775,10 +826,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 2370 0 1 {name=l243 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 240 2400 0 0 {name=l244 sig_type=std_logic lab=oka}
-C {devices/lab_pin.sym} 280 2430 0 1 {name=l245 sig_type=std_logic lab=kdab}
-C {devices/lab_pin.sym} 280 2400 0 1 {name=l246 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 280 2370 0 1 {name=l259 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 240 2400 0 0 {name=l260 sig_type=std_logic lab=oka}
+C {devices/lab_pin.sym} 280 2430 0 1 {name=l261 sig_type=std_logic lab=kdab}
+C {devices/lab_pin.sym} 280 2400 0 1 {name=l262 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2400 0 0 {name=MNL18a
 L=0.5
 W=1
@@ -787,10 +838,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2370 0 1 {name=l247 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 500 2400 0 0 {name=l248 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 540 2430 0 1 {name=l249 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 540 2400 0 1 {name=l250 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 2370 0 1 {name=l263 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l264 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 540 2430 0 1 {name=l265 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 2400 0 1 {name=l266 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 2400 0 0 {name=MNL18b
 L=0.5
 W=1
@@ -799,10 +850,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 2370 0 1 {name=l251 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 760 2400 0 0 {name=l252 sig_type=std_logic lab=tmrb}
-C {devices/lab_pin.sym} 800 2430 0 1 {name=l253 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 800 2400 0 1 {name=l254 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 800 2370 0 1 {name=l267 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 760 2400 0 0 {name=l268 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 800 2430 0 1 {name=l269 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 800 2400 0 1 {name=l270 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 2400 0 0 {name=MPL18a
 L=0.5
 W=2
@@ -811,10 +862,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 2370 0 1 {name=l255 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1020 2400 0 0 {name=l256 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 1060 2430 0 1 {name=l257 sig_type=std_logic lab=vokh_s}
-C {devices/lab_pin.sym} 1060 2400 0 1 {name=l258 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1060 2370 0 1 {name=l271 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1020 2400 0 0 {name=l272 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 1060 2430 0 1 {name=l273 sig_type=std_logic lab=vokh_s}
+C {devices/lab_pin.sym} 1060 2400 0 1 {name=l274 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 2400 0 0 {name=MPL18b
 L=0.5
 W=2
@@ -823,10 +874,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 2370 0 1 {name=l259 sig_type=std_logic lab=vokh_s}
-C {devices/lab_pin.sym} 1280 2400 0 0 {name=l260 sig_type=std_logic lab=tmrb}
-C {devices/lab_pin.sym} 1320 2430 0 1 {name=l261 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 1320 2400 0 1 {name=l262 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1320 2370 0 1 {name=l275 sig_type=std_logic lab=vokh_s}
+C {devices/lab_pin.sym} 1280 2400 0 0 {name=l276 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 1320 2430 0 1 {name=l277 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 1320 2400 0 1 {name=l278 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 2400 0 0 {name=MN19
 L=0.5
 W=1
@@ -835,10 +886,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 2370 0 1 {name=l263 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 1540 2400 0 0 {name=l264 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 1580 2430 0 1 {name=l265 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1580 2400 0 1 {name=l266 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1580 2370 0 1 {name=l279 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 1540 2400 0 0 {name=l280 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 1580 2430 0 1 {name=l281 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1580 2400 0 1 {name=l282 sig_type=std_logic lab=vssa}
 T {thick oxide, takes a vdda-level gate} 1520 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 2400 0 0 {name=MP19
 L=0.5
@@ -848,10 +899,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 2370 0 1 {name=l267 sig_type=std_logic lab=dvdd}
-C {devices/lab_pin.sym} 1800 2400 0 0 {name=l268 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 1840 2430 0 1 {name=l269 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 1840 2400 0 1 {name=l270 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 1840 2370 0 1 {name=l283 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 1800 2400 0 0 {name=l284 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 1840 2430 0 1 {name=l285 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 1840 2400 0 1 {name=l286 sig_type=std_logic lab=dvdd}
 T {off with its gate above dvdd} 1780 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 2400 0 0 {name=MN20
 L=0.5
@@ -861,10 +912,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 2370 0 1 {name=l271 sig_type=std_logic lab=vok}
-C {devices/lab_pin.sym} 2060 2400 0 0 {name=l272 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 2100 2430 0 1 {name=l273 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2100 2400 0 1 {name=l274 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 2370 0 1 {name=l287 sig_type=std_logic lab=vok}
+C {devices/lab_pin.sym} 2060 2400 0 0 {name=l288 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 2100 2430 0 1 {name=l289 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 2400 0 1 {name=l290 sig_type=std_logic lab=vssa}
 T {second stage keeps vok low without vdda} 2040 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 2400 0 0 {name=MP20
 L=0.5
@@ -874,7 +925,7 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2360 2370 0 1 {name=l275 sig_type=std_logic lab=dvdd}
-C {devices/lab_pin.sym} 2320 2400 0 0 {name=l276 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 2360 2430 0 1 {name=l277 sig_type=std_logic lab=vok}
-C {devices/lab_pin.sym} 2360 2400 0 1 {name=l278 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 2360 2370 0 1 {name=l291 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 2320 2400 0 0 {name=l292 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 2360 2430 0 1 {name=l293 sig_type=std_logic lab=vok}
+C {devices/lab_pin.sym} 2360 2400 0 1 {name=l294 sig_type=std_logic lab=dvdd}

@@ -65,8 +65,13 @@ def _is_number(text):
     return True
 
 
-def box_drift_ppm(temperatures, volts, nominal=None):
-    """Box-method drift: (max - min) / (nominal * temperature span), in ppm/C."""
+def box_drift_ppm(temperatures, volts, nominal=None, refine=False):
+    """Box-method drift: (max - min) / (nominal * temperature span), in ppm/C.
+
+    With refine, an extreme that falls inside the range is taken from the
+    parabola through its sample and the two beside it, so a coarse grid of
+    temperatures does not miss the top of a bandgap's bow.
+    """
     temperatures = np.asarray(temperatures, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if temperatures.size < 2 or temperatures.size != volts.size:
@@ -74,11 +79,31 @@ def box_drift_ppm(temperatures, volts, nominal=None):
     span = temperatures.max() - temperatures.min()
     if span <= 0:
         raise MeasureError("drift needs more than one temperature")
+    order = np.argsort(temperatures)
+    temperatures, volts = temperatures[order], volts[order]
+    if np.any(np.diff(temperatures) == 0):
+        raise MeasureError("drift needs each temperature once")
+    highest, lowest = volts.max(), volts.min()
+    if refine:
+        highest = _vertex(temperatures, volts, int(np.argmax(volts)), highest, max)
+        lowest = _vertex(temperatures, volts, int(np.argmin(volts)), lowest, min)
     if nominal is None:
-        nominal = 0.5 * (volts.max() + volts.min())
+        nominal = 0.5 * (highest + lowest)
     if nominal <= 0:
         raise MeasureError("drift needs a positive nominal voltage")
-    return (volts.max() - volts.min()) / (nominal * span) * 1e6
+    return (highest - lowest) / (nominal * span) * 1e6
+
+
+def _vertex(temperatures, volts, index, sampled, pick):
+    if index == 0 or index == temperatures.size - 1:
+        return sampled
+    curve = np.polyfit(temperatures[index - 1:index + 2], volts[index - 1:index + 2], 2)
+    if curve[0] == 0:
+        return sampled
+    at = -curve[1] / (2 * curve[0])
+    if not temperatures[index - 1] <= at <= temperatures[index + 1]:
+        return sampled
+    return pick(sampled, float(np.polyval(curve, at)))
 
 
 def settle_time(time, values, start, tolerance, final=None):

@@ -1,9 +1,10 @@
 """Trim bench: the production trim on the transistors, then drift at the chosen code.
 
-Run by signoff as a command bench. The code table is read in one ngspice
-session at 27 C and 5.0 V, the production trim picks a code from the reads a
-tester would make, and a second session with the same netlist and mismatch
-reads vref and vpre at the corner's supply and 27 C and sweeps temperature.
+Run by signoff as a command bench. The code table is read at 27 C and 5.0 V
+from one transient that steps through the codes, the production trim picks a
+code from the reads a tester would make, and a second session with the same
+netlist and mismatch reads vref and vpre at the corner's supply and 27 C and
+then vref over a grid of temperatures.
 """
 
 import os
@@ -12,14 +13,23 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .measure import MeasureError, box_drift_ppm, read_wrdata
 from .trim import CODES, MID_CODE, TARGET_V, TableTester, TrimError, TrimReject, trim, write_table
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 5.0
-# a read of the same code in the two sessions must agree to this, or the mismatch differs
-SAME_SAMPLE_V = 2e-6
+# reads of the trim code in the two sessions must agree to this, or the mismatch differs
+SAME_SAMPLE_V = 0.3e-3
+# the first code settles from the supply ramp, then each code holds for one dwell
+FIRST_DWELL = 100e-6
+DWELL = 20e-6
+EDGE = 10e-9
+DRIFT_TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
+# an operating point that newton cannot reach comes from a supply ramp instead
+OPTRAN = "optran 0 0 0 500n 100u 20u"
 
 
 class BenchError(Exception):
@@ -42,17 +52,10 @@ def retarget_header(text, temp, supply):
     return text
 
 
-def code_alters(code, level):
-    lines = []
-    for bit in range(6):
-        value = level if (code >> bit) & 1 else 0.0
-        lines.append(f"alter vtrim{bit} dc = {value:g}")
-    return "\n".join(lines)
-
-
 CIRCUIT = """
 .include {root}/spice/vref_top.spice
 .include {root}/benches/harness.spice
+.include {root}/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 vsup vsrc 0 {{vdd}}
 vpd pd_src 0 0
@@ -60,18 +63,12 @@ vpd pd_src 0 0
 """
 
 
-def deck(header, netlist, control):
-    return "\n".join([
-        "rigor-vref trim bench",
-        header,
-        f".include {netlist}",
-        CIRCUIT.format(root=ROOT),
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+def deck(header, netlist, control, code=None):
+    lines = ["rigor-vref trim bench", header, f".include {netlist}", CIRCUIT.format(root=ROOT)]
+    if code is not None:
+        lines.append(f".param code={code}")
+    lines += [".control", OPTRAN, control, ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def run_ngspice(path, log):
@@ -81,13 +78,13 @@ def run_ngspice(path, log):
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {log}")
     for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"ngspice reported an error on {path.name}: {line.strip()}, see {log}")
     return result.stdout
 
 
 def parse_reads(text, names):
-    """Lines 'tag name = value'; returns {name: value} and insists on every name."""
+    """Lines 'read name = value'; returns {name: value} and insists on every name."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*read\s+(\S+)\s*=\s*(\S+)\s*$", line)
@@ -102,40 +99,53 @@ def parse_reads(text, names):
     return found
 
 
-def code_table(folder, header, netlist, level):
-    lines = []
+def code_steps():
+    """PWL points of the code source and the instant each code is read."""
+    points = [(0.0, 0)]
+    reads = []
+    time = FIRST_DWELL
     for code in range(CODES):
-        lines.append(code_alters(code, level))
-        lines.append("op")
-        lines.append("let vr = v(vref)")
-        lines.append(f'echo "read code{code} = $&vr"')
-    path = folder / "table.sp"
-    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, "\n".join(lines)))
-    reads = parse_reads(run_ngspice(path, folder / "table.log"), [f"code{code}" for code in range(CODES)])
-    return {code: reads[f"code{code}"] for code in range(CODES)}
+        if code:
+            points += [(time, code - 1), (time + EDGE, code)]
+            time += DWELL
+        reads.append(time - 0.05 * DWELL)
+    return points, reads, time
 
 
-def verify(folder, header, netlist, level, code, supply):
+def code_table(folder, header, netlist):
+    """vref at every code, read after each code has settled, from one transient."""
+    points, reads, stop = code_steps()
+    pwl = " ".join(f"{time:.9g} {code}" for time, code in points)
+    circuit_header = retarget_header(header, TRIM_TEMP, TRIM_SUPPLY)
     control = "\n".join([
-        code_alters(code, level),
-        "op",
-        "let vr = v(vref)",
-        'echo "read trim_read = $&vr"',
-        f"alter vsup dc = {supply:g}",
-        "op",
-        "let vr = v(vref)",
-        "let vp = v(xdut.vpre)",
-        'echo "read vref = $&vr"',
-        'echo "read vpre = $&vp"',
+        "alter @vcode[pwl] = [ " + pwl + " ]",
         "set wr_singlescale",
         "set wr_vecnames",
-        "dc temp -40 125 5",
-        "wrdata drift.txt v(vref)",
+        f"tran 200n {stop:.9g}",
+        "wrdata table.txt v(vref)",
     ])
+    path = folder / "table.sp"
+    path.write_text(deck(circuit_header, netlist, control, code=0))
+    run_ngspice(path, folder / "table.log")
+    wave = read_wrdata(folder / "table.txt")
+    time, vref = wave["time"], wave["v(vref)"]
+    if time[-1] < reads[-1]:
+        raise BenchError("the code-table transient stopped early")
+    return {code: float(np.interp(at, time, vref)) for code, at in enumerate(reads)}
+
+
+def verify(folder, header, netlist, code, supply):
+    lines = ["op", "let vr = v(vref)", 'echo "read trim_read = $&vr"',
+             f"alter vsup dc = {supply:g}", "op",
+             "let vr = v(vref)", "let vp = v(xdut.vpre)",
+             'echo "read vref = $&vr"', 'echo "read vpre = $&vp"']
+    for index, temp in enumerate(DRIFT_TEMPS):
+        lines += [f"option temp={temp}", "op", "let vr = v(vref)", f'echo "read temp{index} = $&vr"']
     path = folder / "verify.sp"
-    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, control))
-    reads = parse_reads(run_ngspice(path, folder / "verify.log"), ["trim_read", "vref", "vpre"])
-    sweep = read_wrdata(folder / "drift.txt")
+    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, "\n".join(lines), code=code))
+    names = ["trim_read", "vref", "vpre"] + [f"temp{index}" for index in range(len(DRIFT_TEMPS))]
+    reads = parse_reads(run_ngspice(path, folder / "verify.log"), names)
+    sweep = [reads[f"temp{index}"] for index in range(len(DRIFT_TEMPS))]
     return reads, sweep
 
 
@@ -149,17 +159,15 @@ def main():
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = environment("SIGNOFF_NETLIST")
         supply = float(environment("SIGNOFF_VDD"))
-        level = float(environment("SIGNOFF_DVDD"))
 
-        table = code_table(folder, header, netlist, level)
+        table = code_table(folder, header, netlist)
         write_table(folder / "code_table.csv", table)
         result = trim(TableTester(table), target=TARGET_V)
-        reads, sweep = verify(folder, header, netlist, level, result.code, supply)
+        reads, sweep = verify(folder, header, netlist, result.code, supply)
         if abs(reads["trim_read"] - table[result.code]) > SAME_SAMPLE_V:
             raise BenchError("the verify session reads another vref at the trim point:"
                              f" {reads['trim_read']:.6f} V against {table[result.code]:.6f} V")
-        drift = box_drift_ppm(sweep["v-sweep"] if "v-sweep" in sweep else sweep["temp-sweep"],
-                              sweep["v(vref)"], nominal=reads["vref"])
+        drift = box_drift_ppm(DRIFT_TEMPS, sweep, nominal=reads["vref"], refine=True)
     except (BenchError, MeasureError, TrimError, OSError, ValueError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 2

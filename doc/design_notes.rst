@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each entry is a failure met while the macro was designed, with its cause and
+the fix that was kept. Figures come from development decks run outside the
+sign-off benches unless a bench is named.
+
+Core and trim
+-------------
+
+Device length out of range
+   An nfet_g5v0d10v5 with L = 28 um and a pfet with L = 40 um failed with no
+   model bin, because the g5v0d10v5 bins stop at L = 20 um. Longer loads are two
+   L = 20 um devices in series.
+
+High-current latch of the core OTA
+   With gb low, the copy of the core current in Mrep had no limit. The OTA tail
+   grew until the input pair ran out of drain voltage and lost control, and the
+   core sat at vtop near 2.1 V. A 600 kohm resistor in Mrep's drain caps the
+   copy at about 2.4 times nominal, and the NMOS loads went to 8/40.
+
+Core loop margins
+   With a 7.2 pF compensation capacitor the core loop had 34 deg of phase
+   margin and 6.6 dB of gain margin at tt, because the mirror poles sit near 0.5
+   to 1 MHz. The capacitor from gb to vcore is now 16 pF.
+
+Systematic offset from a long PMOS mirror
+   A 4/40 PMOS mirror needed 1.87 V of source-gate voltage, which left -0.57 mV
+   of systematic offset and no headroom for the sourcing path. A single 10/20
+   device gives -0.19 mV.
+
+Mirror copy for the pre-regulator
+   ipre came out at 15.4 uA instead of 12 uA, because the copies run at other
+   drain voltages than the reference branch. Mipre was resized.
+
+Pre-regulator
+-------------
+
+Feed-forward capacitor across R3
+   0.3 pF across R3 cut the gain margin to 2.8 to 10.5 dB, and even 40 fF left
+   4.6 dB at ss, -40 C, 5.5 V. It lifts the divider's feedback factor at high
+   frequency from 0.24 towards 0.8 and moves the crossover to 10 to 80 MHz. No
+   feed-forward capacitor is used. Margins are set with Cc = 2.5 pF and the
+   110 kohm nulling resistor. Without the nulling resistor the phase margin is
+   -1 to -21 deg at every corner.
+
+Undershoot when ga is released
+   While the start-up held ga low, the OTA2 output node collapsed to 0 V and
+   ga wound up to vdda. After release OTA2 needed about 1.2 us to slew back
+   while vpre fell at 0.5 V/us, and vcore dipped to 1.94 V. A clamp for a
+   starved pass device (a 1/40 replica of Mpass compared with a copy of the
+   OTA2 bias) lifts the output node when Mpass carries only a few uA, so ga parks
+   just under the pass device's threshold. The dip is now about 0.09 V. The
+   clamp's PMOS needed L = 8 um, because at L = 1 um ga showed 0.4 V relaxation
+   swings.
+
+OTA2 offset under mismatch
+   A 20/2 input pair with 4/2 mirror loads gave 4.5 mV of offset sigma, which
+   is 20 mV at vpre. The pair went to 40/2 and the loads to 6/6. A load at W/L
+   0.5 with the second stage at W/L 4 then left 4.2 mV of systematic offset at
+   ff, 125 C; the second stage is back at twice the load's W/L. The larger pair
+   cut the phase margin at ff hot to 42 deg, so Cc went to 2.5 pF and the nulling
+   resistor to 110 kohm.
+
+Start-up, monitor and level shifter
+-----------------------------------
+
+Symbol pin directions
+   xschem stopped with exit 10 when a symbol's pins were inout while the
+   schematic used ipin and opin. The symbol now carries the same directions.
+
+Monitor hysteresis that followed the ramp rate
+   A 200 fF hold capacitor on the comparator node gave 0.18 to 0.25 V of
+   hysteresis at 1.75 V/ms. The capacitor is 100 fF and a switched resistor
+   sets the static 0.09 V.
+
+Monitor threshold at the hot end
+   At 30 to 60 nA the replica's VEB and source-gate voltage fall about
+   4.4 mV/C, so the lockout threshold runs from 2.41 V at ss, -40 C to 1.52 V
+   at ff, 125 C, against about 1.8 V in the plan. It stays below 2.7 V at every
+   corner.
+
+ga detector that never tripped
+   A 6x pull-up overwhelmed the 0.42/20 sense device at vref = 1.25 V. The
+   pull-up is 2.5x before release and 0.25x after, and the sense device is 2/4.
+
+Simulation
+----------
+
+False operating points of res_xhigh_po
+   The kit's xhigh_po body resistance is an expression of the voltage across
+   it that turns negative at tens of volts. Newton iterations that wander there
+   land on false points (vref at 33 V or 9,410 V in the dc bench). The benches
+   give nodesets and take their operating point from a 200 us supply ramp when
+   Newton fails (ngspice's transient operating point).
