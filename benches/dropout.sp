@@ -3,13 +3,14 @@ rigor-vref pre-regulator dropout
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
-* the supply falls slowly enough for the loop to follow it at every instant
-vsup vsrc 0 pwl(0 {vdd} 100u {vdd} 2.1m 2.0)
+* the supply falls slowly enough for the loop to follow it at every instant,
+* and stops above the lockout of the supply monitor
+vsup vsrc 0 pwl(0 {vdd} 100u {vdd} 2.1m 2.35)
 vpd pd_src 0 0
 .save v(vdda) v(xdut.vpre)
 
 .control
-optran 0 0 0 500n 100u 20u
+optran 1 0 0 500n 150u 20u
 tran 1u 2.1m
 meas tran regulated find v(xdut.vpre) at=95u
 let edge = 0.99*regulated

@@ -7,9 +7,9 @@ vsup vsrc 0 {vdd}
 vpd pd_src 0 0
 
 .control
-* newton from nodesets lands on false points of the xhigh_po model, so the
-* operating point comes from a 20 us supply ramp and 80 us of settling
-optran 0 0 0 500n 100u 20u
+* newton from the nodesets often fails on the xhigh_po model, and then the
+* operating point comes from a 20 us supply ramp and 130 us of settling
+optran 1 0 0 500n 150u 20u
 * from a transient, because a failed operating point can leave a latch undecided
 tran 10n 40u
 meas tran ianalog avg i(vsup) from=20u to=40u

@@ -14,9 +14,9 @@ vi_pre pre_x pre_y dc 0 ac 0
 ii_pre 0 pre_x dc 0 ac 0
 
 .control
-* newton from nodesets lands on false points of the xhigh_po model, so the
-* operating point comes from a 20 us supply ramp and 80 us of settling
-optran 0 0 0 500n 100u 20u
+* newton from the nodesets often fails on the xhigh_po model, and then the
+* operating point comes from a 20 us supply ramp and 130 us of settling
+optran 1 0 0 500n 150u 20u
 set wr_singlescale
 set wr_vecnames
 op

@@ -8,9 +8,9 @@ vpd pd_src 0 0
 .csparam supply={vdd}
 
 .control
-* newton from nodesets lands on false points of the xhigh_po model, so the
-* operating point comes from a 20 us supply ramp and 80 us of settling
-optran 0 0 0 500n 100u 20u
+* newton from the nodesets often fails on the xhigh_po model, and then the
+* operating point comes from a 20 us supply ramp and 130 us of settling
+optran 1 0 0 500n 150u 20u
 * successive-approximation trim at 5.0 V: leaves vref within one step below 1.200 V
 alter vsup dc = 5.0
 let trial = 0

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from rigor_vref.measure import (MeasureError, box_drift_ppm, loop_margins, magnitude_at,
+from rigor_vref.measure import (MeasureError, box_drift_ppm, encirclements, loop_margins, magnitude_at,
                                 peak_to_peak, read_wrdata, rejection_db, settle_time,
                                 tian_loop_gain)
 
@@ -141,6 +141,25 @@ def test_loop_margins_of_a_three_pole_loop():
     assert gain_margin == pytest.approx(expected_gm, abs=0.1)
 
 
+def test_loop_margins_read_a_phase_lead_past_180_degrees():
+    frequency = np.logspace(0, 10, 2001)
+    lag = three_pole(frequency)
+    # a pair of left-half-plane zeros turns the phase up by 180 deg near 100 kHz
+    lead = lag * (1 + 1j * frequency / 1e5) ** 2 / (1 + 1j * frequency / 1e9) ** 2
+    _, phase_margin, _ = loop_margins(frequency, lead)
+    unity = np.argmin(np.abs(np.abs(lead) - 1))
+    wrapped = (np.degrees(np.angle(lead[unity])) + 180) % 360 - 180
+    assert phase_margin == pytest.approx(180 - abs(wrapped), abs=1.0)
+    assert 0 < phase_margin < 180
+
+
+def test_encirclements_of_stable_and_unstable_loops():
+    frequency = np.logspace(0, 10, 4001)
+    assert encirclements(three_pole(frequency)) == 0
+    # enough gain that the phase passes -180 deg with |T| above 1
+    assert encirclements(three_pole(frequency, gain=1e6)) == -2
+
+
 def test_loop_margins_refuse_positive_feedback():
     frequency = np.logspace(0, 10, 201)
     with pytest.raises(MeasureError, match="positive"):
@@ -190,3 +209,13 @@ def test_wrdata_reader_refuses_missing_and_garbled_files(tmp_path):
     headless.write_text(" 0 1.0\n 1e-6 1.0\n")
     with pytest.raises(MeasureError, match="header"):
         read_wrdata(headless)
+
+
+def test_final_value_ignores_the_ramp_before_release(tmp_path):
+    from rigor_vref.post import final_value
+
+    time = np.linspace(0, 10.2e-3, 10201)
+    values = np.where(time < 10e-3, 1.19 + time, 1.2)
+    assert final_value(time, values, 0.3e-3, 10e-3) == pytest.approx(1.2)
+    with pytest.raises(MeasureError, match="still moves"):
+        final_value(time, values, 0.3e-3, 0.0)

@@ -556,25 +556,25 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 1570 0 1 {name=l172 sig_type=std_logic lab=tmr}
-C {devices/lab_pin.sym} 760 1600 0 0 {name=l173 sig_type=std_logic lab=kdab}
+C {devices/lab_pin.sym} 760 1600 0 0 {name=l173 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 800 1630 0 1 {name=l174 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 800 1600 0 1 {name=l175 sig_type=std_logic lab=vssa}
-T {resets at once when vref falls or in power-down} 740 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1600 0 0 {name=MNLT1
-L=8
+T {resets only below the gb threshold or in power-down} 740 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1600 0 0 {name=MNLT3
+L=0.5
 W=0.42
 nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1570 0 1 {name=l176 sig_type=std_logic lab=tmrb}
-C {devices/lab_pin.sym} 1020 1600 0 0 {name=l177 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l176 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l177 sig_type=std_logic lab=okb}
 C {devices/lab_pin.sym} 1060 1630 0 1 {name=l178 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1060 1600 0 1 {name=l179 sig_type=std_logic lab=vssa}
-T {long, slow input and little crowbar current} 1000 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 1600 0 0 {name=MPLT1
-L=8
+T {a dip between the two thresholds must not grab ga again} 1000 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 1600 0 0 {name=MPLT3
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -582,10 +582,35 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 1570 0 1 {name=l180 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l181 sig_type=std_logic lab=tmr}
-C {devices/lab_pin.sym} 1320 1630 0 1 {name=l182 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l181 sig_type=std_logic lab=okb}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=l182 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1320 1600 0 1 {name=l183 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1600 0 0 {name=MNLT2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1600 0 0 {name=MNLT1
+L=8
+W=0.42
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1570 0 1 {name=l184 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 1540 1600 0 0 {name=l185 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 1580 1630 0 1 {name=l186 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1580 1600 0 1 {name=l187 sig_type=std_logic lab=vssa}
+T {long, slow input and little crowbar current} 1520 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 1600 0 0 {name=MPLT1
+L=8
+W=0.42
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 1570 0 1 {name=l188 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1800 1600 0 0 {name=l189 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 1840 1630 0 1 {name=l190 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 1840 1600 0 1 {name=l191 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 1600 0 0 {name=MNLT2
 L=0.5
 W=1
 nf=1
@@ -593,11 +618,11 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1570 0 1 {name=l184 sig_type=std_logic lab=rel}
-C {devices/lab_pin.sym} 1540 1600 0 0 {name=l185 sig_type=std_logic lab=tmrb}
-C {devices/lab_pin.sym} 1580 1630 0 1 {name=l186 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1580 1600 0 1 {name=l187 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 1600 0 0 {name=MPLT2
+C {devices/lab_pin.sym} 2100 1570 0 1 {name=l192 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 2060 1600 0 0 {name=l193 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 2100 1630 0 1 {name=l194 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 1600 0 1 {name=l195 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 1600 0 0 {name=MPLT2
 L=0.5
 W=2
 nf=1
@@ -605,10 +630,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 1570 0 1 {name=l188 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1800 1600 0 0 {name=l189 sig_type=std_logic lab=tmrb}
-C {devices/lab_pin.sym} 1840 1630 0 1 {name=l190 sig_type=std_logic lab=rel}
-C {devices/lab_pin.sym} 1840 1600 0 1 {name=l191 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2360 1570 0 1 {name=l196 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2320 1600 0 0 {name=l197 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 2360 1630 0 1 {name=l198 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 2360 1600 0 1 {name=l199 sig_type=std_logic lab=vdda}
 T {kick} 0 1880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2000 0 0 {name=MNL12a
 L=0.5
@@ -618,10 +643,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l192 sig_type=std_logic lab=kickb}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l193 sig_type=std_logic lab=okb}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l194 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l195 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l200 sig_type=std_logic lab=kickb}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l201 sig_type=std_logic lab=okb}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l202 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l203 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 2000 0 0 {name=MNL12b
 L=0.5
 W=1
@@ -630,10 +655,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 1970 0 1 {name=l196 sig_type=std_logic lab=kickb}
-C {devices/lab_pin.sym} 240 2000 0 0 {name=l197 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 280 2030 0 1 {name=l198 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 280 2000 0 1 {name=l199 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 280 1970 0 1 {name=l204 sig_type=std_logic lab=kickb}
+C {devices/lab_pin.sym} 240 2000 0 0 {name=l205 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 280 2030 0 1 {name=l206 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 280 2000 0 1 {name=l207 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2000 0 0 {name=MPL12a
 L=0.5
 W=2
@@ -642,10 +667,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1970 0 1 {name=l200 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 500 2000 0 0 {name=l201 sig_type=std_logic lab=okb}
-C {devices/lab_pin.sym} 540 2030 0 1 {name=l202 sig_type=std_logic lab=kickb_s}
-C {devices/lab_pin.sym} 540 2000 0 1 {name=l203 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=l208 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l209 sig_type=std_logic lab=okb}
+C {devices/lab_pin.sym} 540 2030 0 1 {name=l210 sig_type=std_logic lab=kickb_s}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=l211 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 2000 0 0 {name=MPL12b
 L=0.5
 W=2
@@ -654,10 +679,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 1970 0 1 {name=l204 sig_type=std_logic lab=kickb_s}
-C {devices/lab_pin.sym} 760 2000 0 0 {name=l205 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 800 2030 0 1 {name=l206 sig_type=std_logic lab=kickb}
-C {devices/lab_pin.sym} 800 2000 0 1 {name=l207 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 800 1970 0 1 {name=l212 sig_type=std_logic lab=kickb_s}
+C {devices/lab_pin.sym} 760 2000 0 0 {name=l213 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 800 2030 0 1 {name=l214 sig_type=std_logic lab=kickb}
+C {devices/lab_pin.sym} 800 2000 0 1 {name=l215 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2000 0 0 {name=MNL13a
 L=0.5
 W=1
@@ -666,10 +691,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1970 0 1 {name=l208 sig_type=std_logic lab=kicka}
-C {devices/lab_pin.sym} 1020 2000 0 0 {name=l209 sig_type=std_logic lab=rel}
-C {devices/lab_pin.sym} 1060 2030 0 1 {name=l210 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1060 2000 0 1 {name=l211 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1060 1970 0 1 {name=l216 sig_type=std_logic lab=kicka}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l217 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 1060 2030 0 1 {name=l218 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1060 2000 0 1 {name=l219 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 2000 0 0 {name=MNL13b
 L=0.5
 W=1
@@ -678,10 +703,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 1970 0 1 {name=l212 sig_type=std_logic lab=kicka}
-C {devices/lab_pin.sym} 1280 2000 0 0 {name=l213 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 1320 2030 0 1 {name=l214 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1320 2000 0 1 {name=l215 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1320 1970 0 1 {name=l220 sig_type=std_logic lab=kicka}
+C {devices/lab_pin.sym} 1280 2000 0 0 {name=l221 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 1320 2030 0 1 {name=l222 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1320 2000 0 1 {name=l223 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 2000 0 0 {name=MPL13a
 L=0.5
 W=2
@@ -690,10 +715,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1970 0 1 {name=l216 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1540 2000 0 0 {name=l217 sig_type=std_logic lab=rel}
-C {devices/lab_pin.sym} 1580 2030 0 1 {name=l218 sig_type=std_logic lab=kicka_s}
-C {devices/lab_pin.sym} 1580 2000 0 1 {name=l219 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1580 1970 0 1 {name=l224 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1540 2000 0 0 {name=l225 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 1580 2030 0 1 {name=l226 sig_type=std_logic lab=kicka_s}
+C {devices/lab_pin.sym} 1580 2000 0 1 {name=l227 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 2000 0 0 {name=MPL13b
 L=0.5
 W=2
@@ -702,10 +727,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 1970 0 1 {name=l220 sig_type=std_logic lab=kicka_s}
-C {devices/lab_pin.sym} 1800 2000 0 0 {name=l221 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 1840 2030 0 1 {name=l222 sig_type=std_logic lab=kicka}
-C {devices/lab_pin.sym} 1840 2000 0 1 {name=l223 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1840 1970 0 1 {name=l228 sig_type=std_logic lab=kicka_s}
+C {devices/lab_pin.sym} 1800 2000 0 0 {name=l229 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 1840 2030 0 1 {name=l230 sig_type=std_logic lab=kicka}
+C {devices/lab_pin.sym} 1840 2000 0 1 {name=l231 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 2000 0 0 {name=MN14
 L=0.5
 W=1
@@ -714,19 +739,19 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 1970 0 1 {name=l224 sig_type=std_logic lab=kn}
-C {devices/lab_pin.sym} 2060 2000 0 0 {name=l225 sig_type=std_logic lab=kickb}
-C {devices/lab_pin.sym} 2100 2030 0 1 {name=l226 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2100 2000 0 1 {name=l227 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 1970 0 1 {name=l232 sig_type=std_logic lab=kn}
+C {devices/lab_pin.sym} 2060 2000 0 0 {name=l233 sig_type=std_logic lab=kickb}
+C {devices/lab_pin.sym} 2100 2030 0 1 {name=l234 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 2000 0 1 {name=l235 sig_type=std_logic lab=vssa}
 T {switch} 2040 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2340 2000 0 0 {name=R4
 L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2340 1970 0 0 {name=l228 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 2340 2030 0 0 {name=l229 sig_type=std_logic lab=kn}
-C {devices/lab_pin.sym} 2320 2000 0 0 {name=l230 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2340 1970 0 0 {name=l236 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 2340 2030 0 0 {name=l237 sig_type=std_logic lab=kn}
+C {devices/lab_pin.sym} 2320 2000 0 0 {name=l238 sig_type=std_logic lab=vssa}
 T {limits the gb pull-down to 1.2 to 4.6 uA} 2300 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 2000 0 0 {name=MN15
 L=20
@@ -736,10 +761,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 1970 0 1 {name=l231 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 2580 2000 0 0 {name=l232 sig_type=std_logic lab=kicka}
-C {devices/lab_pin.sym} 2620 2030 0 1 {name=l233 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2620 2000 0 1 {name=l234 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2620 1970 0 1 {name=l239 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 2580 2000 0 0 {name=l240 sig_type=std_logic lab=kicka}
+C {devices/lab_pin.sym} 2620 2030 0 1 {name=l241 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2620 2000 0 1 {name=l242 sig_type=std_logic lab=vssa}
 T {soft pull, 2.5 to 13 uA, ga falls a few V/us} 2560 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2860 2000 0 0 {name=MN21
 L=4
@@ -749,10 +774,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2880 1970 0 1 {name=l235 sig_type=std_logic lab=ga_h}
-C {devices/lab_pin.sym} 2840 2000 0 0 {name=l236 sig_type=std_logic lab=kicka}
-C {devices/lab_pin.sym} 2880 2030 0 1 {name=l237 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2880 2000 0 1 {name=l238 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2880 1970 0 1 {name=l243 sig_type=std_logic lab=ga_h}
+C {devices/lab_pin.sym} 2840 2000 0 0 {name=l244 sig_type=std_logic lab=kicka}
+C {devices/lab_pin.sym} 2880 2030 0 1 {name=l245 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2880 2000 0 1 {name=l246 sig_type=std_logic lab=vssa}
 T {firm hold, beats the ota2 pull-up of 8 uA} 2820 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3120 2000 0 0 {name=MN22
 L=1
@@ -762,10 +787,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3140 1970 0 1 {name=l239 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 3100 2000 0 0 {name=l240 sig_type=std_logic lab=galow}
-C {devices/lab_pin.sym} 3140 2030 0 1 {name=l241 sig_type=std_logic lab=ga_h}
-C {devices/lab_pin.sym} 3140 2000 0 1 {name=l242 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3140 1970 0 1 {name=l247 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 3100 2000 0 0 {name=l248 sig_type=std_logic lab=galow}
+C {devices/lab_pin.sym} 3140 2030 0 1 {name=l249 sig_type=std_logic lab=ga_h}
+C {devices/lab_pin.sym} 3140 2000 0 1 {name=l250 sig_type=std_logic lab=vssa}
 T {joins in only once ga is already low} 3080 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3380 2000 0 0 {name=MN23
 L=2
@@ -775,10 +800,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3400 1970 0 1 {name=l243 sig_type=std_logic lab=galow}
-C {devices/lab_pin.sym} 3360 2000 0 0 {name=l244 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 3400 2030 0 1 {name=l245 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 3400 2000 0 1 {name=l246 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3400 1970 0 1 {name=l251 sig_type=std_logic lab=galow}
+C {devices/lab_pin.sym} 3360 2000 0 0 {name=l252 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 3400 2030 0 1 {name=l253 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3400 2000 0 1 {name=l254 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3640 2000 0 0 {name=MP23
 L=20
 W=0.42
@@ -787,10 +812,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3660 1970 0 1 {name=l247 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3620 2000 0 0 {name=l248 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 3660 2030 0 1 {name=l249 sig_type=std_logic lab=galow}
-C {devices/lab_pin.sym} 3660 2000 0 1 {name=l250 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3660 1970 0 1 {name=l255 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3620 2000 0 0 {name=l256 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 3660 2030 0 1 {name=l257 sig_type=std_logic lab=galow}
+C {devices/lab_pin.sym} 3660 2000 0 1 {name=l258 sig_type=std_logic lab=vdda}
 T {long, little current with ga at vdda - 1.1 V} 3600 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 2000 0 0 {name=MN16
 L=1
@@ -800,10 +825,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 1970 0 1 {name=l251 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 3880 2000 0 0 {name=l252 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 3920 2030 0 1 {name=l253 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 3920 2000 0 1 {name=l254 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3920 1970 0 1 {name=l259 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 3880 2000 0 0 {name=l260 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 3920 2030 0 1 {name=l261 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 3920 2000 0 1 {name=l262 sig_type=std_logic lab=vssa}
 T {discharges vref in power-down} 3860 2050 0 0 0.2 0.2 {}
 T {vok} 0 2280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=MNL17
@@ -814,10 +839,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l255 sig_type=std_logic lab=kdab}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l256 sig_type=std_logic lab=oka}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l257 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=l258 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l263 sig_type=std_logic lab=kdab}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l264 sig_type=std_logic lab=oka}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l265 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l266 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 2400 0 0 {name=MPL17
 L=0.5
 W=2
@@ -826,10 +851,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 2370 0 1 {name=l259 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 240 2400 0 0 {name=l260 sig_type=std_logic lab=oka}
-C {devices/lab_pin.sym} 280 2430 0 1 {name=l261 sig_type=std_logic lab=kdab}
-C {devices/lab_pin.sym} 280 2400 0 1 {name=l262 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 280 2370 0 1 {name=l267 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 240 2400 0 0 {name=l268 sig_type=std_logic lab=oka}
+C {devices/lab_pin.sym} 280 2430 0 1 {name=l269 sig_type=std_logic lab=kdab}
+C {devices/lab_pin.sym} 280 2400 0 1 {name=l270 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2400 0 0 {name=MNL18a
 L=0.5
 W=1
@@ -838,10 +863,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2370 0 1 {name=l263 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 500 2400 0 0 {name=l264 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 540 2430 0 1 {name=l265 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 540 2400 0 1 {name=l266 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 2370 0 1 {name=l271 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l272 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 540 2430 0 1 {name=l273 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 2400 0 1 {name=l274 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 2400 0 0 {name=MNL18b
 L=0.5
 W=1
@@ -850,10 +875,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 2370 0 1 {name=l267 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 760 2400 0 0 {name=l268 sig_type=std_logic lab=tmrb}
-C {devices/lab_pin.sym} 800 2430 0 1 {name=l269 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 800 2400 0 1 {name=l270 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 800 2370 0 1 {name=l275 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 760 2400 0 0 {name=l276 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 800 2430 0 1 {name=l277 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 800 2400 0 1 {name=l278 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 2400 0 0 {name=MPL18a
 L=0.5
 W=2
@@ -862,10 +887,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 2370 0 1 {name=l271 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1020 2400 0 0 {name=l272 sig_type=std_logic lab=pdi}
-C {devices/lab_pin.sym} 1060 2430 0 1 {name=l273 sig_type=std_logic lab=vokh_s}
-C {devices/lab_pin.sym} 1060 2400 0 1 {name=l274 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1060 2370 0 1 {name=l279 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1020 2400 0 0 {name=l280 sig_type=std_logic lab=pdi}
+C {devices/lab_pin.sym} 1060 2430 0 1 {name=l281 sig_type=std_logic lab=vokh_s}
+C {devices/lab_pin.sym} 1060 2400 0 1 {name=l282 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 2400 0 0 {name=MPL18b
 L=0.5
 W=2
@@ -874,10 +899,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 2370 0 1 {name=l275 sig_type=std_logic lab=vokh_s}
-C {devices/lab_pin.sym} 1280 2400 0 0 {name=l276 sig_type=std_logic lab=tmrb}
-C {devices/lab_pin.sym} 1320 2430 0 1 {name=l277 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 1320 2400 0 1 {name=l278 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1320 2370 0 1 {name=l283 sig_type=std_logic lab=vokh_s}
+C {devices/lab_pin.sym} 1280 2400 0 0 {name=l284 sig_type=std_logic lab=tmrb}
+C {devices/lab_pin.sym} 1320 2430 0 1 {name=l285 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 1320 2400 0 1 {name=l286 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 2400 0 0 {name=MN19
 L=0.5
 W=1
@@ -886,10 +911,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 2370 0 1 {name=l279 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 1540 2400 0 0 {name=l280 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 1580 2430 0 1 {name=l281 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1580 2400 0 1 {name=l282 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1580 2370 0 1 {name=l287 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 1540 2400 0 0 {name=l288 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 1580 2430 0 1 {name=l289 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1580 2400 0 1 {name=l290 sig_type=std_logic lab=vssa}
 T {thick oxide, takes a vdda-level gate} 1520 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 2400 0 0 {name=MP19
 L=0.5
@@ -899,10 +924,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 2370 0 1 {name=l283 sig_type=std_logic lab=dvdd}
-C {devices/lab_pin.sym} 1800 2400 0 0 {name=l284 sig_type=std_logic lab=vokh}
-C {devices/lab_pin.sym} 1840 2430 0 1 {name=l285 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 1840 2400 0 1 {name=l286 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 1840 2370 0 1 {name=l291 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 1800 2400 0 0 {name=l292 sig_type=std_logic lab=vokh}
+C {devices/lab_pin.sym} 1840 2430 0 1 {name=l293 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 1840 2400 0 1 {name=l294 sig_type=std_logic lab=dvdd}
 T {off with its gate above dvdd} 1780 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 2400 0 0 {name=MN20
 L=0.5
@@ -912,10 +937,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 2370 0 1 {name=l287 sig_type=std_logic lab=vok}
-C {devices/lab_pin.sym} 2060 2400 0 0 {name=l288 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 2100 2430 0 1 {name=l289 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2100 2400 0 1 {name=l290 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 2370 0 1 {name=l295 sig_type=std_logic lab=vok}
+C {devices/lab_pin.sym} 2060 2400 0 0 {name=l296 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 2100 2430 0 1 {name=l297 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 2400 0 1 {name=l298 sig_type=std_logic lab=vssa}
 T {second stage keeps vok low without vdda} 2040 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 2400 0 0 {name=MP20
 L=0.5
@@ -925,7 +950,7 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2360 2370 0 1 {name=l291 sig_type=std_logic lab=dvdd}
-C {devices/lab_pin.sym} 2320 2400 0 0 {name=l292 sig_type=std_logic lab=vokn}
-C {devices/lab_pin.sym} 2360 2430 0 1 {name=l293 sig_type=std_logic lab=vok}
-C {devices/lab_pin.sym} 2360 2400 0 1 {name=l294 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 2360 2370 0 1 {name=l299 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} 2320 2400 0 0 {name=l300 sig_type=std_logic lab=vokn}
+C {devices/lab_pin.sym} 2360 2430 0 1 {name=l301 sig_type=std_logic lab=vok}
+C {devices/lab_pin.sym} 2360 2400 0 1 {name=l302 sig_type=std_logic lab=dvdd}

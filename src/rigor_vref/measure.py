@@ -189,10 +189,12 @@ def tian_loop_gain(vx_voltage_run, ivi_voltage_run, vx_current_run, ivi_current_
 def loop_margins(frequency, gain, low_frequency=10.0):
     """Gain at a low frequency (dB), phase margin (deg) and gain margin (dB).
 
-    The phase margin is the worst over every unity-gain crossing, and the gain
-    margin the worst over every -180 deg crossing past the first unity
-    crossing. A sweep whose phase never reaches -180 deg gives no gain margin
-    and is an error, so sweep far enough for the parasitic poles to show.
+    The phase margin is the worst, over every unity-gain crossing, of the
+    angle between the loop gain and -1. The gain margin is the worst, over
+    every crossing of the negative real axis past the first unity crossing, of
+    -20 log10 |T|. A sweep that never crosses the negative real axis past unity
+    gives no gain margin and is an error, so sweep far enough for the parasitic
+    poles to show.
     """
     frequency = np.asarray(frequency, dtype=float).real
     gain = np.asarray(gain, dtype=complex)
@@ -209,31 +211,48 @@ def loop_margins(frequency, gain, low_frequency=10.0):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     log_f = np.log10(frequency)
     low_gain_db = float(np.interp(math.log10(low_frequency), log_f, magnitude_db))
+    if magnitude_db[0] < 0:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
 
-    crossings = []
+    margins = []
+    first = None
     for index in range(frequency.size - 1):
         m0, m1 = magnitude_db[index], magnitude_db[index + 1]
         if (m0 >= 0) != (m1 >= 0):
             share = m0 / (m0 - m1)
-            crossings.append((index, share))
-    if magnitude_db[0] < 0:
-        raise MeasureError("loop gain is below 1 at the lowest frequency")
-    if not crossings:
+            angle = phase[index] + share * (phase[index + 1] - phase[index])
+            wrapped = (angle + 180.0) % 360.0 - 180.0
+            margins.append(180.0 - abs(wrapped))
+            first = index if first is None else first
+    if first is None:
         raise MeasureError("loop gain never falls to 1 inside the sweep")
-    margins = []
-    for index, share in crossings:
-        at = phase[index] + share * (phase[index + 1] - phase[index])
-        margins.append(180.0 + at)
-    phase_margin = min(margins)
 
-    first = crossings[0][0]
     gain_margins = []
     for index in range(first, frequency.size - 1):
-        p0, p1 = phase[index] + 180, phase[index + 1] + 180
-        if (p0 > 0) != (p1 > 0):
-            share = p0 / (p0 - p1)
+        # the phase passes an odd multiple of 180 deg: the negative real axis
+        turns0 = math.floor((phase[index] - 180.0) / 360.0)
+        turns1 = math.floor((phase[index + 1] - 180.0) / 360.0)
+        if turns0 != turns1:
+            edge = 180.0 + 360.0 * max(turns0, turns1)
+            share = (edge - phase[index]) / (phase[index + 1] - phase[index])
             at = magnitude_db[index] + share * (magnitude_db[index + 1] - magnitude_db[index])
-            gain_margins.append(-at)
+            if at < 0:
+                gain_margins.append(-at)
     if not gain_margins:
-        raise MeasureError("phase never reaches -180 deg inside the sweep")
-    return low_gain_db, phase_margin, min(gain_margins)
+        raise MeasureError("the loop gain never crosses the negative real axis below unity inside the sweep")
+    return low_gain_db, min(margins), min(gain_margins)
+
+
+def encirclements(gain):
+    """Net turns of 1 + T around the origin over the whole Nyquist contour.
+
+    Counted from the positive frequencies of a sweep whose loop gain is real
+    and positive at the lowest frequency and small at the highest, and doubled
+    for the mirror image. Zero means a closed loop that is stable when the open
+    loop has no poles in the right half plane.
+    """
+    gain = np.asarray(gain, dtype=complex)
+    if gain.size < 3 or not np.all(np.isfinite(gain)):
+        raise MeasureError("encirclements need a finite sweep")
+    turn = np.unwrap(np.angle(1 + gain))
+    return int(round((turn[-1] - turn[0]) / math.pi))

@@ -10,20 +10,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, loop_margins, magnitude_at, peak_to_peak, read_wrdata,
+from .measure import (MeasureError, encirclements, loop_margins, magnitude_at, peak_to_peak, read_wrdata,
                       rejection_db, settle_time, tian_loop_gain)
 
 SETTLE_BAND_V = 1.2e-3
 RIPPLE_PP_V = 0.1
-# the last part of a record that stands for the final value
+# the last part of the record after release that stands for the final value
 FINAL_WINDOW = 0.1
 
 
-def final_value(time, values, band):
-    """Mean over the last part of a record, which must itself be still within band."""
+def final_value(time, values, band, start):
+    """Mean over the last part of the record after start, which must be still within band."""
     time = np.asarray(time)
     values = np.asarray(values)
-    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - time[0])
+    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - start)
     if np.count_nonzero(tail) < 4:
         raise MeasureError("too few samples at the end of the record")
     spread = values[tail].max() - values[tail].min()
@@ -88,6 +88,7 @@ def loop(folder):
         figures[f"{name}_gain_db"] = low
         figures[f"{name}_pm_deg"] = phase_margin
         figures[f"{name}_gm_db"] = gain_margin
+        figures[f"{name}_nyquist_turns"] = encirclements(gain)
     return figures
 
 
@@ -96,7 +97,7 @@ def transient_settling(folder, file, release_file):
     release = float((folder / release_file).read_text().split("=")[1])
     time = data["time"]
     vref = data["v(vref)"]
-    final = final_value(time, vref, SETTLE_BAND_V / 4)
+    final = final_value(time, vref, SETTLE_BAND_V / 4, release)
     settle = settle_time(time, vref, release, SETTLE_BAND_V, final=final)
     return {"settle_us": settle * 1e6, "vref_v": final, "peak_v": float(vref.max())}
 

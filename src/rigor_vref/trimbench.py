@@ -1,10 +1,10 @@
 """Trim bench: the production trim on the transistors, then drift at the chosen code.
 
-Run by signoff as a command bench. The code table is read at 27 C and 5.0 V
-from one transient that steps through the codes, the production trim picks a
-code from the reads a tester would make, and a second session with the same
-netlist and mismatch reads vref and vpre at the corner's supply and 27 C and
-then vref over a grid of temperatures.
+Run by signoff as a command bench. The tester's reads are operating points at
+27 C and 5.0 V: every code at a nominal corner, only the codes the production
+trim asks for in a mismatch sample. A last session with the same netlist and
+mismatch reads vref and vpre at the corner's supply and 27 C and then vref over
+a grid of temperatures.
 """
 
 import os
@@ -13,23 +13,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .measure import MeasureError, box_drift_ppm, read_wrdata
-from .trim import CODES, MID_CODE, TARGET_V, TableTester, TrimError, TrimReject, trim, write_table
+from .trim import (CODES, MID_CODE, SLOPE_SPAN, TARGET_V, TableTester, TrimError, TrimReject,
+                   trim, write_table)
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 5.0
 # reads of the trim code in the two sessions must agree to this, or the mismatch differs
 SAME_SAMPLE_V = 0.3e-3
-# the first code settles from the supply ramp, then each code holds for one dwell
-FIRST_DWELL = 100e-6
-DWELL = 20e-6
-EDGE = 10e-9
-DRIFT_TEMPS = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
+# seven temperatures, with an interior extreme refined on a parabola
+DRIFT_TEMPS = [-40.0, -12.5, 15.0, 42.5, 70.0, 97.5, 125.0]
 # an operating point that newton cannot reach comes from a supply ramp instead
-OPTRAN = "optran 0 0 0 500n 100u 20u"
+OPTRAN = "optran 1 0 0 500n 150u 20u"
 
 
 class BenchError(Exception):
@@ -99,50 +95,50 @@ def parse_reads(text, names):
     return found
 
 
-def code_steps():
-    """PWL points of the code source and the instant each code is read."""
-    points = [(0.0, 0)]
-    reads = []
-    time = FIRST_DWELL
-    for code in range(CODES):
-        if code:
-            points += [(time, code - 1), (time + EDGE, code)]
-            time += DWELL
-        reads.append(time - 0.05 * DWELL)
-    return points, reads, time
+def read_codes(folder, header, netlist, codes, tag):
+    """vref at each code, one operating point each, at the trim conditions."""
+    lines = []
+    for code in codes:
+        lines += [f"alter vcode dc = {code}", "op", "let vr = v(vref)", f'echo "read code{code} = $&vr"']
+    path = folder / f"{tag}.sp"
+    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, "\n".join(lines)))
+    reads = parse_reads(run_ngspice(path, folder / f"{tag}.log"), [f"code{code}" for code in codes])
+    return {code: reads[f"code{code}"] for code in codes}
 
 
-def code_table(folder, header, netlist):
-    """vref at every code, read after each code has settled, from one transient."""
-    points, reads, stop = code_steps()
-    pwl = " ".join(f"{time:.9g} {code}" for time, code in points)
-    circuit_header = retarget_header(header, TRIM_TEMP, TRIM_SUPPLY)
-    control = "\n".join([
-        "alter @vcode[pwl] = [ " + pwl + " ]",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 200n {stop:.9g}",
-        "wrdata table.txt v(vref)",
-    ])
-    path = folder / "table.sp"
-    path.write_text(deck(circuit_header, netlist, control, code=0))
-    run_ngspice(path, folder / "table.log")
-    wave = read_wrdata(folder / "table.txt")
-    time, vref = wave["time"], wave["v(vref)"]
-    if time[-1] < reads[-1]:
-        raise BenchError("the code-table transient stopped early")
-    return {code: float(np.interp(at, time, vref)) for code, at in enumerate(reads)}
+class NgspiceTester(TableTester):
+    """A tester that simulates a code the first time it is read, with its neighbours."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.table = {}
+        self.reads = []
+        self.sessions = 0
+
+    def fetch(self, codes):
+        wanted = sorted({code for code in codes if 0 <= code < CODES} - set(self.table))
+        if wanted:
+            self.sessions += 1
+            self.table.update(read_codes(self.folder, self.header, self.netlist, wanted,
+                                         f"reads{self.sessions}"))
+
+    def read(self, code):
+        if not isinstance(code, int) or not 0 <= code < CODES:
+            raise TrimError(f"code {code!r} does not exist (0 to {CODES - 1})")
+        if code not in self.table:
+            self.fetch([code - 1, code, code + 1])
+        return super().read(code)
 
 
 def verify(folder, header, netlist, code, supply):
-    lines = ["op", "let vr = v(vref)", 'echo "read trim_read = $&vr"',
+    lines = [f"alter vcode dc = {code}", "op", "let vr = v(vref)", 'echo "read trim_read = $&vr"',
              f"alter vsup dc = {supply:g}", "op",
              "let vr = v(vref)", "let vp = v(xdut.vpre)",
              'echo "read vref = $&vr"', 'echo "read vpre = $&vp"']
     for index, temp in enumerate(DRIFT_TEMPS):
-        lines += [f"option temp={temp}", "op", "let vr = v(vref)", f'echo "read temp{index} = $&vr"']
+        lines += [f"option temp={temp:g}", "op", "let vr = v(vref)", f'echo "read temp{index} = $&vr"']
     path = folder / "verify.sp"
-    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, "\n".join(lines), code=code))
+    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, "\n".join(lines)))
     names = ["trim_read", "vref", "vpre"] + [f"temp{index}" for index in range(len(DRIFT_TEMPS))]
     reads = parse_reads(run_ngspice(path, folder / "verify.log"), names)
     sweep = [reads[f"temp{index}"] for index in range(len(DRIFT_TEMPS))]
@@ -159,15 +155,26 @@ def main():
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = environment("SIGNOFF_NETLIST")
         supply = float(environment("SIGNOFF_VDD"))
+        # a mismatch sample is trimmed from the reads it needs; a nominal corner
+        # reads every code, for the span and the steps
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-        table = code_table(folder, header, netlist)
-        write_table(folder / "code_table.csv", table)
-        result = trim(TableTester(table), target=TARGET_V)
+        if sample:
+            tester = NgspiceTester(folder, header, netlist)
+            tester.fetch([MID_CODE - SLOPE_SPAN, MID_CODE, MID_CODE + SLOPE_SPAN])
+            table = None
+        else:
+            table = read_codes(folder, header, netlist, list(range(CODES)), "table")
+            write_table(folder / "code_table.csv", table)
+            tester = TableTester(table)
+        result = trim(tester, target=TARGET_V)
         reads, sweep = verify(folder, header, netlist, result.code, supply)
-        if abs(reads["trim_read"] - table[result.code]) > SAME_SAMPLE_V:
+        if abs(reads["trim_read"] - result.vref_v) > SAME_SAMPLE_V:
             raise BenchError("the verify session reads another vref at the trim point:"
-                             f" {reads['trim_read']:.6f} V against {table[result.code]:.6f} V")
+                             f" {reads['trim_read']:.6f} V against {result.vref_v:.6f} V")
         drift = box_drift_ppm(DRIFT_TEMPS, sweep, nominal=reads["vref"], refine=True)
+        (folder / "drift.csv").write_text("temp_c,vref_v\n" + "".join(
+            f"{temp:g},{value:.9f}\n" for temp, value in zip(DRIFT_TEMPS, sweep)))
     except (BenchError, MeasureError, TrimError, OSError, ValueError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 2
@@ -175,21 +182,22 @@ def main():
         print(f"trim bench: part rejected by the production trim: {reject}", file=sys.stderr)
         return 1
 
-    steps = steps_mv(table)
-    span = min(table[MID_CODE] - table[0], table[CODES - 1] - table[MID_CODE]) * 1e3
-    if steps[0] < 0:
-        # a falling ladder reaches the other way
-        span = min(table[0] - table[MID_CODE], table[MID_CODE] - table[CODES - 1]) * 1e3
-        steps = [-step for step in steps]
     print(f"code = {result.code}")
     print(f"err_before_mv = {abs(result.error_before_mv):.4f}")
     print(f"err_mv = {abs(reads['vref'] - TARGET_V) * 1e3:.4f}")
     print(f"err_trim_mv = {abs(result.error_mv):.4f}")
     print(f"drift_ppm = {drift:.3f}")
-    print(f"span_mv = {span:.3f}")
-    print(f"step_min_mv = {min(steps):.4f}")
-    print(f"step_max_mv = {max(abs(step) for step in steps):.4f}")
     print(f"vpre_v = {reads['vpre']:.4f}")
+    if table is not None:
+        steps = steps_mv(table)
+        span = min(table[MID_CODE] - table[0], table[CODES - 1] - table[MID_CODE]) * 1e3
+        if steps[0] < 0:
+            # a falling ladder reaches the other way
+            span = min(table[0] - table[MID_CODE], table[MID_CODE] - table[CODES - 1]) * 1e3
+            steps = [-step for step in steps]
+        print(f"span_mv = {span:.3f}")
+        print(f"step_min_mv = {min(steps):.4f}")
+        print(f"step_max_mv = {max(abs(step) for step in steps):.4f}")
     return 0
 
 
