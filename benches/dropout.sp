@@ -5,14 +5,14 @@ rigor-vref pre-regulator dropout
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 * the supply falls slowly enough for the loop to follow it at every instant,
 * and stops above the lockout of the supply monitor
-vsup vsrc 0 pwl(0 {vdd} 100u {vdd} 2.1m 2.35)
+vsup vsrc 0 pwl(0 {vdd} 150u {vdd} 2.15m 2.35)
 vpd pd_src 0 0
 .save v(vdda) v(xdut.vpre)
 
 .control
 optran 1 0 0 500n 150u 20u
-tran 1u 2.1m
-meas tran regulated find v(xdut.vpre) at=95u
+tran 1u 2.15m
+meas tran regulated find v(xdut.vpre) at=145u
 let edge = 0.99*regulated
 let headroom = v(vdda)-v(xdut.vpre)
 meas tran dropout_v find headroom when v(xdut.vpre)=$&edge fall=1

@@ -6,7 +6,6 @@ vsup vsrc 0 {vdd}
 vpd pd_src 0 {dvdd}
 
 .control
-optran 1 0 0 500n 150u 20u
 * from a transient, because a failed operating point can leave a latch undecided
 tran 10n 40u
 meas tran ianalog avg i(vsup) from=20u to=40u

@@ -9,7 +9,6 @@ vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
 .save v(vref) v(vok)
 
 .control
-optran 1 0 0 500n 150u 20u
 set wr_singlescale
 set wr_vecnames
 tran 10n 205u

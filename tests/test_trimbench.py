@@ -23,3 +23,11 @@ def test_reads_are_parsed_and_checked():
         parse_reads(text, ["vref", "temp0"])
     with pytest.raises(BenchError, match="unparsed"):
         parse_reads("read vref = 1.2x\n", ["vref"])
+
+
+def test_reads_in_microvolts_come_back_in_volts():
+    from rigor_vref.trimbench import echo_read, value_of
+
+    lines = echo_read("code3", "v(vref)", 1.2)
+    assert lines[0] == "let dv = (v(vref)-1.2)*1e6" and "read code3 = $&dv" in lines[1]
+    assert value_of({"code3": -2441.5}, "code3", 1.2) == pytest.approx(1.1975585, abs=1e-12)
