@@ -33,6 +33,38 @@ Mirror copy for the pre-regulator
    ipre came out at 15.4 uA instead of 12 uA, because the copies run at other
    drain voltages than the reference branch. Mipre was resized.
 
+Local positive loop through Mrep
+   The OTA tail first copied Mdrv's current through Mrep. With about 1 Gohm at
+   gb, a common-mode imbalance near 1e-4 was enough for the loop gb, Mrep, tail
+   to exceed unity, and the Tian probe at vtop read about -177 deg below 1 kHz.
+   The tail is now set by a diode and a 1.2 Mohm xhigh_po resistor from vcore,
+   cut by a switch in power-down, so gb no longer sets it. Mrep feeds only
+   ipre. The return ratio at vtop is now about 55 dB at -0.3 deg at 1 Hz.
+
+Input pair in triode at ff, 125 C with vcore at 5.4 V
+   The new tail grows about 4 times from vcore = 2.4 V to 5.4 V, and the 8/40
+   loads then needed 1.52 V of gate-source voltage against a 1.54 V tail, so
+   vref went to 1.48 V while the start-up held ga low. The loads are 16 um wide.
+
+Trim gate coupling
+   The channel charge of the wide trim switches carried vpre ripple into nb,
+   which left -12.5 dB from vpre to vtop at 1 MHz. Each gate net in vref_trim
+   now passes through about 1 Mohm with 2 pF to vssa, which gives -32 dB.
+
+Reference loop through vhalf
+   The path vtop, vhalf, OTA2, vpre, trim gates, nb cost the core loop about
+   10 deg and 8 dB near 100 to 300 kHz (tt, 3.0 V: 46.6 deg and 7.9 dB). A
+   5 pF capacitor on vhalf (30 kHz with the divider's 1.08 Mohm) restored
+   56.7 deg and 16.2 dB. It also delays vhalf by 5 to 10 us, which slows the
+   wake-up (see the open items below).
+
+Node count
+   158 short R6 units gave about 470 of the macro's 844 nodes, and a 205 us
+   wake transient took 5.7 min. Each R6 is now 8 long units of the same width.
+   The trim ladder stays built from short units on purpose, because the
+   resistor heads are about 5% of a unit and long units would spoil the binary
+   steps.
+
 Pre-regulator
 -------------
 
@@ -84,12 +116,41 @@ ga detector that never tripped
    A 6x pull-up overwhelmed the 0.42/20 sense device at vref = 1.25 V. The
    pull-up is 2.5x before release and 0.25x after, and the sense device is 2/4.
 
+ga released before the core regulates
+   At tt and 2.7 V the ga detector released as soon as it tripped, at vref
+   about 0.96 V. vpre then dipped to 2.29 V and vref peaked at 1.378 V. An RC
+   timer (8 Mohm and 0.8 pF) now delays the release by about 4.5 us, and the
+   release holds once given, so only vref falling below the gb threshold or
+   pdi re-arms it. Re-arming on the ga threshold had made a 40 us relaxation
+   cycle at ss, -40 C and 5.5 V.
+
+False states at the pass device's turn-on at 5.5 V
+   With 5.5 V wakes ngspice threw nodes of the R3/R4 string to kilovolts and
+   vpre above vdda. The start-up's 2/0.5 switch pulled ga from 5.5 V to 0 in one
+   step, vpre rose 5 V in about 5 ns, and the short 1p41 units of R3/R4 left
+   the region where the xhigh_po body resistance is positive (roughly 8 V per
+   um of length). R3/R4 are now long 2p85 units, vpre carries 1.8 pF, and the
+   ga pull is soft (0.42/20, 2.5 to 13 uA) with a firm hold that joins below
+   about 1 V. Rf is four long units in parallel for the same reason.
+
 Simulation
 ----------
 
 False operating points of res_xhigh_po
    The kit's xhigh_po body resistance is an expression of the voltage across
    it that turns negative at tens of volts. Newton iterations that wander there
-   land on false points (vref at 33 V or 9,410 V in the dc bench). The benches
-   give nodesets and take their operating point from a 200 us supply ramp when
-   Newton fails (ngspice's transient operating point).
+   land on false points (vref at 33 V or 9,410 V in the dc bench), and a dc
+   sweep of the whole macro failed Newton at every point, with or without KLU,
+   rshunt and larger iteration limits. The benches give nodesets and take each
+   operating point from ngspice's transient operating point, a 20 us supply
+   ramp and 130 us of settling, when Newton fails. An operating point costs
+   about 10 s, so the trim bench reads only the codes that the production trim
+   asks for in a mismatch sample, and drift is read at seven temperatures with
+   the interior extreme refined on a parabola.
+
+Code table from a stepped transient
+   A first trim bench read the 64 codes from one transient with 12 us per
+   code. Its steps ran from -0.7 to 4.6 mV with a pattern that followed the
+   number of bits that toggled, because the trim gates' RC and the vhalf lag
+   had not settled, and the production trim rejected the part. The table is
+   now read from operating points.
