@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
 typical: setup netlists
-	@set -e; for bench in $(BENCHES); do signoff sim signoff/vref.toml $$bench --corner tt; done
+	@set -e; for bench in $(BENCHES); do signoff sim benches/all.toml $$bench --corner tt --samples 0 --out build/signoff/typical_$$bench; done
 
 test: setup
 	python3 -m pytest -q tests

@@ -55,18 +55,8 @@ to their rails, disables the monitor and the start-up, and pulls vref to vssa.
 Results
 -------
 
-The table of results, with every row of the specification and the run that
-made it, is in the README. The curves below come from the same run.
-
-.. figure:: img/vref_temperature.png
-
-   vref after trim against temperature, trim bench, nominal corners.
-
-.. figure:: img/psrr.png
-
-   Supply rejection from vdda (through 10 ohm) to vref with 5 pF, psrr bench,
-   after an in-deck trim at 5.0 V.
-
-.. figure:: img/wake.png
-
-   vref after pd falls at 5 us with the supply up, wake bench.
+The results, with every row of the specification and the run that made them,
+are in the README. The datasheet's curves (vref against temperature after
+trim, supply rejection against frequency, the wake-up transient) are drawn by
+doc/plots.py from a whole run of benches/all.toml. No such run has completed
+yet, so no curve is committed.

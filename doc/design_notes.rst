@@ -154,3 +154,42 @@ Code table from a stepped transient
    number of bits that toggled, because the trim gates' RC and the vhalf lag
    had not settled, and the production trim rejected the part. The table is
    now read from operating points.
+
+Open failures
+-------------
+
+These are met and not mended yet. Each stands in the pending list with its
+figure.
+
+Slow wake-up behind vhalf
+   vhalf lags vref by 5 to 10 us since it carries 5 pF. After the pass device
+   is released the pre-regulator sets vpre = 4.17 vhalf, so vpre dips and vref
+   settles late: 65 us at ss, -40 C and 2.7 V against 40 us (sign-off wake
+   bench, development run). At 5.5 V the dip lets vref overshoot to 1.40 to
+   1.49 V against 1.32 V. A switch that shorts the capacitor until vok rises,
+   or a slower release of the pass device, are the candidates.
+
+Pre-regulator loop that leans on its own closure
+   The loop gain read at vsense has a gain margin of 11 to 12 dB and a phase
+   margin near 55 deg, but its Nyquist plot turns twice counter-clockwise
+   around -1 (loop bench, pre_nyquist_turns = 2). With the divider path
+   broken, the path vpre, vcore, core, vref, vhalf, OTA2 is a positive loop
+   with two right-half-plane poles, and the closed divider loop holds them. The
+   macro is stable in every wake that completes, but a loop that is unstable
+   when one path saturates is a hazard during start-up. A stronger low-pass on
+   the reference input of OTA2 (20 pF on vhalf was tried and did not remove
+   the turns) or more core rejection near 100 kHz are the candidates.
+
+Trim code source in a transient operating point (bench fault, not mended)
+   The harness's code source carries a constant pwl form besides its dc
+   value. When Newton fails and ngspice falls back to its transient operating
+   point, that transient uses the pwl value, which is the deck's starting code
+   (32), and not the value set by `alter vcode dc`. Reads of other codes then
+   come back at mid code: in one ss_cold mismatch sample codes 32, 33 and 34
+   read within 1 uV of each other, and the production trim rejected the part
+   for a flat step. The affected reads are those of the dc bench at codes 0
+   and 63, the successive-approximation trim of the psrr bench, and the trim
+   bench, wherever the log shows "Transient op started" for that read. The
+   mend is a plain dc code source. It is not in this version, so the figures of
+   these benches in the results table stand as they were measured with the
+   fault.

@@ -79,8 +79,14 @@ in the results table of the README.
      - design row (pre_pm)
      - The nulling resistor stays, and a feed-forward capacitor across R3 is
        added where the margin at 2.7 V is short.
-     - loop rows at 2.7, 3.0 and 5.5 V; the sweep from 2.7 to 3.2 V at ss_cold
-       and tt is recorded in the design notes
+     - loop rows at 2.7, 3.0 and 5.5 V (the loop bench is in benches/all.toml
+       and not yet in CI). The sweep from 2.7 to 3.2 V in 0.1 V steps, run with
+       signoff sim of the loop bench on the cells and deck of commit bea1b73 outside
+       CI, reads pre_pm 55.8 to 54.5 deg and pre_gm 12.2 to 11.1 dB at tt, and
+       56.3 to 55.1 deg and 12.1 to 11.1 dB at ss_cold, falling as the supply
+       rises. Every point shows two counter-clockwise Nyquist turns (design
+       notes, open failures). A feed-forward capacitor across R3 cut the gain
+       margin and is not used.
    * - R8
      - The load is 26.4 uA at 125 C against 16.5 uA at -40 C and mobility at
        125 C is about half, so a pass device sized at ss_cold gives 0.23 to

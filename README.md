@@ -30,10 +30,28 @@ and release both loops once the reference is up.
 
 ## Results
 
-The table is signoff's own (spec/table.md) from the run named under it. A
-row that is not met is listed, with its reason, in `signoff/pending`.
+No whole sign-off run has completed yet, so signoff's own table (spec/table.md)
+is not reproduced here. The figures below were taken by reading each run log
+of the clean-clone run of .ci/run on commit db40131 (2026-12-21, 20:48 to
+21:55 on 8 cores), which was stopped during the psrr bench because the whole
+run would not have fitted CI's time. Its dc, dropout and trim benches, the
+ones that CI now runs, took about 57 minutes. Every open row is listed with
+its reason in `signoff/pending`. The mismatch figures are from 30 fixed-seed
+samples at each corner. All figures are from the schematic with estimated
+wire loads.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| vref_typ | 1.185 to 1.215 V at tt | 1.1992 V | met |
+| filter_drop | at most 0.1 V | 0.0717 (tt), 0.0530 (ss_cold), 0.0910 V (ff_hot) | met |
+| vref_spread | 1.125 to 1.275 V, 3 sigma | ff_hot 1.1953 V, sigma 7.2 mV; tt and ss_cold samples on false or start-up states | not met |
+| ota_offset | sigma at most 1.5 mV | ff_hot 0.53 mV; tt and ss_cold as above | not met |
+| dropout | at most 0.2 V at -40 and 125 C | 3 to 9 mV at four points; tt -40 C 0.276 V and ff_hot -40 C -1.99 V on false states | not met |
+| trim_error, vpre, drift | 3 mV, 2.45 to 2.55 V, 50 ppm/C | ff_hot 0.69 mV, 2.4985 V, 21.5 ppm/C; tt and ss_cold runs failed | not met |
+| trim_error_mismatch | at most 3 mV in every sample | 34 of 90 samples trimmed (worst 1.18 mV), 50 rejected for a flat step, 6 failed | not met |
+| trim_span, trim_step_min, trim_step_max | 70 mV, 0.5 mV, 4 mV | ff_hot table holds a false read (steps of -46.6 and 46.6 mV) | not met |
+| psrr, ripple, loop, wake, ramp, iq, pd rows | | benches kept out of CI (benches/all.toml) | pending |
+| model, logic and flow rows | | not built | pending |
 
 ## Ports
 
@@ -73,11 +91,14 @@ line is SIGNOFF OPEN, with the open rows listed from `signoff/pending`.
 
 Two commands cover a fresh machine:
 
-    make typical    # builds the netlists and runs every bench at the typical corner
-    make check      # what CI runs: the pytest suite, then signoff run on each configuration
+    make typical    # builds the netlists and runs every bench at the typical corner, nominal
+    make check      # what CI runs: the pytest suite, then signoff run on each configuration in signoff/
 
-`make check` is the test command that `.ci/run` calls. Both set up a virtual
-environment in `build/venv` with the project's Python package, which holds
+`make check` is the test command that `.ci/run` calls. `signoff/vref.toml`
+holds the benches that CI runs (dc, dropout, trim); `benches/all.toml` adds
+the psrr, ripple, loop, wake, ramp, iq and pd benches, which `make typical`
+runs and which stay out of CI until a whole run fits its time. Both commands
+set up a virtual environment in `build/venv` with the project's Python package, which holds
 the production trim (`vref-trim`), the trim bench and the bench measurements.
 
 ## Production trim
