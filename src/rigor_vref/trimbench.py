@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, box_drift_ppm, read_wrdata
+from .measure import MeasureError, box_drift_ppm
 from .trim import (CODES, MID_CODE, SLOPE_SPAN, TARGET_V, TableTester, TrimError, TrimReject,
                    trim, write_table)
 
