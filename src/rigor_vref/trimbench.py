@@ -137,8 +137,9 @@ class NgspiceTester(TableTester):
                                          f"reads{self.sessions}"))
 
     def read(self, code):
-        # TableTester.read refuses a code that does not exist
-        if isinstance(code, int) and code not in self.table:
+        if not isinstance(code, int) or not 0 <= code < CODES:
+            raise TrimError(f"code {code!r} does not exist (0 to {CODES - 1})")
+        if code not in self.table:
             self.fetch([code - 1, code, code + 1])
         return super().read(code)
 
