@@ -5,12 +5,17 @@ rigor-vref dc operating point at codes 32, 0 and 63
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 vsup vsrc 0 {vdd}
 vpd pd_src 0 0
+.options reltol=1e-5
 
 .control
-* newton from the nodesets often fails on the xhigh_po model, and then the
-* operating point comes from a 20 us supply ramp and 130 us of settling
-optran 1 0 0 500n 150u 20u
+* newton only: a failed operating point stops the run with no figure
+set strict_errorhandling
+optran 1 0 0 0 1u 0
+set filetype=ascii
+alterparam nodeset_temp = $temp
+reset
 op
+write op_32.raw
 let vref_v = v(vref)
 let vos_mv = 1e3*(v(xdut.xmacro.na)-v(xdut.xmacro.nb))
 let drop = v(xdut.vpre)-v(xdut.xmacro.vcore)
@@ -18,13 +23,17 @@ echo "vref_v = $&vref_v"
 echo "vos_mv = $&vos_mv"
 set drop_mid = $&drop
 
-alter vcode dc = 0
+alterparam code = 0
+reset
 op
+write op_0.raw
 let drop = v(xdut.vpre)-v(xdut.xmacro.vcore)
 set drop_low = $&drop
 
-alter vcode dc = 63
+alterparam code = 63
+reset
 op
+write op_63.raw
 let drop = v(xdut.vpre)-v(xdut.xmacro.vcore)
 set drop_high = $&drop
 
@@ -33,6 +42,8 @@ let drops[0] = $drop_low
 let drops[1] = $drop_mid
 let drops[2] = $drop_high
 let drop_v = vecmax(drops)
+echo "drop_low_v = $drop_low"
+echo "drop_high_v = $drop_high"
 echo "drop_v = $&drop_v"
 .endc
 .end

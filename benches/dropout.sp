@@ -7,16 +7,26 @@ xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 * and stops above the lockout of the supply monitor
 vsup vsrc 0 pwl(0 {vdd} 150u {vdd} 2.15m 2.35)
 vpd pd_src 0 0
-.save v(vdda) v(xdut.vpre)
+.options reltol=1e-5
+.save v(vdda) v(xdut.vpre) v(vref)
 
 .control
-optran 1 0 0 500n 150u 20u
+set strict_errorhandling
+optran 1 0 0 0 1u 0
+set filetype=ascii
+alterparam nodeset_temp = $temp
+reset
+op
+write op_start.raw
 tran 1u 2.15m
+set wr_singlescale
+set wr_vecnames
+wrdata tran_dropout.txt v(vdda) v(xdut.vpre) v(vref)
 meas tran regulated find v(xdut.vpre) at=145u
 let edge = 0.99*regulated
 let headroom = v(vdda)-v(xdut.vpre)
-meas tran dropout_v find headroom when v(xdut.vpre)=$&edge fall=1
+meas tran headroom_at_edge find headroom when v(xdut.vpre)=$&edge fall=1
 echo "vpre_reg_v = $&regulated"
-echo "dropout_v = $&dropout_v"
+echo "dropout_v = $&headroom_at_edge"
 .endc
 .end

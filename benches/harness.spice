@@ -5,8 +5,9 @@
 vdvdd dvdd_src 0 {dvdd}
 rdvdd dvdd_src dvdd 10
 
-* the tester's trim code as a voltage, so a dc sweep can step through the codes
-vcode code 0 dc {code} pwl(0 {code} 1 {code})
+* the tester's trim code as a voltage; a plain dc source, because a transient form
+* would override a code set by alter
+vcode code 0 dc {code}
 bcode code_int 0 v=floor(v(code)+0.5)
 btrim0 trim0_src 0 v={dvdd}*(v(code_int)-2*floor(v(code_int)/2))
 btrim1 trim1_src 0 v={dvdd}*(floor(v(code_int)/2)-2*floor(v(code_int)/4))

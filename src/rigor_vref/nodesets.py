@@ -1,0 +1,318 @@
+"""Nodesets of the whole macro, so that newton reaches every operating point.
+
+`walk` runs as a command bench at one corner: operating points by newton,
+each started from a neighbour already solved, over temperature and supply at
+mid code, then at other codes. `fit` turns the three corners' walks into
+benches/nodeset.spice and benches/nodeset_macro.spice, whose nodesets are
+polynomials of temperature, supply, the kit's process shift and the trim bits.
+"""
+
+import argparse
+import itertools
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .spice import ROOT, SpiceError, check_physical, read_raw, retarget_header, run_ngspice
+
+WALK_FOLDER = ROOT / "build" / "nodesets"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+# the kit's threshold shift of nfet_g5v0d10v5 is 0 at tt, +20 mV at ss and -20 mV at ff
+PROCESS_PARAM = "sw_vth0_sky130_fd_pr__nfet_g5v0d10v5"
+PROCESS_STEP = 0.02
+PROCESS_SHIFT = {"tt": 0.0, "ss": 1.0, "ff": -1.0}
+
+TEMPS_UP = [35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0]
+TEMPS_DOWN = [20.0, 5.0, -10.0, -25.0, -40.0]
+SUPPLIES_DOWN = [4.5, 4.0, 3.5, 3.0, 2.7]
+SUPPLIES_UP = [5.5]
+CODE_TEMPS = (-40.0, 27.0, 125.0)
+CODE_SUPPLIES = (2.7, 4.0, 5.5)
+CODES = [0, 1, 2, 4, 8, 16, 31, 33, 48, 63]
+# smallest steps that a failed step may be split into
+MIN_STEP = {"temp": 0.5, "supply": 0.03}
+
+# first point of every walk, near the regulating state at 27 C and 5.0 V
+SEED = {"vref": 1.2, "xdut.vtop": 1.215, "xdut.vpre": 2.5, "xdut.xmacro.vcore": 2.42,
+        "xdut.xmacro.na": 0.73, "xdut.xmacro.nb": 0.73, "xdut.xmacro.vhalf": 0.6,
+        "xdut.xmacro.gb": 1.4, "xdut.xmacro.ga": 3.7, "xdut.xmacro.ipre": 3.8,
+        "xdut.xmacro.pdi": 0.0, "xdut.xmacro.pdbi": 5.0}
+
+CIRCUIT = """
+.include {root}/spice/vref_top.spice
+.include {root}/benches/harness.spice
+xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
+vsup vsrc 0 {{vdd}}
+vpd pd_src 0 0
+.param code={code}
+.options reltol=1e-5
+"""
+
+# a fitted nodeset is dropped below this size; coefficients below it are left out
+COEFFICIENT_FLOOR_V = 0.5e-3
+
+
+def code_node(name):
+    """Nodes that follow the trim bits: the ladder, the level shifters and their outputs."""
+    return ".xtrim." in name or ".xls" in name or re.fullmatch(r"xdut\.xmacro\.[st]\d", name) is not None
+
+
+def macro_node(name):
+    return name in ("vref", "vok") or name.startswith("xdut.")
+
+
+class Walker:
+    def __init__(self, folder, header, netlist, jobs):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.jobs = jobs
+        self.count = itertools.count(1)
+
+    def solve(self, temp, supply, code, nodesets):
+        """Newton from the given nodesets; every node voltage of the macro, or None."""
+        tag = f"op_{temp:g}_{supply:g}_{code}_{next(self.count)}"
+        folder = self.folder / "walk"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = ["rigor-vref nodeset walk", retarget_header(self.header, temp, supply),
+                 f".include {self.netlist}", CIRCUIT.format(root=ROOT, code=code)]
+        lines += [f".nodeset v({name})={value:.6f}" for name, value in nodesets.items()]
+        lines += [".control", "set strict_errorhandling", "optran 1 0 0 0 1u 0", "op",
+                  "set filetype=ascii", f"write {tag}.raw", ".endc", ".end", ""]
+        deck = folder / f"{tag}.sp"
+        deck.write_text("\n".join(lines))
+        try:
+            run_ngspice(deck, folder / f"{tag}.log")
+            voltages = {name: value for name, value in read_raw(folder / f"{tag}.raw").items()
+                        if macro_node(name)}
+            check_physical(voltages, supply)
+        except SpiceError:
+            return None
+        finally:
+            (folder / f"{tag}.raw").unlink(missing_ok=True)
+        deck.unlink()
+        (folder / f"{tag}.log").unlink(missing_ok=True)
+        return voltages
+
+    def chain(self, start, steps, axis):
+        """Step from a solved point through the targets, halving a step that fails."""
+        (temp, supply, code), solution = start
+        reached, history, failed = [], [(temp if axis == "temp" else supply, solution)], []
+        for target in steps:
+            pending = [target]
+            while pending:
+                value = pending[-1]
+                guess = self.predict(history, value, axis)
+                point = (value, supply, code) if axis == "temp" else (temp, value, code)
+                result = self.solve(*point, guess)
+                if result is not None:
+                    history.append((value, result))
+                    pending.pop()
+                    if value == target:
+                        reached.append((point, result))
+                    continue
+                middle = round(0.5 * (history[-1][0] + value), 4)
+                if abs(middle - history[-1][0]) < MIN_STEP[axis]:
+                    failed.append(point)
+                    return reached, failed
+                pending.append(middle)
+        return reached, failed
+
+    @staticmethod
+    def predict(history, value, axis):
+        """The last solution, with the nodes that ride on the supply moved along with it."""
+        last_value, last = history[-1]
+        guess = {name: volts for name, volts in last.items() if not code_node(name)}
+        if axis != "supply":
+            return guess
+        if len(history) >= 2:
+            before_value, before = history[-2]
+            share = (value - last_value) / (last_value - before_value)
+            return {name: volts + share * (volts - before[name]) for name, volts in guess.items()}
+        shift = value - last_value
+        return {name: volts + shift if volts > 3.0 else volts for name, volts in guess.items()}
+
+    def walk(self):
+        points, failed = {}, []
+        start = self.solve(27.0, 5.0, 32, SEED)
+        if start is None:
+            raise SpiceError("newton failed at 27 C and 5.0 V from the seed nodesets")
+        points[(27.0, 5.0, 32)] = start
+
+        with ThreadPoolExecutor(self.jobs) as pool:
+            first = ((27.0, 5.0, 32), start)
+            for reached, missed in pool.map(lambda steps: self.chain(first, steps, "temp"),
+                                            [TEMPS_UP, TEMPS_DOWN]):
+                points.update(reached)
+                failed += missed
+
+            starts = [(point, solution) for point, solution in points.items()]
+            tasks = [(begin, steps) for begin in starts for steps in (SUPPLIES_DOWN, SUPPLIES_UP)]
+            for reached, missed in pool.map(lambda task: self.chain(task[0], task[1], "supply"), tasks):
+                points.update(reached)
+                failed += missed
+
+            # other codes, from the mid-code point with the code nodes left free
+            tasks = [((temp, supply, code), points[(temp, supply, 32)])
+                     for temp in CODE_TEMPS for supply in CODE_SUPPLIES for code in CODES
+                     if (temp, supply, 32) in points]
+            results = pool.map(lambda task: self.solve(*task[0], {name: volts for name, volts in task[1].items()
+                                                                  if not code_node(name)}), tasks)
+            for (point, _), result in zip(tasks, results):
+                if result is None:
+                    failed.append(point)
+                else:
+                    points[point] = result
+        return points, failed
+
+
+def features(shift, temp, supply, code):
+    """The fit's terms: a cubic surface in temperature and supply for each process, and the trim bits."""
+    t = (temp - 42.5) / 82.5
+    u = (supply - 4.1) / 1.4
+    surface = [1.0, t, t * t, t ** 3, u, u * u, u ** 3, t * u, t * t * u, t * u * u]
+    bits = [float((code >> bit) & 1) for bit in range(6)]
+    terms = surface + [shift * x for x in surface] + [shift * shift * x for x in surface]
+    for factor in (1.0, t, u, shift, shift * shift, u * u):
+        terms += [factor * bit for bit in bits]
+    return terms
+
+
+# the same terms as ngspice parameters of the deck
+FEATURE_PARAMS = """.param nodeset_temp=27
+.param ns_t={(nodeset_temp-42.5)/82.5} ns_u={(vdd-4.1)/1.4} ns_p={%s/%g}
+.param ns_b0={floor(code)-2*floor(code/2)} ns_b1={floor(code/2)-2*floor(code/4)}
+.param ns_b2={floor(code/4)-2*floor(code/8)} ns_b3={floor(code/8)-2*floor(code/16)}
+.param ns_b4={floor(code/16)-2*floor(code/32)} ns_b5={floor(code/32)-2*floor(code/64)}
+""" % (PROCESS_PARAM, PROCESS_STEP)
+
+
+def feature_expressions():
+    surface = ["1", "ns_t", "ns_t*ns_t", "ns_t*ns_t*ns_t", "ns_u", "ns_u*ns_u", "ns_u*ns_u*ns_u",
+               "ns_t*ns_u", "ns_t*ns_t*ns_u", "ns_t*ns_u*ns_u"]
+    bits = [f"ns_b{bit}" for bit in range(6)]
+
+    def times(factor, term):
+        return term if factor == "1" else factor if term == "1" else f"{factor}*{term}"
+
+    terms = surface + [times("ns_p", x) for x in surface] + [times("ns_p*ns_p", x) for x in surface]
+    for factor in ("1", "ns_t", "ns_u", "ns_p", "ns_p*ns_p", "ns_u*ns_u"):
+        terms += [times(factor, bit) for bit in bits]
+    return terms
+
+
+def fit(walks):
+    """Least-squares coefficients for every node seen in every walk; returns nodes, coefficients, worst error."""
+    rows, solutions = [], []
+    for walk in walks:
+        for temp, supply, code, voltages in walk["points"]:
+            rows.append(features(walk["shift"], temp, supply, code))
+            solutions.append(voltages)
+    nodes = sorted(set.intersection(*(set(voltages) for voltages in solutions)))
+    matrix = np.array(rows)
+    targets = np.array([[voltages[node] for node in nodes] for voltages in solutions])
+    coefficients, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
+    worst = np.abs(targets - matrix @ coefficients).max(axis=0)
+    # terms that move a node by less than the floor anywhere in the data are left out
+    reach = np.abs(matrix).max(axis=0)[:, None] * np.abs(coefficients)
+    coefficients[reach < COEFFICIENT_FLOOR_V] = 0.0
+    return nodes, coefficients, worst
+
+
+def nodeset_lines(nodes, coefficients, rename):
+    expressions = feature_expressions()
+    lines = []
+    for index, node in enumerate(nodes):
+        terms = []
+        for expression, value in zip(expressions, coefficients[:, index]):
+            if value != 0.0:
+                terms.append(f"{value:.4g}" if expression == "1" else f"{value:.4g}*{expression}")
+        body = "+".join(terms).replace("+-", "-") or "0"
+        for name in rename(node):
+            lines.append(f".nodeset v({name})={{{body}}}")
+    return lines
+
+
+def macro_names(node):
+    """The same node in the loop bench, where the macro is instantiated bare with its loops broken."""
+    if node == "xdut.vtop":
+        return ["core_x", "core_y"]
+    if node == "xdut.vpre":
+        return ["pre_x", "pre_y"]
+    if node.startswith("xdut.xmacro."):
+        return ["xdut." + node[len("xdut.xmacro."):]]
+    return [node]
+
+
+def write_nodesets(walks, folder):
+    nodes, coefficients, worst = fit(walks)
+    generated = ("* generated by `python3 -m rigor_vref.nodesets fit` from the walks of "
+                 + ", ".join(walk["corner"] for walk in walks) + "; do not edit\n")
+    for name, rename in (("nodeset.spice", lambda node: [node]), ("nodeset_macro.spice", macro_names)):
+        text = generated + FEATURE_PARAMS + "\n".join(nodeset_lines(nodes, coefficients, rename)) + "\n"
+        (Path(folder) / name).write_text(text)
+    return nodes, worst
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set: run this through signoff")
+    return value
+
+
+def main_walk(args):
+    corner = environment("SIGNOFF_CORNER")
+    process = environment("SIGNOFF_PROCESS")
+    if process not in PROCESS_SHIFT:
+        raise SpiceError(f"process {process} has no shift in the fit (tt, ss, ff)")
+    walker = Walker(environment("SIGNOFF_DIR"), Path(environment("SIGNOFF_HEADER")).read_text(),
+                    environment("SIGNOFF_NETLIST"), args.jobs)
+    points, failed = walker.walk()
+    WALK_FOLDER.mkdir(parents=True, exist_ok=True)
+    record = {"corner": corner, "process": process, "shift": PROCESS_SHIFT[process],
+              "points": [[temp, supply, code, voltages] for (temp, supply, code), voltages in sorted(points.items())],
+              "failed": sorted(failed)}
+    (WALK_FOLDER / f"{corner}.json").write_text(json.dumps(record))
+    print(f"points = {len(points)}")
+    print(f"failed = {len(failed)}")
+    return 0
+
+
+def main_fit(args):
+    walks = []
+    for corner in CORNERS:
+        path = WALK_FOLDER / f"{corner}.json"
+        try:
+            walk = json.loads(path.read_text())
+            if walk.get("corner") != corner or not walk.get("points"):
+                raise ValueError("no points of this corner")
+        except (OSError, ValueError) as error:
+            raise SpiceError(f"{path}: no usable walk ({error}); run `make nodesets`") from None
+        walks.append(walk)
+    nodes, worst = write_nodesets(walks, args.out)
+    print(f"{len(nodes)} nodes; fit error median {np.median(worst) * 1e3:.2f} mV, worst {worst.max() * 1e3:.1f} mV"
+          f" at {nodes[int(np.argmax(worst))]}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rigor_vref.nodesets")
+    commands = parser.add_subparsers(dest="command", required=True)
+    walk = commands.add_parser("walk", help="walk one corner (a signoff command bench)")
+    walk.add_argument("--jobs", type=int, default=2)
+    fitting = commands.add_parser("fit", help="fit the walks into the benches' nodeset files")
+    fitting.add_argument("--out", default=str(ROOT / "benches"))
+    args = parser.parse_args(argv)
+    try:
+        return main_walk(args) if args.command == "walk" else main_fit(args)
+    except SpiceError as error:
+        print(f"nodesets: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
