@@ -6,6 +6,7 @@ xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok
 + core_x core_y pre_x pre_y vref_macro
 vsup vsrc 0 {vdd}
 vpd pd_src 0 0
+.options reltol=1e-5
 
 * tian probes, one in each loop, both idle at dc
 vi_core core_x core_y dc 0 ac 0
@@ -14,12 +15,15 @@ vi_pre pre_x pre_y dc 0 ac 0
 ii_pre 0 pre_x dc 0 ac 0
 
 .control
-* newton from the nodesets often fails on the xhigh_po model, and then the
-* operating point comes from a 20 us supply ramp and 130 us of settling
-optran 1 0 0 500n 150u 20u
+set strict_errorhandling
+optran 1 0 0 0 1u 0
+set filetype=ascii
+alterparam nodeset_temp = $temp
+reset
+op
+write op_start.raw
 set wr_singlescale
 set wr_vecnames
-op
 alter vi_core ac = 1
 ac dec 20 1 10g
 wrdata core_voltage.txt v(core_x) i(vi_core)

@@ -3,21 +3,27 @@ rigor-vref supply rejection, trimmed part
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
-vsup vsrc 0 dc {vdd} ac 1
+.param supply={vdd}
+vsup vsrc 0 dc {supply} ac 1
 vpd pd_src 0 0
-.csparam supply={vdd}
+.options reltol=1e-5
+.csparam corner_supply={vdd}
 
 .control
-* newton from the nodesets often fails on the xhigh_po model, and then the
-* operating point comes from a 20 us supply ramp and 130 us of settling
-optran 1 0 0 500n 150u 20u
+set strict_errorhandling
+optran 1 0 0 0 1u 0
+set filetype=ascii
+alterparam nodeset_temp = $temp
+
 * successive-approximation trim at 5.0 V: leaves vref within one step below 1.200 V
-alter vsup dc = 5.0
+alterparam supply = 5.0
+alterparam nodeset_vdd = 5.0
 let trial = 0
 let weight = 32
 while weight >= 1
   let trial = trial + weight
-  alter vcode dc = $&trial
+  alterparam code = $&trial
+  reset
   op
   let vr = v(vref)
   if vr > 1.2
@@ -25,9 +31,13 @@ while weight >= 1
   end
   let weight = weight / 2
 end
-alter vcode dc = $&trial
-alter vsup dc = $&supply
+
+alterparam code = $&trial
+alterparam supply = $&corner_supply
+alterparam nodeset_vdd = $&corner_supply
+reset
 op
+write op_trimmed.raw
 let trimmed = v(vref)
 echo "trim_code = $&trial"
 echo "vref_trimmed_v = $&trimmed"

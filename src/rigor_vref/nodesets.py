@@ -182,8 +182,8 @@ def features(shift, temp, supply, code):
 
 
 # the same terms as ngspice parameters of the deck
-FEATURE_PARAMS = """.param nodeset_temp=27
-.param ns_t={(nodeset_temp-42.5)/82.5} ns_u={(vdd-4.1)/1.4} ns_p={%s/%g}
+FEATURE_PARAMS = """.param nodeset_temp=27 nodeset_vdd={vdd}
+.param ns_t={(nodeset_temp-42.5)/82.5} ns_u={(nodeset_vdd-4.1)/1.4} ns_p={%s/%g}
 .param ns_b0={floor(code)-2*floor(code/2)} ns_b1={floor(code/2)-2*floor(code/4)}
 .param ns_b2={floor(code/4)-2*floor(code/8)} ns_b3={floor(code/8)-2*floor(code/16)}
 .param ns_b4={floor(code/16)-2*floor(code/32)} ns_b5={floor(code/32)-2*floor(code/64)}

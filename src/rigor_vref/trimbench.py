@@ -9,44 +9,28 @@ a grid of temperatures.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .measure import MeasureError, box_drift_ppm
+from .spice import ROOT, SpiceError, check_physical, read_raw, retarget_header, run_ngspice
 from .trim import (CODES, MID_CODE, SLOPE_SPAN, TARGET_V, TableTester, TrimError, TrimReject,
                    trim, write_table)
 
-ROOT = Path(__file__).resolve().parents[2]
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 5.0
 VPRE_V = 2.5
 # reads of the trim code in the two sessions must agree to this, or the mismatch differs
 SAME_SAMPLE_V = 0.3e-3
-# seven temperatures, with an interior extreme refined on a parabola
-DRIFT_TEMPS = [-40.0, -12.5, 15.0, 42.5, 70.0, 97.5, 125.0]
-# an operating point that newton cannot reach comes from a supply ramp instead
-OPTRAN = "optran 1 0 0 500n 150u 20u"
-
-
-class BenchError(Exception):
-    """A simulation that failed or printed something unexpected."""
+# the box method's grid, with an interior extreme refined on a parabola
+DRIFT_TEMPS = [-40.0 + 15.0 * step for step in range(12)]
 
 
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
+        raise SpiceError(f"{name} is not set: run this bench through signoff")
     return value
-
-
-def retarget_header(text, temp, supply):
-    """The corner's header with its temperature and supply replaced."""
-    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
-    text, supplies = re.subn(r"(?m)^\.param\s+vdd=\S+\s*$", f".param vdd={supply:g}", text)
-    if temps != 1 or supplies != 1:
-        raise BenchError("header must hold exactly one .temp line and one .param vdd line")
-    return text
 
 
 CIRCUIT = """
@@ -54,34 +38,64 @@ CIRCUIT = """
 .include {root}/benches/harness.spice
 .include {root}/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
-vsup vsrc 0 {{vdd}}
+.param supply={{vdd}}
+vsup vsrc 0 {{supply}}
 vpd pd_src 0 0
 .options reltol=1e-6
 """
 
+# newton only: a failed operating point stops ngspice with no figure
+PREAMBLE = ["set strict_errorhandling", "optran 1 0 0 0 1u 0", "set filetype=ascii",
+            "alterparam nodeset_temp = $temp"]
 
-def deck(header, netlist, control, code=None):
+
+def deck(header, netlist, control):
     lines = ["rigor-vref trim bench", header, f".include {netlist}", CIRCUIT.format(root=ROOT)]
-    if code is not None:
-        lines.append(f".param code={code}")
-    lines += [".control", OPTRAN, control, ".endc", ".end", ""]
+    lines += [".control"] + PREAMBLE + [control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_ngspice(path, log):
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {log}")
-    # a newton attempt that overflows is recovered by the transient operating
-    # point, so only an analysis that ngspice gave up on fails the bench
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"could not be simulated|op failed|timestep too small|no such vector|"
-                     r"incomplete or empty netlist|unknown subckt|unable to find",
-                     line, re.IGNORECASE):
-            raise BenchError(f"ngspice failed on {path.name}: {line.strip()}, see {log}")
-    return result.stdout
+class Session:
+    """One ngspice session of operating points; each is written out and checked for a false state."""
+
+    def __init__(self):
+        self.lines = []
+        self.points = []
+
+    def op(self, code=None, supply=None, temp=None):
+        if code is not None:
+            self.lines.append(f"alterparam code = {code}")
+        if supply is not None:
+            self.lines += [f"alterparam supply = {supply:g}", f"alterparam nodeset_vdd = {supply:g}"]
+        if temp is not None:
+            self.lines.append(f"alterparam nodeset_temp = {temp:g}")
+        self.lines.append("reset")
+        if temp is not None:
+            self.lines.append(f"option temp = {temp:g}")
+        self.points.append(supply)
+        self.lines += ["op", f"write op_{len(self.points)}.raw"]
+
+    def read(self, name, expression, offset):
+        # ngspice echoes six digits, so the read is printed in uV from an offset
+        self.lines += [f"let dv = ({expression}-{offset:g})*1e6", f'echo "read {name} = $&dv"']
+
+    def run(self, folder, header, netlist, tag, supply, names):
+        path = folder / f"{tag}.sp"
+        path.write_text(deck(header, netlist, "\n".join(self.lines)))
+        output = run_ngspice(path, folder / f"{tag}.log")
+        reads = parse_reads(output, names)
+        current = supply
+        for index, point_supply in enumerate(self.points, start=1):
+            current = point_supply if point_supply is not None else current
+            raw = path.parent / f"op_{index}.raw"
+            voltages = {name: value for name, value in read_raw(raw).items()
+                        if name in ("vdda", "vref", "vok") or name.startswith("xdut.")}
+            try:
+                check_physical(voltages, current)
+            except SpiceError as error:
+                raise SpiceError(f"{tag} operating point {index}: {error}") from None
+            raw.unlink()
+        return reads
 
 
 def parse_reads(text, names):
@@ -93,16 +107,11 @@ def parse_reads(text, names):
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise BenchError(f"unparsed read: {line.strip()}") from None
+                raise SpiceError(f"unparsed read: {line.strip()}") from None
     missing = [name for name in names if name not in found]
     if missing:
-        raise BenchError(f"ngspice printed no read for {', '.join(missing[:5])}")
+        raise SpiceError(f"ngspice printed no read for {', '.join(missing[:5])}")
     return found
-
-
-def echo_read(name, expression, offset):
-    # ngspice echoes six digits, so the read is printed in uV from an offset
-    return [f"let dv = ({expression}-{offset:g})*1e6", f'echo "read {name} = $&dv"']
 
 
 def value_of(reads, name, offset):
@@ -111,12 +120,12 @@ def value_of(reads, name, offset):
 
 def read_codes(folder, header, netlist, codes, tag):
     """vref at each code, one operating point each, at the trim conditions."""
-    lines = []
+    session = Session()
     for code in codes:
-        lines += [f"alter vcode dc = {code}", "op"] + echo_read(f"code{code}", "v(vref)", TARGET_V)
-    path = folder / f"{tag}.sp"
-    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, "\n".join(lines)))
-    reads = parse_reads(run_ngspice(path, folder / f"{tag}.log"), [f"code{code}" for code in codes])
+        session.op(code=code)
+        session.read(f"code{code}", "v(vref)", TARGET_V)
+    header = retarget_header(header, TRIM_TEMP, TRIM_SUPPLY)
+    reads = session.run(folder, header, netlist, tag, TRIM_SUPPLY, [f"code{code}" for code in codes])
     return {code: value_of(reads, f"code{code}", TARGET_V) for code in codes}
 
 
@@ -145,15 +154,18 @@ class NgspiceTester(TableTester):
 
 
 def verify(folder, header, netlist, code, supply):
-    lines = [f"alter vcode dc = {code}", "op"] + echo_read("trim_read", "v(vref)", TARGET_V)
-    lines += [f"alter vsup dc = {supply:g}", "op"]
-    lines += echo_read("vref", "v(vref)", TARGET_V) + echo_read("vpre", "v(xdut.vpre)", VPRE_V)
+    session = Session()
+    session.op(code=code)
+    session.read("trim_read", "v(vref)", TARGET_V)
+    session.op(supply=supply)
+    session.read("vref", "v(vref)", TARGET_V)
+    session.read("vpre", "v(xdut.vpre)", VPRE_V)
     for index, temp in enumerate(DRIFT_TEMPS):
-        lines += [f"option temp={temp:g}", "op"] + echo_read(f"temp{index}", "v(vref)", TARGET_V)
-    path = folder / "verify.sp"
-    path.write_text(deck(retarget_header(header, TRIM_TEMP, TRIM_SUPPLY), netlist, "\n".join(lines)))
+        session.op(temp=temp)
+        session.read(f"temp{index}", "v(vref)", TARGET_V)
     names = ["trim_read", "vref", "vpre"] + [f"temp{index}" for index in range(len(DRIFT_TEMPS))]
-    found = parse_reads(run_ngspice(path, folder / "verify.log"), names)
+    header = retarget_header(header, TRIM_TEMP, TRIM_SUPPLY)
+    found = session.run(folder, header, netlist, "verify", TRIM_SUPPLY, names)
     reads = {name: value_of(found, name, VPRE_V if name == "vpre" else TARGET_V) for name in names}
     sweep = [reads[f"temp{index}"] for index in range(len(DRIFT_TEMPS))]
     return reads, sweep
@@ -184,12 +196,12 @@ def main():
         result = trim(tester, target=TARGET_V)
         reads, sweep = verify(folder, header, netlist, result.code, supply)
         if abs(reads["trim_read"] - result.vref_v) > SAME_SAMPLE_V:
-            raise BenchError("the verify session reads another vref at the trim point:"
+            raise SpiceError("the verify session reads another vref at the trim point:"
                              f" {reads['trim_read']:.6f} V against {result.vref_v:.6f} V")
         drift = box_drift_ppm(DRIFT_TEMPS, sweep, nominal=reads["vref"], refine=True)
         (folder / "drift.csv").write_text("temp_c,vref_v\n" + "".join(
             f"{temp:g},{value:.9f}\n" for temp, value in zip(DRIFT_TEMPS, sweep)))
-    except (BenchError, MeasureError, TrimError, OSError, ValueError) as error:
+    except (SpiceError, MeasureError, TrimError, OSError, ValueError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 2
     except TrimReject as reject:
