@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists typical check test signoff clean
+.PHONY: all setup netlists nodesets typical check test signoff clean
 
 all: netlists
 
@@ -24,8 +24,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o $(@D) -N $(@F) $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
+# every bench runs, and the misses are listed at the end
 typical: setup netlists
-	@set -e; for bench in $(BENCHES); do signoff sim benches/all.toml $$bench --corner tt --samples 0 --out build/signoff/typical_$$bench; done
+	@missed=""; for bench in $(BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim signoff/vref.toml $$bench --corner tt --samples 0 --out build/signoff/typical_$$bench \
+	    || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "benches with a missed row or a failed run:$$missed"; exit 1; fi
+
+# regenerate benches/nodeset*.spice after a change to the circuit
+nodesets: setup netlists
+	@set -e; pids=""; for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/nodesets.toml walk --corner $$corner --samples 0 --out build/signoff/walk_$$corner & \
+	  pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid; done
+	python3 -m rigor_vref.nodesets fit
 
 test: setup
 	python3 -m pytest -q tests

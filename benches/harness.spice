@@ -26,5 +26,6 @@ rpd pd_src pd 1k
 rsup vsrc vdda 10
 
 * next stage: adc reference input and a logic gate on vok
-cload vref 0 5p
+.param cload=5p
+cload vref 0 {cload}
 cvok vok 0 5f
