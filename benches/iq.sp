@@ -1,18 +1,54 @@
 rigor-vref active supply current
 .include $ROOT/spice/vref_top.spice
 .include $ROOT/benches/harness.spice
-.include $ROOT/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
-* read from a transient, because a failed operating point would leave a latch
-* undecided
+.param release=5u
+.param record=200u
+.param window=50u
+.param step=100n
 vsup vsrc 0 {vdd}
-vpd pd_src 0 0
+vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
+.option method=gear
+.csparam supply={vdd}
+.csparam logic_supply={dvdd}
+.csparam window_start={release+record-window}
+.csparam stop_time={release+record}
+.csparam max_step={step}
+.save v(vref) v(vok) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore) i(vsup) i(vdvdd)
 
 .control
-optran 1 0 0 500n 150u 20u
-tran 500n 200u
-meas tran ianalog avg i(vsup) from=150u to=200u
-meas tran ilogic avg i(vdvdd) from=150u to=200u
+set strict_errorhandling
+* the current is read from a wake-up, because an operating point that fails can leave a latch
+* undecided
+* newton from zero meets a singular matrix in power-down at 27 C and below, so gmin and source
+* stepping may follow it; ngspice's transient op stays off, and a failed op stops the run
+optran 1 1 1 0 1u 0
+tran $&max_step $&stop_time 0 $&max_step
+
+* no figure from a false state
+foreach node v(vref) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore)
+  let high = vecmax($node)
+  let low = vecmin($node)
+  if high > supply + 0.3 | low < -0.3
+    echo "Error: $node reads $&low to $&high V, outside -0.3 V to vdda + 0.3 V: the run passed through a false state"
+    quit 1
+  end
+end
+let high = vecmax(v(vok))
+if high > logic_supply + 0.3
+  echo "Error: vok reads up to $&high V, above dvdd + 0.3 V: the run passed through a false state"
+  quit 1
+end
+
+* no figure before vref has settled
+meas tran vref_moves pp v(vref) from=$&window_start to=$&stop_time
+if vref_moves > 0.3e-3
+  echo "Error: vref still moves by $&vref_moves V while the current is read"
+  quit 1
+end
+
+meas tran ianalog avg i(vsup) from=$&window_start to=$&stop_time
+meas tran ilogic avg i(vdvdd) from=$&window_start to=$&stop_time
 let active_ua = -1e6*(ianalog+ilogic)
 echo "active_ua = $&active_ua"
 .endc

@@ -4,29 +4,47 @@ rigor-vref supply ripple transients
 .include $ROOT/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param amplitude=0.05 tone=100
-* the trough sits at the corner's supply
+* the trough sits at the corner's supply with zero slope, so each tone starts from the operating point
 vsup vsrc 0 dc {vdd} sin({vdd+amplitude} {amplitude} {tone} 0 0 -90)
 vpd pd_src 0 0
 .options reltol=1e-6 vntol=1e-9
-.save v(vsrc) v(vref)
 
 .control
-* newton from the nodesets often fails on the xhigh_po model, and then the
-* operating point comes from a 20 us supply ramp and 130 us of settling
-optran 1 0 0 500n 150u 20u
+* newton only: a failed operating point stops the run with no figure
+set strict_errorhandling
+optran 1 0 0 0 1u 0
+set filetype=ascii
 set wr_singlescale
 set wr_vecnames
-alterparam amplitude=0
+alterparam nodeset_temp = $temp
 reset
-tran 20u 30m
-wrdata ripple_floor.txt v(vsrc) v(vref)
-alterparam amplitude=0.05
+op
+write op_start.raw
+
+* reset drops the save list, so it follows every reset below
+
+* floor: no ripple, the 100 hz window and step
+alterparam amplitude = 0
 reset
-tran 20u 30m
-wrdata ripple_100hz.txt v(vsrc) v(vref)
-alterparam tone=1e6
+save v(vsrc) v(vdda) v(vref)
+op
+tran 100u 20m 0 100u
+wrdata tran_floor.txt v(vsrc) v(vdda) v(vref)
+
+* 100 hz: one period to settle, one measured
+alterparam amplitude = 0.05
 reset
-tran 2n 20u
-wrdata ripple_1mhz.txt v(vsrc) v(vref)
+save v(vsrc) v(vdda) v(vref)
+op
+tran 100u 20m 0 100u
+wrdata tran_100hz.txt v(vsrc) v(vdda) v(vref)
+
+* 1 mhz: twenty periods to settle, since the loops ring for about 15 us
+alterparam tone = 1e6
+reset
+save v(vsrc) v(vdda) v(vref)
+op
+tran 10n 21u 0 10n
+wrdata tran_1mhz.txt v(vsrc) v(vdda) v(vref)
 .endc
 .end

@@ -3,16 +3,27 @@ rigor-vref wake-up from power-down with the supply up
 .include $ROOT/benches/harness.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param release=5u
+.param record=200u
+.param step=50n
 vsup vsrc 0 {vdd}
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
+
+* trapezoidal steps of 50 ns and more land on false states during the start-up kick
+.option method=gear
 .csparam release_time={release}
-.save v(vref) v(vok)
+.csparam stop_time={release+record}
+.csparam max_step={step}
+.save v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore)
 
 .control
+set strict_errorhandling
 set wr_singlescale
 set wr_vecnames
-tran 10n 205u
-wrdata wake.txt v(vref)
+* newton from zero meets a singular matrix in power-down at 27 C and below, so gmin and source
+* stepping may follow it; ngspice's transient op stays off, and a failed op stops the run
+optran 1 1 1 0 1u 0
+tran $&max_step $&stop_time 0 $&max_step
+wrdata wake.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore)
 echo "release = $&release_time" > release.txt
 .endc
 .end

@@ -141,12 +141,49 @@ False operating points of res_xhigh_po
    it that turns negative at tens of volts. Newton iterations that wander there
    land on false points (vref at 33 V or 9,410 V in the dc bench), and a dc
    sweep of the whole macro failed Newton at every point, with or without KLU,
-   rshunt and larger iteration limits. The benches give nodesets and take each
-   operating point from ngspice's transient operating point, a 20 us supply
-   ramp and 130 us of settling, when Newton fails. An operating point costs
-   about 10 s, so the trim bench reads only the codes that the production trim
-   asks for in a mismatch sample, and drift is read at seven temperatures with
-   the interior extreme refined on a parabola.
+   rshunt and larger iteration limits. The first benches gave twelve nodesets
+   and fell back to ngspice's transient operating point when Newton failed.
+   That fallback cost 8 to 30 s a point and landed on false states: two tt
+   mismatch samples of the dc bench read 8,270 V and -1.64 V, the dropout
+   bench found vpre regulating at 7.66 V (ff_hot, -40 C) and 4.70 V (tt,
+   -40 C), and ss_cold samples sat on start-up states near 0.66 V.
+
+Operating points by Newton from fitted nodesets
+   Newton from the twelve nodesets failed at ss_cold with a singular matrix at
+   an internal node of a trim unit, because every amplifier node it did not
+   name started at 0 V. Nodesets of every node, taken from a converged point
+   nearby, converge, but they must be close: a step of 47 K in temperature
+   or 0.5 V in supply from a converged point already failed, and so did a
+   step of one code from 32 to 31 when the ladder and level-shifter nodes
+   kept their code-32 values. The nodesets are therefore a generated fit.
+   `make nodesets` walks each corner by Newton from the twelve seed values at
+   27 C and 5.0 V, one step at a time with a failed step halved, over -40 to
+   125 C and 2.7 to 5.5 V, with the code nodes left free, then solves ten
+   other codes at nine of those points. `python3 -m rigor_vref.nodesets fit`
+   fits all 459 nodes of the macro (the kit's MOS-internal nodes aside) to a
+   cubic surface in temperature and supply for each process, with the kit's
+   own nfet_g5v0d10v5 threshold shift as the process coordinate, plus linear
+   terms in the six trim bits. The median fit error is 1.0 mV and the worst
+   0.10 V (the trim level-shifter outputs, whose swing is a product of bits).
+   From the fitted values Newton converged at 300 of 300 random points of
+   process, temperature, supply and code and at every code at 27 C and 5.0 V
+   in each process. Of 16 extreme points (-40 and 125 C, 2.7 and 5.5 V, codes
+   0 and 63) it failed only at ff, 125 C, 2.7 V and code 63, where vpre would
+   need 2.70 V from a 2.7 V rail. Each op takes about 0.3 s. Every deck sets
+   the temperature of the fit with `alterparam nodeset_temp`, moves a code or
+   a supply with `alterparam` and `reset`, and runs with
+   `optran 1 0 0 0 1u 0` and `set strict_errorhandling`, so a failed Newton
+   stops the run with no figure. Every operating point and transient record
+   is written out and refused when a node of the macro leaves the rails by
+   more than 0.3 V.
+
+Trim code source in a transient operating point
+   The harness's code source carried a constant pwl form besides its dc
+   value. When ngspice fell back to its transient operating point, that
+   transient used the pwl value (the deck's starting code), so reads of other
+   codes came back at mid code and the production trim rejected 50 of 90
+   samples for a flat step. The source is now a plain dc value set through
+   the `code` parameter, and no operating point comes from a transient.
 
 Code table from a stepped transient
    A first trim bench read the 64 codes from one transient with 12 us per
@@ -179,17 +216,3 @@ Pre-regulator loop that leans on its own closure
    when one path saturates is a hazard during start-up. A stronger low-pass on
    the reference input of OTA2 (20 pF on vhalf was tried and did not remove
    the turns) or more core rejection near 100 kHz are the candidates.
-
-Trim code source in a transient operating point (bench fault, not mended)
-   The harness's code source carries a constant pwl form besides its dc
-   value. When Newton fails and ngspice falls back to its transient operating
-   point, that transient uses the pwl value, which is the deck's starting code
-   (32), and not the value set by `alter vcode dc`. Reads of other codes then
-   come back at mid code: in one ss_cold mismatch sample codes 32, 33 and 34
-   read within 1 uV of each other, and the production trim rejected the part
-   for a flat step. The affected reads are those of the dc bench at codes 0
-   and 63, the successive-approximation trim of the psrr bench, and the trim
-   bench, wherever the log shows "Transient op started" for that read. The
-   mend is a plain dc code source. It is not in this version, so the figures of
-   these benches in the results table stand as they were measured with the
-   fault.

@@ -141,3 +141,100 @@ in the results table of the README.
      - design row (model_agreement)
      - The trim and model decks set reltol to 1e-6.
      - trim bench deck (reltol 1e-6); the model deck once built
+
+Review of the first circuit
+---------------------------
+
+The first circuit that ran at the typical corner was read and run again: the
+two README commands as a new user would run them, the causes of the failed
+operating points, stress transients of the whole macro, and the seven cells.
+Each finding below has its failing case and its fix. Findings with no fix yet
+stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss_cold Newton from the benches' twelve nodesets failed, and gmin
+       and source stepping failed after it, so ngspice's transient operating
+       point took 8 to 30 s a point. Two tt mismatch samples of the dc bench
+       read 8,270 V and -1.64 V and three gave no figure.
+     - every row
+     - Nodesets of every node, fitted over temperature, supply, process and
+       the trim bits from Newton walks at each corner (design notes,
+       operating points by Newton). Every deck runs Newton only, a failed
+       Newton stops it with no figure, and every operating point is refused
+       when a node leaves the rails. The trim code source is a plain dc value.
+     - every bench; tests/test_spice.py and tests/test_nodesets.py
+   * - V2
+     - A 205 us wake with ``tran 10n 205u`` took about 5 minutes at tt,
+       because the print step caps the time step. A 10 ms ramp at tt and
+       2.7 V ran away to 8,235 V from about 7.6 ms and ramp_time still read
+       as met.
+     - every transient row
+     - Each transient takes its step limit from the accuracy its row needs,
+       and a record that leaves the rails or never settles gives no figure.
+     - wake, ramp, iq, pd and ripple benches; tests/test_transient.py and
+       tests/test_ripple.py
+   * - V3
+     - At tt the wake settles 51.8 us after pd falls at 2.7 V and 59.4 us at
+       5.5 V against 40 us, and peaks at 1.445 V against 1.32 V. The release
+       runs on an RC timer that races vhalf.
+     - binding row (wake_time)
+     - not mended yet
+     - wake rows (pending)
+   * - V4
+     - vok rose 14 to 60 us before vref was within 1.2 mV of its final value
+       in every start-up, and stayed high with vref 8 mV off while vdda fell
+       slowly below 2.7 V.
+     - integration
+     - not mended yet
+     - the wake and ramp benches print vok_rise_us and vok_err_mv (pending)
+   * - V5
+     - A step of vdda from 2.7 to 5.5 V in 1 us restarted the macro at tt.
+     - integration
+     - not mended yet
+     - pending
+   * - V6
+     - Broken at vsense, the pre-regulator loop still holds the positive path
+       through the core, so its Nyquist plot turns twice counter-clockwise and
+       its margins are not the loop's.
+     - design rows (pre_pm, pre_gm)
+     - not mended yet
+     - loop bench prints pre_nyquist_turns (pending)
+   * - V7
+     - The macro draws 46.0 uA at tt against 33.5 uA in the budget, 24.8 uA
+       of it in the pre-regulator.
+     - budget
+     - not mended yet
+     - iq bench (pending)
+   * - V8
+     - With dvdd at 0 V the level shifters' latches settle at random.
+     - integration
+     - not mended yet
+     - pending
+   * - V9
+     - The core OTA's tail comes from a resistor on vcore and grows 3.4 times
+       while the start-up holds ga low.
+     - margin
+     - not mended yet
+     - pending
+   * - V10
+     - The start-up holds 78 devices, three latches and two hysteretic
+       detectors.
+     - area, risk
+     - not mended yet
+     - pending
+   * - V11
+     - ``make typical`` stopped at the first bench with a missed row, and the
+       trim bench printed nothing for 26 minutes.
+     - usability
+     - ``make typical`` runs every bench and lists the misses at the end. The
+       trim bench now takes about 25 s at a nominal corner.
+     - ``make typical``

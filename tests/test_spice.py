@@ -55,7 +55,7 @@ def test_record_that_runs_away_fails_the_folder_check(cases, tmp_path):
     check_folder(tmp_path)
     rows[-1] = "1.000e-05 5.0 7.66"
     (tmp_path / "tran_dropout.txt").write_text("\n".join(rows) + "\n")
-    with pytest.raises(SpiceError, match="tran_dropout.txt.*v\\(xdut.vpre\\) highest at 7.66"):
+    with pytest.raises(SpiceError, match=r"tran_dropout.txt: v\(xdut.vpre\) reads 7.66 V at 10.000 us"):
         check_folder(tmp_path)
 
 

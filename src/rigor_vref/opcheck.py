@@ -10,8 +10,47 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .measure import MeasureError, read_wrdata
 from .spice import SpiceError, check_physical, read_raw
+
+
+# a saved node outside these bounds sits on a false state of the models
+RANGE_MARGIN_V = 0.3
+VREF_CEILING_V = 2.0
+LOGIC_NODES = ("v(vok)", "v(dvdd)")
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"the record holds no {name}")
+    return np.asarray(data[name], dtype=float)
+
+
+def check_record(data):
+    """Refuse a transient record in which any node leaves the range that its supply allows."""
+    time = column(data, "time")
+    # a node may hold its charge while the supply falls, so the bound is the highest supply so far
+    vdda = np.maximum.accumulate(column(data, "v(vdda)"))
+    dvdd = np.maximum.accumulate(column(data, "v(dvdd)")) if "v(dvdd)" in data else None
+    for name in data:
+        if name == "time":
+            continue
+        values = column(data, name)
+        if name in LOGIC_NODES:
+            if dvdd is None:
+                raise MeasureError(f"the record holds {name} but no v(dvdd)")
+            ceiling = dvdd + RANGE_MARGIN_V
+        else:
+            ceiling = vdda + RANGE_MARGIN_V
+        if name == "v(vref)":
+            ceiling = np.minimum(ceiling, VREF_CEILING_V)
+        outside = np.nonzero((values < -RANGE_MARGIN_V) | (values > ceiling))[0]
+        if outside.size:
+            first = outside[0]
+            raise MeasureError(f"{name} reads {values[first]:.6g} V at {time[first] * 1e6:.3f} us, outside "
+                             f"-{RANGE_MARGIN_V} V to {ceiling[first]:.3f} V: the run passed through a false state")
 
 
 def macro_voltages(voltages):
@@ -33,20 +72,8 @@ def check_folder(folder):
             raise SpiceError(f"{path.name}: {error}") from None
     for path in sorted(Path(folder).glob("tran_*.txt")):
         try:
-            record = read_wrdata(path)
-        except MeasureError as error:
-            raise SpiceError(str(error)) from None
-        if "v(vdda)" not in record:
-            raise SpiceError(f"{path}: holds no v(vdda)")
-        supply = float(record["v(vdda)"].max())
-        extremes = {}
-        for name, values in record.items():
-            if name != "time":
-                extremes[f"{name} lowest"] = float(values.min())
-                extremes[f"{name} highest"] = float(values.max())
-        try:
-            check_physical(extremes, supply)
-        except SpiceError as error:
+            check_record(read_wrdata(path))
+        except (MeasureError, SpiceError) as error:
             raise SpiceError(f"{path.name}: {error}") from None
     return len(files)
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .opcheck import check_folder, check_record
+from .spice import SpiceError
 from .measure import (MeasureError, encirclements, loop_margins, magnitude_at, peak_to_peak, read_wrdata,
                       rejection_db, settle_time, tian_loop_gain)
 
@@ -21,8 +23,12 @@ FINAL_WINDOW = 0.1
 
 def final_value(time, values, band, start):
     """Mean over the last part of the record after start, which must be still within band."""
-    time = np.asarray(time)
-    values = np.asarray(values)
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size != values.size or time.size < 2:
+        raise MeasureError("the final value needs a waveform of at least two samples")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the start {start:g} s is outside the record")
     tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - start)
     if np.count_nonzero(tail) < 4:
         raise MeasureError("too few samples at the end of the record")
@@ -33,6 +39,7 @@ def final_value(time, values, band, start):
 
 
 def psrr(folder):
+    check_folder(folder)
     data = read_wrdata(folder / "psrr.txt")
     frequency = data["frequency"].real
     source = data["v(vsrc)"]
@@ -49,33 +56,63 @@ def psrr(folder):
     return figures
 
 
+# the vref ripple that 60 dB leaves of 100 mVpp; the floor must sit 20 dB under it
+RIPPLE_ALLOWED_100HZ_V = 100e-6
+FLOOR_MARGIN_DB = 20.0
+# a flat record counts as 0.1 nVpp, the last digit that wrdata keeps of vref, so that its margin is finite
+FLOOR_RESOLUTION_V = 1e-10
+# the last two periods agree within this share of their ripple, beyond the floor
+SETTLED_SHARE = 0.005
+RIPPLE_TONES = (("100hz", 100.0), ("1mhz", 1e6))
+
+
+def last_periods(time, tone, count):
+    """Start and stop of each of the last count whole periods of a tone that starts at time zero."""
+    period = 1.0 / tone
+    stop = np.floor(time[-1] / period + 1e-6) * period
+    first = stop - count * period
+    if first < time[0] - 1e-6 * period:
+        raise MeasureError(f"the record holds fewer than {count} whole periods of {tone:g} Hz")
+    return [(first + index * period, first + (index + 1) * period) for index in range(count)]
+
+
 def ripple(folder):
+    check_folder(folder)
+
+    floor = read_wrdata(folder / "tran_floor.txt")
+    time = vector(floor, "time")
+    window, = last_periods(time, 100.0, 1)
+    floor_pp = peak_to_peak(time, vector(floor, "v(vref)"), *window)
+    margin = 20 * np.log10(RIPPLE_ALLOWED_100HZ_V / max(floor_pp, FLOOR_RESOLUTION_V))
+    if margin < FLOOR_MARGIN_DB:
+        raise MeasureError(f"tran_floor.txt: vref moves {floor_pp * 1e6:.3f} uVpp with no ripple, only "
+                           f"{margin:.1f} dB under the {RIPPLE_ALLOWED_100HZ_V * 1e6:g} uVpp that the row allows")
+
     figures = {}
-    for label, file, periods in (("100hz", "ripple_100hz.txt", 100.0),
-                                 ("1mhz", "ripple_1mhz.txt", 1e6)):
+    for label, tone in RIPPLE_TONES:
+        file = f"tran_{label}.txt"
         data = read_wrdata(folder / file)
-        time = data["time"]
-        # whole periods, past the first period and the first quarter of the record
-        period = 1.0 / periods
-        count = int(np.floor(time[-1] / period + 1e-9))
-        first = int(np.ceil(max(1.0, 0.25 * count) - 1e-9))
-        if count - first < 2:
-            raise MeasureError(f"{file}: fewer than two whole periods to measure")
-        start, stop = first * period, count * period
-        source_pp = peak_to_peak(time, data["v(vsrc)"], start, stop)
-        output_pp = peak_to_peak(time, data["v(vref)"], start, stop)
+        time = vector(data, "time")
+        before, last = last_periods(time, tone, 2)
+        source_pp = peak_to_peak(time, vector(data, "v(vsrc)"), *last)
         if abs(source_pp - RIPPLE_PP_V) > 0.01 * RIPPLE_PP_V:
             raise MeasureError(f"{file}: the source swings {source_pp * 1e3:.2f} mVpp, not 100 mVpp")
+        vref = vector(data, "v(vref)")
+        output_pp = peak_to_peak(time, vref, *last)
+        earlier_pp = peak_to_peak(time, vref, *before)
+        if abs(output_pp - earlier_pp) > SETTLED_SHARE * output_pp + floor_pp:
+            raise MeasureError(f"{file}: vref ripple moves from {earlier_pp * 1e6:.4g} to {output_pp * 1e6:.4g} uVpp "
+                               f"over the last two periods, not settled")
         figures[f"rej_{label}_db"] = rejection_db(source_pp, output_pp)
         figures[f"out_{label}_uvpp"] = output_pp * 1e6
 
-    floor = read_wrdata(folder / "ripple_floor.txt")
-    time = floor["time"]
-    figures["floor_uvpp"] = peak_to_peak(time, floor["v(vref)"], 0.01, time[-1]) * 1e6
+    figures["floor_uvpp"] = floor_pp * 1e6
+    figures["floor_margin_db"] = margin
     return figures
 
 
 def loop(folder):
+    check_folder(folder)
     figures = {}
     for name in ("core", "pre"):
         voltage_run = read_wrdata(folder / f"{name}_voltage.txt")
@@ -92,22 +129,94 @@ def loop(folder):
     return figures
 
 
-def transient_settling(folder, file, release_file):
-    data = read_wrdata(folder / file)
-    release = float((folder / release_file).read_text().split("=")[1])
-    time = data["time"]
-    vref = data["v(vref)"]
+# vdda below this level cannot power the macro
+SUPPLY_ABSENT_V = 1.0
+
+
+def read_times(path):
+    """The 'name = seconds' lines that a deck writes beside its record."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    times = {}
+    for line in filter(str.strip, lines):
+        name, _, value = line.partition("=")
+        try:
+            times[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: '{line.strip()}' is not 'name = seconds'") from None
+    if "release" not in times:
+        raise MeasureError(f"{path}: no release time")
+    return times
+
+
+def vector(data, name):
+    if name not in data:
+        raise MeasureError(f"the record holds no {name}")
+    return np.asarray(data[name], dtype=float)
+
+
+def first_rise(time, values, threshold):
+    """First instant at which values reach threshold (one level, or one per sample), interpolated."""
+    time = np.asarray(time, dtype=float)
+    margin = np.asarray(values, dtype=float) - np.broadcast_to(threshold, time.shape)
+    above = np.nonzero(margin >= 0)[0]
+    if above.size == 0:
+        raise MeasureError("the signal never reaches its threshold in the record")
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    share = -margin[index - 1] / (margin[index] - margin[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def vok_timing(time, vok, dvdd, vref, final, release):
+    """When vok first reads high, from release, and how far vref is from its final value then."""
+    rise = first_rise(time, vok, 0.5 * np.asarray(dvdd))
+    error = abs(float(np.interp(rise, time, vref)) - final)
+    return {"vok_rise_us": (rise - release) * 1e6, "vok_err_mv": error * 1e3}
+
+
+def highest_without_supply(time, vok, vdda, start, stop):
+    """Highest vok between start and stop while vdda is below the level that powers the macro."""
+    time = np.asarray(time, dtype=float)
+    window = (time >= start) & (time <= stop) & (np.asarray(vdda) < SUPPLY_ABSENT_V)
+    if not np.any(window):
+        raise MeasureError(f"vdda is never below {SUPPLY_ABSENT_V} V between {start:g} and {stop:g} s")
+    return float(np.asarray(vok)[window].max())
+
+
+def transient_settling(data, times):
+    check_record(data)
+    time = vector(data, "time")
+    release = times["release"]
+    # the supply's fall at the end of a run is no part of settling
+    kept = time <= times.get("fall", time[-1])
+    time = time[kept]
+    vref = vector(data, "v(vref)")[kept]
     final = final_value(time, vref, SETTLE_BAND_V / 4, release)
     settle = settle_time(time, vref, release, SETTLE_BAND_V, final=final)
-    return {"settle_us": settle * 1e6, "vref_v": final, "peak_v": float(vref.max())}
+    figures = {"settle_us": settle * 1e6, "vref_v": final, "peak_v": float(vref.max())}
+    figures |= vok_timing(time, vector(data, "v(vok)")[kept], vector(data, "v(dvdd)")[kept], vref, final, release)
+    return figures
 
 
 def wake(folder):
-    return transient_settling(folder, "wake.txt", "release.txt")
+    return transient_settling(read_wrdata(folder / "wake.txt"), read_times(folder / "release.txt"))
 
 
 def ramp(folder):
-    return transient_settling(folder, "ramp.txt", "release.txt")
+    data = read_wrdata(folder / "ramp.txt")
+    times = read_times(folder / "release.txt")
+    figures = transient_settling(data, times)
+    time, vok, vdda = vector(data, "time"), vector(data, "v(vok)"), vector(data, "v(vdda)")
+    powered = first_rise(time, vdda, SUPPLY_ABSENT_V)
+    figures["vok_low_before_v"] = highest_without_supply(time, vok, vdda, time[0], powered)
+    if "fall" in times:
+        figures["vok_after_fall_v"] = highest_without_supply(time, vok, vdda, times["fall"], time[-1])
+    return figures
 
 
 BENCHES = {"psrr": psrr, "ripple": ripple, "loop": loop, "wake": wake, "ramp": ramp}
@@ -121,7 +230,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[0]](folder)
-    except (MeasureError, OSError, ValueError, IndexError, KeyError) as error:
+    except (MeasureError, SpiceError, OSError, ValueError, IndexError, KeyError) as error:
         print(f"{argv[0]}: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():
