@@ -57,6 +57,5 @@ Results
 
 The results, with every row of the specification and the run that made them,
 are in the README. The datasheet's curves (vref against temperature after
-trim, supply rejection against frequency, the wake-up transient) are drawn by
-doc/plots.py from a whole run of benches/all.toml. No such run has completed
-yet, so no curve is committed.
+trim, supply rejection against frequency, the wake-up transient) are to be
+drawn by doc/plots.py from a whole sign-off run; none is committed yet.

@@ -185,6 +185,31 @@ Trim code source in a transient operating point
    samples for a flat step. The source is now a plain dc value set through
    the `code` parameter, and no operating point comes from a transient.
 
+Transient steps and false states
+   A 205 us wake with ``tran 10n 205u`` took about 5 minutes at tt, because the
+   print step caps the time step, and a 10 ms ramp at tt and 2.7 V ran away to
+   8,235 V from about 7.6 ms while ramp_time still read as met. With the
+   trapezoidal rule, steps of 50 and 100 ns threw the 5.5 V wake at tt to vpre
+   -1.1 V and vcore -1.9 V during the start-up kick; 20 ns was clean. The
+   transient benches now use gear integration and a step limit sized from
+   their rows (50 ns for wake and the 10 us ramps, 1/100 of a period for the
+   ripple tones), and every record is refused when a node leaves the rails.
+   In the 10 ms ramp, steps of 1 to 5 us across the start-up still landed on
+   false states at ss_cold and ff_hot (vtop at 43 V, then at -452 V), and
+   whether a given step passed changed from one step size to the next. That
+   ramp now runs twice: a first pass with long steps finds the start-up, and
+   the second holds the step near 40 ns from 20 us before it. Halving every
+   step limit moved settle_us by at most 0.075 us and the vref figures by under
+   0.1 uV.
+
+Power-down operating point
+   From all nodes at 0 V, Newton fails with a singular matrix in the
+   power-down state at tt and ss_cold (at the R6 units), and neither a shunt
+   resistance nor more iterations helped. The wake, iq and pd benches allow
+   gmin and source stepping after Newton for that one point, and never the
+   transient operating point. The ramp bench starts from all nodes at 0 V with
+   vdda at 0 V, which is the true state there.
+
 Code table from a stepped transient
    A first trim bench read the 64 codes from one transient with 12 us per
    code. Its steps ran from -0.7 to 4.6 mV with a pattern that followed the
@@ -195,24 +220,32 @@ Code table from a stepped transient
 Open failures
 -------------
 
-These are met and not mended yet. Each stands in the pending list with its
-figure.
+These are met and not mended yet. Each stands in the pending list, and the
+figures of this section come from the whole run named in the README.
 
 Slow wake-up behind vhalf
    vhalf lags vref by 5 to 10 us since it carries 5 pF. After the pass device
    is released the pre-regulator sets vpre = 4.17 vhalf, so vpre dips and vref
-   settles late: 65 us at ss, -40 C and 2.7 V against 40 us (sign-off wake
-   bench, development run). At 5.5 V the dip lets vref overshoot to 1.40 to
-   1.49 V against 1.32 V. A switch that shorts the capacitor until vok rises,
-   or a slower release of the pass device, are the candidates.
+   settles late: 41.2 to 75.0 us against 40 us at the three corners and both
+   supplies. At 5.5 V the dip lets vref overshoot to 1.397 to 1.493 V against
+   1.32 V, and a 10 us ramp to 5.5 V does the same (1.397 to 1.496 V). A
+   release on the levels of vhalf and vref in place of the RC timer is the
+   candidate.
 
 Pre-regulator loop that leans on its own closure
-   The loop gain read at vsense has a gain margin of 11 to 12 dB and a phase
-   margin near 55 deg, but its Nyquist plot turns twice counter-clockwise
-   around -1 (loop bench, pre_nyquist_turns = 2). With the divider path
-   broken, the path vpre, vcore, core, vref, vhalf, OTA2 is a positive loop
-   with two right-half-plane poles, and the closed divider loop holds them. The
-   macro is stable in every wake that completes, but a loop that is unstable
-   when one path saturates is a hazard during start-up. A stronger low-pass on
-   the reference input of OTA2 (20 pF on vhalf was tried and did not remove
-   the turns) or more core rejection near 100 kHz are the candidates.
+   The loop gain read at vsense has a phase margin of 51.8 to 56.3 deg and a
+   gain margin of 8.8 to 12.7 dB (8.8 dB at ss_cold and 5.5 V), but its
+   Nyquist plot turns twice counter-clockwise around -1 at every corner and
+   supply (pre_nyquist_turns = 2). With the divider path broken, the path
+   vpre, vcore, core, vref, vhalf, OTA2 is a positive loop with two
+   right-half-plane poles, and the closed divider loop holds them, so the
+   margins read at vsense are not the loop's own. The loop is to be broken at
+   the pass device's gate, where both paths open.
+
+vok ahead of the reference
+   vok rises with the start-up's release, 6 to 30 us after a wake or a 10 us
+   ramp, while vref is still up to 69 mV off, and during a 10 ms ramp with
+   vref 2 to 277 mV off. While vdda falls from 5.5 V to 0 in 10 us, vok stays
+   high until vdda is down to 0.1 to 0.9 V. With vdda below 1 V at the start
+   of a ramp vok stays below 0.10 V, because it returns through two inverters
+   on dvdd from an active-high signal of the vdda side.

@@ -45,8 +45,9 @@ in the results table of the README.
        every code has six switch resistances, switches of 35 ohm or less, and a
        trim that measures its slope from mid code +-8 and steps until the error
        changes sign.
-     - rows trim_step_max, trim_step_min, trim_span at every corner; pytest
-       case with a 3.4 mV LSB (tests/test_trim.py)
+     - rows trim_step_max, trim_step_min, trim_span at every corner (steps
+       2.35 to 2.50 mV, reach 76.0 mV or more); pytest case with a 3.4 mV LSB
+       (tests/test_trim.py)
    * - R4
      - In a ramp from 0 V the core OTA has no headroom below about 1.95 V at
        ss_cold while the start-up has already pulled B, so vtop follows vcore
@@ -56,22 +57,26 @@ in the results table of the README.
      - A supply monitor holds the power-down state until vdda clears a replica
        of the core OTA's need, with 0.1 V of hysteresis, and gates the release
        of A.
-     - ramp rows at 2.7 and 5.5 V with 10 us and 10 ms ramps; wake rows
+     - ramp rows at 2.7 and 5.5 V with 10 us and 10 ms ramps; wake rows. The
+       10 us ramps to 5.5 V still peak at 1.397 to 1.496 V (pending, with the
+       wake)
    * - R5
      - A PMOS pair in OTA2 with inputs at 1.2 V needs 2.57 V at ss_cold, which
        leaves 0.13 V at 2.7 V and none during a ramp.
      - design rows (dropout, pre_pm at 2.7 V)
      - OTA2 compares vref/2 from a tap of R5/R6 with vpre R4/(R3+R4), both near
        0.6 V.
-     - loop rows at 2.7 V; dropout rows
+     - loop rows at 2.7 V (pre_pm 55.8 to 56.3 deg); dropout rows (3.1 to
+       8.6 mV)
    * - R6
      - With the core's compensation capacitor from B to vtop, the 1 MHz
        rejection adds up to 13 to 16 dB at ff_hot and 5.5 V.
      - binding row (psrr_1mhz)
      - The capacitor runs from B to vcore, so the source-gate voltage of Mdrv
        holds at high frequency.
-     - rows psrr_1mhz and ripple_1mhz; the psrr bench prints each stage's
-       ratio at 1 MHz (stage_*_1mhz_db)
+     - rows psrr_1mhz (33.0 dB or more) and ripple_1mhz; the psrr bench
+       prints each stage's ratio at 1 MHz, and the core alone gives 27.1 to
+       28.2 dB (stage_core_1mhz_db)
    * - R7
      - The Rf-Cf load gives a pole near 8 kHz and a zero near 1 MHz, and R3/R4
        with the OTA2 gate a pole near 5 MHz. The best margin is about 42 deg,
@@ -79,34 +84,34 @@ in the results table of the README.
      - design row (pre_pm)
      - The nulling resistor stays, and a feed-forward capacitor across R3 is
        added where the margin at 2.7 V is short.
-     - loop rows at 2.7, 3.0 and 5.5 V (the loop bench is in benches/all.toml
-       and not yet in CI). The sweep from 2.7 to 3.2 V in 0.1 V steps, run with
-       signoff sim of the loop bench on the cells and deck of commit bea1b73 outside
-       CI, reads pre_pm 55.8 to 54.5 deg and pre_gm 12.2 to 11.1 dB at tt, and
-       56.3 to 55.1 deg and 12.1 to 11.1 dB at ss_cold, falling as the supply
-       rises. Every point shows two counter-clockwise Nyquist turns (design
-       notes, open failures). A feed-forward capacitor across R3 cut the gain
-       margin and is not used.
+     - loop rows at 2.7, 3.0 and 5.5 V. The sweep from 2.7 to 3.2 V in 0.1 V
+       steps, run with signoff sim of the loop bench on commit c40f04a outside
+       CI, reads pre_pm 55.8 to 54.5 deg and pre_gm 12.2 to 11.2 dB at tt, and
+       56.3 to 55.1 deg and 12.1 to 11.2 dB at ss_cold, falling as the supply
+       rises. Every point shows two counter-clockwise Nyquist turns (V6 below).
+       A feed-forward capacitor across R3 cut the gain margin and is not used.
    * - R8
      - The load is 26.4 uA at 125 C against 16.5 uA at -40 C and mobility at
        125 C is about half, so a pass device sized at ss_cold gives 0.23 to
        0.28 V of dropout when hot.
      - design row (dropout)
      - Mpass is sized for 0.15 V at ss, 125 C, 2.7 V and 27 uA.
-     - dropout rows at -40 and 125 C at every corner
+     - dropout rows at -40 and 125 C at every corner (8.6 mV at most)
    * - R9
      - At 125 C the core side draws 24.5 uA at mid code and 26.8 uA at code
        63, which through 4.0 kohm is 98 to 107 mV against the 0.1 V row.
      - design row (filter_drop)
      - Rf = 3.5 kohm with Cf = 46 pF.
-     - dc bench, worst drop of codes 0, 32 and 63 (filter_drop)
+     - dc bench, worst drop of codes 0, 32 and 63 (filter_drop, 91.0 mV at
+       ff_hot)
    * - R10
      - At ss, -40 C, 5.5 V and dvdd = 1.62 V the pd level shifter's input
        NMOS must overpower the cross-coupled PMOS by a strength ratio near 18.
        With the usual margin the shifter stays high and the macro never wakes.
      - binding row (wake_time)
      - Long-L or current-limited PMOS loads, ratio 25 or more.
-     - wake rows at 2.7 and 5.5 V at every corner
+     - wake rows at 2.7 and 5.5 V at every corner: the macro wakes at
+       ss_cold and 5.5 V (settling itself is pending, V3)
    * - R11
      - A trim write while active moves vref by up to 75 mV with ready high, and
        a brown-out leaves ready high.
@@ -120,27 +125,70 @@ in the results table of the README.
      - design row (ripple_100hz)
      - reltol 1e-6 and vntol 1e-9, whole periods after settling, the two tones
        in separate runs, and a zero-ripple run that shows the floor.
-     - ripple bench (floor_uvpp against the 10 uVpp that 20 dB under the row
-       needs)
+     - ripple bench: the floor reads 0.6 to 2.3 nVpp, 93 dB or more under
+       the 100 uVpp of the row, and the transient agrees with .ac within
+       0.9 dB
    * - R13
      - An untrimmed sample 50 mV high sets vpre = 2.60 V, which leaves 0.1 V
        across Mpass at 2.7 V, so PSRR under mismatch reads low for a reason a
        trimmed part never has.
      - binding row (psrr_100hz_mismatch)
      - The psrr deck trims each sample first, at 5.0 V.
-     - psrr bench (vref_trimmed_v), row psrr_100hz_mismatch
+     - psrr bench (vref_trimmed_v), row psrr_100hz_mismatch (115.8 dB or
+       more in 10 samples)
    * - R14
      - After a PTAT trim 1 mV of offset becomes about 28 ppm/C, so with a sigma
        of 1.5 mV about a third of parts exceed 50 ppm/C.
      - margin (drift_mismatch is reported)
      - The core OTA is sized for a sigma near 0.5 mV.
-     - row ota_offset; row drift_mismatch
+     - row ota_offset (sigma 0.53 mV); row drift_mismatch (48.4 ppm/C at
+       worst in 90 samples)
    * - R15
      - At reltol 1e-3 the first point of a temperature sweep sat 0.2 mV away
        from a converged operating point.
      - design row (model_agreement)
      - The trim and model decks set reltol to 1e-6.
      - trim bench deck (reltol 1e-6); the model deck once built
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with no simulation,
+gave three more cases. Each was run on the circuit where it could be.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan returns vok through one inverter on dvdd, so with dvdd up and
+       vdda at 0 V vok would read high, and the controller would raise ready
+       with no reference.
+     - integration
+     - The circuit sends vok active high from the vdda side through two
+       inverters on dvdd, so it reads low with vdda missing.
+     - ramp bench, vok_low_before_v (0.10 V at most while vdda is below 1 V)
+   * - S2
+     - ready counts 40 us from the fall of pd only, so after a brown-out or a
+       late vdda it rises with vok while vref still settles.
+     - integration
+     - The controller's count restarts whenever pd is high or vok is low.
+     - the controller's bench, with a vok dip and a late vok (not built,
+       pending)
+   * - S3
+     - The plan takes about 6 dB of the 1 MHz rejection from R5 and the
+       5 pF load, but the port allows any load up to 5 pF; with 1 pF the pole
+       moves to 2.65 MHz.
+     - binding row (psrr_1mhz)
+     - None needed: the core's rejection with its compensation capacitor on
+       vcore carries the row alone.
+     - row psrr_1mhz_unloaded (vref loaded by its wiring only): 24.2 to
+       26.1 dB at 2.7 and 5.5 V at every corner
 
 Review of the first circuit
 ---------------------------

@@ -1,11 +1,4 @@
-"""Nodesets of the whole macro, so that newton reaches every operating point.
-
-`walk` runs as a command bench at one corner: operating points by newton,
-each started from a neighbour already solved, over temperature and supply at
-mid code, then at other codes. `fit` turns the three corners' walks into
-benches/nodeset.spice and benches/nodeset_macro.spice, whose nodesets are
-polynomials of temperature, supply, the kit's process shift and the trim bits.
-"""
+"""Nodesets of the whole macro, fitted to Newton walks at each corner, so that Newton reaches every operating point."""
 
 import argparse
 import itertools

@@ -1,10 +1,4 @@
-"""Post step of the benches: every operating point and record that a deck wrote must be physical.
-
-A deck writes each operating point as an ASCII raw file named op_*.raw in its
-run folder, and a transient's nodes with wrdata as tran_*.txt, with v(vdda)
-among them. A node of the macro outside the rails marks a false state of the
-xhigh_po model, and the run gives no figure.
-"""
+"""Post step that refuses a run whose operating points (op_*.raw) or records (tran_*.txt) leave the rails."""
 
 import os
 import sys

@@ -3,7 +3,7 @@
 rigor-vref is a trimmed 1.200 V bandgap reference hard macro on SKY130 for an
 automotive sensor-interface chip, where it feeds the ADC and regulator
 references. It runs from a 2.7 to 5.5 V battery-derived rail over -40 to
-125 C, has a power-down pin and a 6-bit trim, and draws about 50 uA.
+125 C, has a power-down pin and a 6-bit trim, and draws 42 uA at typical.
 
 Every analog device is a g5v0d10v5 MOS, a pnp_05v5, a res_xhigh_po or a
 cap_mim_m3_1. A pre-regulator makes a 2.5 V rail from the supply, and the
@@ -30,28 +30,74 @@ and release both loops once the reference is up.
 
 ## Results
 
-No whole sign-off run has completed yet, so signoff's own table (spec/table.md)
-is not reproduced here. The figures below were taken by reading each run log
-of the clean-clone run of .ci/run on commit db40131 (2026-12-21, 20:48 to
-21:55 on 8 cores), which was stopped during the psrr bench because the whole
-run would not have fitted CI's time. Its dc, dropout and trim benches, the
-ones that CI now runs, took about 57 minutes. Every open row is listed with
-its reason in `signoff/pending`. The mismatch figures are from 30 fixed-seed
-samples at each corner. All figures are from the schematic with estimated
-wire loads.
+The figures below are signoff's own table (spec/table.md) from the whole
+sign-off run that `.ci/run` made in a clean clone of commit fa5483a on
+2026-12-22 (4 min 38 s for all of `.ci/run` on 8 cores, 264 s of it in the
+spec check). The last line of that run was SIGNOFF OPEN: every row that is
+not met stands in `signoff/pending` with its reason. Every figure comes from
+the schematic with estimated wire loads; no cell is drawn yet. Mismatch rows
+use 30 fixed-seed samples at each corner (10 at tt for the psrr row). The
+worst figure is given with the corner where it occurs.
 
-| Row | Limit | Figure | Status |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| vref_typ | 1.185 to 1.215 V | 1.1992 V | tt | met |
+| vref_spread | 1.125 to 1.275 V, 3 sigma | 1.1738 V | ff_hot | met |
+| ota_offset | sigma 1.5 mV at most | 0.537 mV | ss_cold | met |
+| filter_drop | 0.1 V at most | 0.0910 V | ff_hot | met |
+| dropout | 0.2 V at most | 0.0086 V | ff_hot, 125 C | met |
+| vpre | 2.45 to 2.55 V | 2.4977 V | ss_cold | met |
+| trim_error | 3 mV at most | 0.758 mV | tt | met |
+| trim_error_mismatch | 3 mV at most, every sample | 1.208 mV | ss_cold, sample 16 | met |
+| drift | 50 ppm/C at most | 28.9 ppm/C | ss_cold | met |
+| drift_stretch | 25 ppm/C at most | 28.9 ppm/C | ss_cold | missed (stretch) |
+| drift_mismatch | 50 ppm/C, reported | 48.4 ppm/C | ss_cold, sample 20 | met (stretch) |
+| trim_span | 70 mV at least | 76.0 mV | ss_cold | met |
+| trim_step_min | 0.5 mV at least | 2.348 mV | ss_cold | met |
+| trim_step_max | 4 mV at most | 2.501 mV | ff_hot | met |
+| psrr_100hz | 60 dB at least | 116.7 dB | ff_hot, 2.7 V | met |
+| psrr_100hz_stretch | 80 dB at least | 116.7 dB | ff_hot, 2.7 V | met (stretch) |
+| psrr_1mhz | 20 dB at least | 33.0 dB | ff_hot, 2.7 V | met |
+| psrr_1mhz_unloaded | 20 dB at least, no load | 24.2 dB | ff_hot, 2.7 V | met |
+| psrr_100hz_mismatch | 60 dB at least | 115.8 dB | tt, 2.7 V, sample 10 | met |
+| ripple_100hz | 60 dB at least | 127.7 dB | ff_hot | met |
+| ripple_1mhz | 20 dB at least | 33.8 dB | ff_hot | met |
+| core_pm | 45 deg at least | 52.5 deg | ff_hot, 2.7 V | met |
+| core_gm | 10 dB at least | 14.5 dB | ff_hot, 5.5 V | met |
+| pre_pm | 45 deg at least | 51.8 deg | ss_cold, 5.5 V | met, probe under repair |
+| pre_gm | 10 dB at least | 8.8 dB | ss_cold, 5.5 V | not met, pending |
+| wake_time | 40 us at most | 75.0 us | ss_cold, 5.5 V | not met, pending |
+| wake_final | 1.125 to 1.275 V | 1.1952 V | ff_hot | met |
+| wake_peak | 1.32 V at most | 1.493 V | ff_hot, 5.5 V | not met, pending |
+| ramp_time | 100 us at most | 70.7 us | ss_cold, 10 us, 5.5 V | met |
+| ramp_final | 1.125 to 1.275 V | 1.1952 V | ff_hot | met |
+| ramp_peak | 1.32 V at most | 1.496 V | ff_hot, 10 us, 5.5 V | not met, pending |
+| iq_active | 70 uA at most | 42.2 uA | tt | met |
+| iq_pd | 2 uA at most | 0.022 uA | ff_hot, 125 C, 5.5 V | met |
+| model_agreement, trim_yield | 0.5 mV; 99.73 % | none | | model not built, pending |
+| logic_bench, flow rows | 0 failures; no violation, no negative slack | none | | controller not built, pending |
+
+The pre-regulator's margins are read at vsense, where its loop still holds
+the positive path through the core (two counter-clockwise Nyquist turns at
+every point), so pre_pm and pre_gm are not yet the loop's own figures. The
+drawn core and trim ladder, the model, the controller, the planted faults and
+the crossings are not built yet, and stand in `signoff/pending`.
+
+CPU time of each bench in that run, summed over its corners, supplies and
+samples:
+
+| Bench | Runs | CPU time | Longest run |
 |---|---|---|---|
-| vref_typ | 1.185 to 1.215 V at tt | 1.1992 V | met |
-| filter_drop | at most 0.1 V | 0.0717 (tt), 0.0530 (ss_cold), 0.0910 V (ff_hot) | met |
-| vref_spread | 1.125 to 1.275 V, 3 sigma | ff_hot 1.1953 V, sigma 7.2 mV; tt and ss_cold samples on false or start-up states | not met |
-| ota_offset | sigma at most 1.5 mV | ff_hot 0.53 mV; tt and ss_cold as above | not met |
-| dropout | at most 0.2 V at -40 and 125 C | 3 to 9 mV at four points; tt -40 C 0.276 V and ff_hot -40 C -1.99 V on false states | not met |
-| trim_error, vpre, drift | 3 mV, 2.45 to 2.55 V, 50 ppm/C | ff_hot 0.69 mV, 2.4985 V, 21.5 ppm/C; tt and ss_cold runs failed | not met |
-| trim_error_mismatch | at most 3 mV in every sample | 34 of 90 samples trimmed (worst 1.18 mV), 50 rejected for a flat step, 6 failed | not met |
-| trim_span, trim_step_min, trim_step_max | 70 mV, 0.5 mV, 4 mV | ff_hot table holds a false read (steps of -46.6 and 46.6 mV) | not met |
-| psrr, ripple, loop, wake, ramp, iq, pd rows | | benches kept out of CI (benches/all.toml) | pending |
-| model, logic and flow rows | | not built | pending |
+| dc | 93 | 2.6 min | 2.5 s |
+| dropout | 6 | 1.1 min | 10.8 s |
+| trim | 93 | 13.4 min | 24.6 s |
+| psrr | 35 | 1.9 min | 4.5 s |
+| ripple | 3 | 0.8 min | 17.1 s |
+| loop | 9 | 0.3 min | 1.9 s |
+| wake | 6 | 2.7 min | 33.8 s |
+| ramp | 12 | 7.9 min | 58.3 s |
+| iq | 1 | 0.3 min | 15.9 s |
+| pd | 3 | 0.05 min | 0.9 s |
 
 ## Ports
 
@@ -63,7 +109,7 @@ wire loads.
 | pd | input | dvdd logic | power-down, active high |
 | trim[5:0] | input | dvdd logic | trim code, binary, mid code 32, a higher code raises vref |
 | vref | output | 1.200 V | reference, up to 5 pF, no DC load beyond 10 nA |
-| vok | output | dvdd logic | vdda above the lockout threshold and the start-up released |
+| vok | output | dvdd logic | vdda above the lockout threshold and the start-up released (it rises before vref has settled, see the pending list) |
 
 ## Cells
 
@@ -94,12 +140,21 @@ Two commands cover a fresh machine:
     make typical    # builds the netlists and runs every bench at the typical corner, nominal
     make check      # what CI runs: the pytest suite, then signoff run on each configuration in signoff/
 
-`make check` is the test command that `.ci/run` calls. `signoff/vref.toml`
-holds the benches that CI runs (dc, dropout, trim); `benches/all.toml` adds
-the psrr, ripple, loop, wake, ramp, iq and pd benches, which `make typical`
-runs and which stay out of CI until a whole run fits its time. Both commands
-set up a virtual environment in `build/venv` with the project's Python package, which holds
-the production trim (`vref-trim`), the trim bench and the bench measurements.
+`make typical` runs all ten benches, even after a miss, and lists the benches
+with a missed row or a failed run at the end. `make check` is the test command
+that `.ci/run` calls. Both set up a virtual environment in `build/venv` with
+the project's Python package, which holds the production trim (`vref-trim`),
+the trim bench, the nodeset generator and the bench measurements. One bench at
+one corner runs as
+
+    signoff sim signoff/vref.toml BENCH --corner tt --samples 0
+
+Every operating point comes from Newton, started from the nodesets in
+`benches/nodeset.spice` and `benches/nodeset_macro.spice`. Those files are
+generated: after a change to the circuit, `make nodesets` walks each corner
+again (about 2 minutes) and refits them. A deck whose Newton fails stops with
+no figure, and an operating point or a record with a node beyond the rails is
+refused as a false state of the resistor model.
 
 ## Production trim
 
