@@ -171,8 +171,11 @@ gave three more cases. Each was run on the circuit where it could be.
        with no reference.
      - integration
      - The circuit sends vok active high from the vdda side through two
-       inverters on dvdd, so it reads low with vdda missing.
-     - ramp bench, vok_low_before_v (0.10 V at most while vdda is below 1 V)
+       inverters on dvdd, so it reads low with vdda missing. When vdda
+       collapses within 10 us, vok still stays high until vdda is down to 0.1
+       to 0.9 V, which belongs to V4 below.
+     - ramp bench, vok_low_before_v (0.10 V at most while vdda is below 1 V
+       at the start) and vok_after_fall_v (dvdd, pending with V4)
    * - S2
      - ready counts 40 us from the fall of pd only, so after a brown-out or a
        late vdda it rises with vok while vref still settles.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .opcheck import check_folder, check_record
+from .opcheck import check_folder, check_record, column
 from .spice import SpiceError
 from .measure import (MeasureError, encirclements, loop_margins, magnitude_at, peak_to_peak, read_wrdata,
                       rejection_db, settle_time, tian_loop_gain)
@@ -80,9 +80,9 @@ def ripple(folder):
     check_folder(folder)
 
     floor = read_wrdata(folder / "tran_floor.txt")
-    time = vector(floor, "time")
+    time = column(floor, "time")
     window, = last_periods(time, 100.0, 1)
-    floor_pp = peak_to_peak(time, vector(floor, "v(vref)"), *window)
+    floor_pp = peak_to_peak(time, column(floor, "v(vref)"), *window)
     margin = 20 * np.log10(RIPPLE_ALLOWED_100HZ_V / max(floor_pp, FLOOR_RESOLUTION_V))
     if margin < FLOOR_MARGIN_DB:
         raise MeasureError(f"tran_floor.txt: vref moves {floor_pp * 1e6:.3f} uVpp with no ripple, only "
@@ -92,12 +92,12 @@ def ripple(folder):
     for label, tone in RIPPLE_TONES:
         file = f"tran_{label}.txt"
         data = read_wrdata(folder / file)
-        time = vector(data, "time")
+        time = column(data, "time")
         before, last = last_periods(time, tone, 2)
-        source_pp = peak_to_peak(time, vector(data, "v(vsrc)"), *last)
+        source_pp = peak_to_peak(time, column(data, "v(vsrc)"), *last)
         if abs(source_pp - RIPPLE_PP_V) > 0.01 * RIPPLE_PP_V:
             raise MeasureError(f"{file}: the source swings {source_pp * 1e3:.2f} mVpp, not 100 mVpp")
-        vref = vector(data, "v(vref)")
+        vref = column(data, "v(vref)")
         output_pp = peak_to_peak(time, vref, *last)
         earlier_pp = peak_to_peak(time, vref, *before)
         if abs(output_pp - earlier_pp) > SETTLED_SHARE * output_pp + floor_pp:
@@ -152,12 +152,6 @@ def read_times(path):
     return times
 
 
-def vector(data, name):
-    if name not in data:
-        raise MeasureError(f"the record holds no {name}")
-    return np.asarray(data[name], dtype=float)
-
-
 def first_rise(time, values, threshold):
     """First instant at which values reach threshold (one level, or one per sample), interpolated."""
     time = np.asarray(time, dtype=float)
@@ -190,16 +184,16 @@ def highest_without_supply(time, vok, vdda, start, stop):
 
 def transient_settling(data, times):
     check_record(data)
-    time = vector(data, "time")
+    time = column(data, "time")
     release = times["release"]
     # the supply's fall at the end of a run is no part of settling
     kept = time <= times.get("fall", time[-1])
     time = time[kept]
-    vref = vector(data, "v(vref)")[kept]
+    vref = column(data, "v(vref)")[kept]
     final = final_value(time, vref, SETTLE_BAND_V / 4, release)
     settle = settle_time(time, vref, release, SETTLE_BAND_V, final=final)
     figures = {"settle_us": settle * 1e6, "vref_v": final, "peak_v": float(vref.max())}
-    figures |= vok_timing(time, vector(data, "v(vok)")[kept], vector(data, "v(dvdd)")[kept], vref, final, release)
+    figures |= vok_timing(time, column(data, "v(vok)")[kept], column(data, "v(dvdd)")[kept], vref, final, release)
     return figures
 
 
@@ -211,7 +205,7 @@ def ramp(folder):
     data = read_wrdata(folder / "ramp.txt")
     times = read_times(folder / "release.txt")
     figures = transient_settling(data, times)
-    time, vok, vdda = vector(data, "time"), vector(data, "v(vok)"), vector(data, "v(vdda)")
+    time, vok, vdda = column(data, "time"), column(data, "v(vok)"), column(data, "v(vdda)")
     powered = first_rise(time, vdda, SUPPLY_ABSENT_V)
     figures["vok_low_before_v"] = highest_without_supply(time, vok, vdda, time[0], powered)
     if "fall" in times:
