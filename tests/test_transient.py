@@ -8,6 +8,8 @@ import pytest
 
 from rigor_vref import post
 from rigor_vref.measure import MeasureError
+from rigor_vref.opcheck import check_folder
+from rigor_vref.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 TAU = 10e-6
@@ -316,12 +318,18 @@ def test_iq_deck_reads_the_active_current(tmp_path, cases):
     assert printed(done.stdout, "active_ua") == pytest.approx(50.0 + 1.8 / 1.8, rel=1e-3)
 
 
-@pytest.mark.parametrize("param", [".param runaway_at=100u", ".param drift=100"])
-def test_iq_deck_gives_no_figure_from_a_false_or_unsettled_state(tmp_path, cases, param):
-    _, done = run_deck(tmp_path, cases, "iq", param)
+def test_iq_deck_gives_no_figure_before_vref_settles(tmp_path, cases):
+    _, done = run_deck(tmp_path, cases, "iq", ".param drift=100")
     assert done.returncode != 0
     assert "Error:" in done.stdout
     assert printed(done.stdout, "active_ua") is None
+
+
+def test_iq_record_through_a_false_state_is_refused_by_the_post(tmp_path, cases):
+    folder, done = run_deck(tmp_path, cases, "iq", ".param runaway_at=100u")
+    assert done.returncode == 0, done.stdout[-2000:]
+    with pytest.raises(SpiceError, match="tran_iq.txt: .*false state"):
+        check_folder(folder)
 
 
 def test_pd_deck_reads_the_power_down_current(tmp_path, cases):
@@ -330,7 +338,8 @@ def test_pd_deck_reads_the_power_down_current(tmp_path, cases):
     assert printed(done.stdout, "pd_ua") == pytest.approx(1.0 + 1.8 / 1.8, rel=1e-3)
 
 
-def test_pd_deck_gives_no_figure_from_a_false_state(tmp_path, cases):
-    _, done = run_deck(tmp_path, cases, "pd", ".param runaway_at=10u")
-    assert done.returncode != 0
-    assert printed(done.stdout, "pd_ua") is None
+def test_pd_record_through_a_false_state_is_refused_by_the_post(tmp_path, cases):
+    folder, done = run_deck(tmp_path, cases, "pd", ".param runaway_at=10u")
+    assert done.returncode == 0, done.stdout[-2000:]
+    with pytest.raises(SpiceError, match="tran_pd.txt: .*false state"):
+        check_folder(folder)
