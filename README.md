@@ -37,7 +37,9 @@ spec check). The last line of that run was SIGNOFF OPEN: every row that is
 not met stands in `signoff/pending` with its reason. Every figure comes from
 the schematic with estimated wire loads; no cell is drawn yet. Mismatch rows
 use 30 fixed-seed samples at each corner (10 at tt for the psrr row). The
-worst figure is given with the corner where it occurs.
+worst figure is given with the corner where it occurs. A second clean-clone
+run of `.ci/run` on commit 742206e, after the pd and iq benches moved to the
+shared range check, gave the same table in 4 min 46 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
