@@ -165,11 +165,11 @@ Operating points by Newton from fitted nodesets
    own nfet_g5v0d10v5 threshold shift as the process coordinate, plus linear
    terms in the six trim bits. The median fit error is 1.0 mV and the worst
    0.10 V (the trim level-shifter outputs, whose swing is a product of bits).
-   From the fitted values Newton converged at 300 of 300 random points of
-   process, temperature, supply and code and at every code at 27 C and 5.0 V
-   in each process. Of 16 extreme points (-40 and 125 C, 2.7 and 5.5 V, codes
-   0 and 63) it failed only at ff, 125 C, 2.7 V and code 63, where vpre would
-   need 2.70 V from a 2.7 V rail. Each op takes about 0.3 s. Every deck sets
+   In development runs that include the committed nodeset file, Newton
+   converged at 300 of 300 random points of process, temperature, supply and
+   code, at every code at 27 C and 5.0 V in each process, and at the eight
+   extreme points (-40 and 125 C, 2.7 and 5.5 V, codes 0 and 63) of each
+   process. Each op takes about 0.3 s. Every deck sets
    the temperature of the fit with `alterparam nodeset_temp`, moves a code or
    a supply with `alterparam` and `reset`, and runs with
    `optran 1 0 0 0 1u 0` and `set strict_errorhandling`, so a failed Newton
