@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, read_wrdata
-from .spice import SpiceError, check_physical, read_raw
+from .spice import RAIL_MARGIN_V, SpiceError, check_physical, macro_voltages, read_raw
 
 
 # a saved node outside these bounds sits on a false state of the models
-RANGE_MARGIN_V = 0.3
 VREF_CEILING_V = 2.0
 LOGIC_NODES = ("v(vok)", "v(dvdd)")
 
@@ -35,21 +34,16 @@ def check_record(data):
         if name in LOGIC_NODES:
             if dvdd is None:
                 raise MeasureError(f"the record holds {name} but no v(dvdd)")
-            ceiling = dvdd + RANGE_MARGIN_V
+            ceiling = dvdd + RAIL_MARGIN_V
         else:
-            ceiling = vdda + RANGE_MARGIN_V
+            ceiling = vdda + RAIL_MARGIN_V
         if name == "v(vref)":
             ceiling = np.minimum(ceiling, VREF_CEILING_V)
-        outside = np.nonzero((values < -RANGE_MARGIN_V) | (values > ceiling))[0]
+        outside = np.nonzero((values < -RAIL_MARGIN_V) | (values > ceiling))[0]
         if outside.size:
             first = outside[0]
             raise MeasureError(f"{name} reads {values[first]:.6g} V at {time[first] * 1e6:.3f} us, outside "
-                             f"-{RANGE_MARGIN_V} V to {ceiling[first]:.3f} V: the run passed through a false state")
-
-
-def macro_voltages(voltages):
-    return {name: value for name, value in voltages.items()
-            if name in ("vdda", "vref", "vok") or name.startswith("xdut.")}
+                             f"-{RAIL_MARGIN_V} V to {ceiling[first]:.3f} V: the run passed through a false state")
 
 
 def check_folder(folder):

@@ -88,6 +88,12 @@ def read_raw(path):
     return voltages
 
 
+def macro_voltages(voltages):
+    """The macro's own nodes and its supply, without the bench's sources."""
+    return {name: value for name, value in voltages.items()
+            if name in ("vdda", "vref", "vok") or name.startswith("xdut.")}
+
+
 def check_physical(voltages, supply, margin=RAIL_MARGIN_V):
     """Raise SpiceError when a node sits outside the rails by more than the margin."""
     low, high = -margin, supply + margin

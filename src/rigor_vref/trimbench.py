@@ -13,7 +13,8 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError, box_drift_ppm
-from .spice import ROOT, SpiceError, check_physical, read_raw, retarget_header, run_ngspice
+from .spice import (ROOT, SpiceError, check_physical, macro_voltages, read_raw, retarget_header,
+                    run_ngspice)
 from .trim import (CODES, MID_CODE, SLOPE_SPAN, TARGET_V, TableTester, TrimError, TrimReject,
                    trim, write_table)
 
@@ -88,8 +89,7 @@ class Session:
         for index, point_supply in enumerate(self.points, start=1):
             current = point_supply if point_supply is not None else current
             raw = path.parent / f"op_{index}.raw"
-            voltages = {name: value for name, value in read_raw(raw).items()
-                        if name in ("vdda", "vref", "vok") or name.startswith("xdut.")}
+            voltages = macro_voltages(read_raw(raw))
             try:
                 check_physical(voltages, current)
             except SpiceError as error:
