@@ -1,11 +1,11 @@
 SHELL := /bin/bash
 CELLS := vref_core vref_trim vref_ota vref_prereg vref_filter vref_startup vref_lshift
-BENCHES := dc dropout trim psrr ripple loop wake ramp iq pd
+BENCHES := dc dropout trim psrr ripple loop wake ramp iq pd step nodvdd
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists nodesets typical check test signoff clean
+.PHONY: all setup netlists nodesets layout typical crossings check test signoff clean
 
 all: netlists
 
@@ -24,8 +24,23 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o $(@D) -N $(@F) $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
+# drawn cells, from their Magic scripts; no GDS is committed
+LAYOUTS := vref_core vref_trim
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "$@: magic wrote no layout, see $(@D)/$*.log" >&2; exit 1; }
+
+doc/img/%.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 # every bench runs, and the misses are listed at the end
-typical: setup netlists
+typical: setup netlists layout
 	@missed=""; for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
 	  signoff sim signoff/vref.toml $$bench --corner tt --samples 0 --out build/signoff/typical_$$bench \
@@ -34,17 +49,30 @@ typical: setup netlists
 	if [ -n "$$missed" ]; then echo "benches with a missed row or a failed run:$$missed"; exit 1; fi
 
 # regenerate benches/nodeset*.spice after a change to the circuit
-nodesets: setup netlists
-	@set -e; pids=""; for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/nodesets.toml walk --corner $$corner --samples 0 --out build/signoff/walk_$$corner & \
+nodesets: setup netlists layout
+	@pids=""; for corner in tt ss_cold ff_hot; do \
+	  { signoff sim benches/nodesets.toml walk --corner $$corner --samples 0 --out build/signoff/walk_$$corner && \
+	    signoff sim benches/nodesets.toml walk_pd --corner $$corner --samples 0 --out build/signoff/walkpd_$$corner; } & \
 	  pids="$$pids $$!"; \
-	done; for pid in $$pids; do wait $$pid; done
+	done; failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	if [ $$failed = 1 ]; then echo "a nodeset walk failed" >&2; exit 1; fi
 	python3 -m rigor_vref.nodesets fit
+
+# each block's shortest bench once at every crossing, two runs at a time, outside CI
+crossings: setup netlists layout
+	@set -o pipefail; begin=$$EPOCHREALTIME; \
+	python3 -m rigor_vref.crossings runs | xargs -P 2 -L 1 bash -c ' \
+	  out=build/signoff/crossings_$$1_$$2; rm -rf $$out $$out.log; start=$$EPOCHREALTIME; \
+	  signoff sim benches/crossings.toml $$1 --corner $$2 --samples 0 -j 1 --out $$out >$$out.log 2>&1; code=$$?; \
+	  seconds=$$(awk -v a=$$start -v b=$$EPOCHREALTIME "BEGIN {printf \"%.1f\", b - a}"); \
+	  mkdir -p $$out && mv $$out.log $$out/sim.log && echo "$$seconds s, exit $$code" >$$out/time.txt; \
+	  echo "$$1 $$2: $$seconds s, exit $$code"' run || exit 1; \
+	python3 -m rigor_vref.crossings --seconds $$(awk -v a=$$begin -v b=$$EPOCHREALTIME 'BEGIN {print b - a}')
 
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; done

@@ -1,6 +1,7 @@
 rigor-vref active supply current
 .include $ROOT/spice/vref_top.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/nodeset_pd.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param release=5u
 .param record=200u
@@ -8,7 +9,7 @@ xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param step=100n
 vsup vsrc 0 {vdd}
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
-.option method=gear
+.option method=gear trtol=1
 .csparam window_start={release+record-window}
 .csparam stop_time={release+record}
 .csparam max_step={step}
@@ -18,9 +19,10 @@ vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
 set strict_errorhandling
 * the current is read from a wake-up, because an operating point that fails can leave a latch
 * undecided
-* newton from zero meets a singular matrix in power-down at 27 C and below, so gmin and source
-* stepping may follow it; ngspice's transient op stays off, and a failed op stops the run
-optran 1 1 1 0 1u 0
+* newton only, from the power-down nodesets; a failed op stops the run
+optran 1 0 0 0 1u 0
+alterparam nodeset_temp = $temp
+reset
 set filetype=ascii
 set wr_singlescale
 set wr_vecnames

@@ -3,12 +3,13 @@ rigor-vref loop gain of the core and the pre-regulator
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/nodeset_macro.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok
-+ core_x core_y pre_x pre_y vref_macro
++ core_x core_y vpre pre_x pre_y vref_macro
 vsup vsrc 0 {vdd}
 vpd pd_src 0 0
 .options reltol=1e-5
 
-* tian probes, one in each loop, both idle at dc
+* tian probes, both idle at dc: the core loop broken at vtop, the pre-regulator's at the pass
+* device's gate, where its own path and the one through the core, vref and vhalf both open
 vi_core core_x core_y dc 0 ac 0
 ii_core 0 core_x dc 0 ac 0
 vi_pre pre_x pre_y dc 0 ac 0

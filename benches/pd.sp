@@ -1,6 +1,7 @@
 rigor-vref power-down supply current
 .include $ROOT/spice/vref_top.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/nodeset_pd.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param record=40u
 .param window=20u
@@ -16,9 +17,10 @@ vpd pd_src 0 {dvdd}
 .control
 set strict_errorhandling
 * the current is averaged over a transient, because a latch may sit undecided at the operating point
-* newton from zero meets a singular matrix in power-down at 27 C and below, so gmin and source
-* stepping may follow it; ngspice's transient op stays off, and a failed op stops the run
-optran 1 1 1 0 1u 0
+* newton only, from the power-down nodesets; a failed op stops the run
+optran 1 0 0 0 1u 0
+alterparam nodeset_temp = $temp
+reset
 set filetype=ascii
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,7 @@ vpace_fall pace_fall 0 pulse(0 0 {tramp+record} {fall_pace} {fall_pace} {fall_pa
 + {ceil((tfall+hold)/(4*fall_pace))})
 
 * trapezoidal steps of 50 ns and more land on false states during the start-up kick
-.option method=gear
+.option method=gear trtol=1
 .csparam ramp_end={tramp}
 .csparam fall_start={tramp+record}
 .csparam stop_time={tramp+record+tfall+hold}

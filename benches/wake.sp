@@ -1,6 +1,7 @@
 rigor-vref wake-up from power-down with the supply up
 .include $ROOT/spice/vref_top.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/nodeset_pd.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param release=5u
 .param record=200u
@@ -8,8 +9,9 @@ xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 vsup vsrc 0 {vdd}
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
 
-* trapezoidal steps of 50 ns and more land on false states during the start-up kick
-.option method=gear
+* trapezoidal steps of 50 ns and more, and gear steps of 20 ns at the default trtol, landed on
+* false states as the macro leaves power-down (vtop at -216 V at ss_cold, 5.5 V)
+.option method=gear trtol=1
 .csparam release_time={release}
 .csparam stop_time={release+record}
 .csparam max_step={step}
@@ -19,9 +21,10 @@ vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
 set strict_errorhandling
 set wr_singlescale
 set wr_vecnames
-* newton from zero meets a singular matrix in power-down at 27 C and below, so gmin and source
-* stepping may follow it; ngspice's transient op stays off, and a failed op stops the run
-optran 1 1 1 0 1u 0
+* newton only, from the power-down nodesets; a failed op stops the run
+optran 1 0 0 0 1u 0
+alterparam nodeset_temp = $temp
+reset
 tran $&max_step $&stop_time 0 $&max_step
 wrdata wake.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore)
 echo "release = $&release_time" > release.txt

@@ -4,8 +4,9 @@ rigor-vref datasheet
 rigor-vref is a trimmed 1.200 V bandgap reference for SKY130, built from
 g5v0d10v5 MOS devices, pnp_05v5 bipolars, res_xhigh_po resistors and
 cap_mim_m3_1 capacitors. It runs from a 2.7 to 5.5 V rail over -40 to 125 C.
-Every figure on this page comes from schematic simulation in ngspice 45 with
-estimated wire loads. No cell is drawn yet.
+Every figure on this page comes from ngspice 45 on the whole macro, with the
+core (vref_core) and the trim ladder (vref_trim) extracted from their drawn
+layouts and the other five cells as schematics with estimated wire loads.
 
 Operation
 ---------
@@ -31,11 +32,14 @@ device to vcore, so ripple on vcore does not reach vtop through it.
 
 A supply monitor holds the macro in power-down until vdda clears a replica of
 the core OTA's headroom (2.41 V at ss, -40 C; 1.52 V at ff, 125 C; about
-0.09 V of hysteresis). Once released, the start-up pulls the core OTA's output
-down through about 1 to 4 uA and holds the pass device's gate low, so vpre and
-vcore rise towards vdda. It releases the core OTA when vref passes its first
-threshold and the pass device about 4.5 us after vref passes its second.
-vok rises with that release.
+0.09 V of hysteresis), and a detector holds it there while dvdd is missing.
+Once released, the start-up raises vhalf to about a VEB through a source
+follower, so the pre-regulator brings vpre up to 2.5 to 3.4 V at once, and
+turns the core OTA's output into the diode of a copy of the drive device that
+sinks about 8 uA. vref releases this kick at about 0.8 V and the vhalf floor
+at about 0.95 V (tt), and the two loops settle on their own. vok rises on a
+timer that starts once the floor is released and the pre-regulator is out of
+dropout, and falls at once if either condition is lost.
 
 Trim
 ----
@@ -51,6 +55,8 @@ Power-down
 
 pd high pulls the pass device's gate to vdda, the core OTA's output and bias
 to their rails, disables the monitor and the start-up, and pulls vref to vssa.
+The same state holds whenever vdda is below the monitor's threshold or dvdd is
+below about one threshold voltage.
 
 Results
 -------

@@ -124,6 +124,97 @@ ga released before the core regulates
    pdi re-arms it. Re-arming on the ga threshold had made a 40 us relaxation
    cycle at ss, -40 C and 5.5 V.
 
+Start-up that held the pass device low
+   The first start-up pulled ga low until an RC timer let it go. vpre went
+   to vdda meanwhile (5.4 V in a 5.5 V wake), then fell 3 V in about 6 us
+   while vhalf still lagged vref behind its 5 pF, and vref overshot to
+   1.445 V at tt and settled 59.4 us after pd fell (wake bench on the first
+   circuit). The start-up no longer touches ga. While the kick is on, a
+   source follower holds vhalf near a VEB, so the pre-regulator regulates
+   vpre to 2.5 to 3.4 V from its first microsecond, and a 400 kohm resistor
+   adds 4 to 11 uA to its bias. The kick makes gb the diode of a copy of
+   Mdrv that sinks a VEB-referenced current of about 8 uA at 27 C. vref
+   releases the kick at about 0.8 V and the floor at about 0.95 V (tt), each
+   on its own detector, and the floor comes up through a 0.5 pF soft start.
+   vok follows on a 1.8 pF timer that starts when the floor is released and
+   the pass gate shows the pre-regulator out of dropout, and restarts when
+   either is lost. This removed the two latches, the hysteresis of the
+   reference detectors, the release timer and the ga pull network, but the
+   floor, the kick mirror, the pre-regulator's start bias, the dvdd
+   detector, the vok timer and its regulation detector are new, and the
+   cell grew from 78 to 89 devices.
+
+Overshoot of the new start-up at 2.7 V
+   In development decks of the whole macro (schematic, three corners, 2.7
+   and 5.5 V) the wake settled in 20 to 33 us, and its peak stayed at or
+   above 1.32 V at 2.7 V. The attempts and what each gave, worst case:
+
+   * kick current set by a resistor to vssa, so it followed vcore: vtop rose
+     to 1.43 V under the kick at ss_cold and 5.5 V, peak 1.375 V;
+   * the same with the sink referred to the floor's VEB: peak 1.319 V at
+     ss_cold and 5.5 V, 1.319 V at tt and 2.7 V;
+   * floor and kick released together at about 0.8 V of vref: vpre sagged
+     to 2.15 V at tt and 2.7 V as vhalf followed vref down, peak 1.335 V; a
+     second detector that holds the floor to about 0.95 V gave 1.301 V at tt
+     and 1.327 V at ss_cold and 5.5 V;
+   * the floor faded through 15 Mohm in place of a switch: the follower
+     still pushed current into vhalf at the end of 200 us and vref read up
+     to 4.6 mV high, so the floor must switch fully off;
+   * both released at the later threshold: at ff_hot and 5.5 V the kick
+     never let go and vref stayed at 0.856 V;
+   * a larger kick current (about 11 and 13 uA): peaks of 1.58 and 1.73 V at
+     ss_cold;
+   * vhalf's capacitor down from 3.5 to 1 pF (kept): settling at ss_cold
+     and 5.5 V fell from 37.9 to 20.1 us, and the worst peak moved to
+     1.335 V at tt and 2.7 V.
+
+   The remaining overshoot comes after the floor is released at 2.7 V,
+   where the floor's target (2.9 to 3.4 V) is above what the pass device
+   can give, the pre-regulator sits with ga at 0 V, and recovers as vhalf
+   falls to vref/2.
+
+Core OTA tail from the core current
+   Feeding the OTA tail from a copy of the core current (through Mrep's
+   mirror) in place of the 1.2 Mohm resistor from vcore raised the wake's
+   peak to 1.37 to 1.40 V, and one ss_cold wake at 5.5 V ran into a false
+   state at 8,330 V. The resistor stays. With the new start-up vcore follows
+   the floor's target during a wake, not vdda.
+
+Pre-regulator bias and supply steps
+   With OTA2's bias diode cut from 12 to 3 uA (the plan's budget for the
+   block), a 1 us step of vdda from 2.7 to 5.5 V left ga 1.6 V behind vdda,
+   vpre followed vdda to 5.44 V, and vref fell to 0.72 V and the macro
+   restarted (step bench at tt). At 12 uA the same step still restarted it
+   once vhalf's capacitor was 1 pF. A PMOS from vdda to ga whose gate
+   follows vdda through 2 Mohm and 1 pF now pulls ga up during a fast rise
+   and is off in steady state. At ss_cold that was not enough: ga's rise
+   pushed x up through the Miller capacitor, the second stage pulled ga back
+   down, vpre reached 5.45 V, the trim gates followed it and vref fell to
+   0.81 V. An NMOS on x whose gate is coupled to vdda through 0.5 pF (and
+   held at vssa by 1.1 Mohm) keeps x down while vdda rises; in a
+   development deck at ss_cold and 2.7 V the lowest vref went to 1.102 V, the
+   peak to 1.245 V and the settling to 20.5 us. The 12 uA diode stays; the
+   budget is in the design review.
+
+Pre-regulator margins at the pass gate
+   Broken at the pass device's gate, where the divider path and the path
+   through the core both open, the loop showed no Nyquist turns, a phase
+   margin of 51.8 to 56.0 deg and a gain margin of 9.0 to 13.2 dB (9.0 dB at
+   ss_cold and 5.5 V). The Miller capacitor went from 2.5 to 4.4 pF and the
+   nulling resistor from 110 to 80 kohm, which gave 52.3 to 59.2 deg and
+   12.6 to 17.3 dB in development runs of the loop bench.
+
+vok pulse during a ramp
+   In a 10 us ramp at ss_cold and 2.7 V vok pulsed to 1.56 V as the monitor
+   let go at 2.38 V, because the timer's output node had not been charged by
+   its nanoamp pull-up yet. A switch holds that node high in power-down.
+
+Logic supply missing
+   With dvdd at 0 V the first circuit woke (vref 1.278 V in the nodvdd bench
+   at tt) because the pd level shifter's input floats. A 17 Mohm resistor
+   and an NMOS whose gate is dvdd now hold the macro in power-down until
+   dvdd is up (vref below 0.4 mV, vok below 0.2 mV at ff_hot).
+
 False states at the pass device's turn-on at 5.5 V
    With 5.5 V wakes ngspice threw nodes of the R3/R4 string to kilovolts and
    vpre above vdda. The start-up's 2/0.5 switch pulled ga from 5.5 V to 0 in one
@@ -203,12 +294,27 @@ Transient steps and false states
    0.1 uV.
 
 Power-down operating point
-   From all nodes at 0 V, Newton fails with a singular matrix in the
-   power-down state at tt and ss_cold (at the R6 units), and neither a shunt
-   resistance nor more iterations helped. The wake, iq and pd benches allow
-   gmin and source stepping after Newton for that one point, and never the
-   transient operating point. The ramp bench starts from all nodes at 0 V with
-   vdda at 0 V, which is the true state there.
+   From all nodes at 0 V, Newton failed with a singular matrix in the
+   power-down state at tt and ss_cold, and gmin stepping at ff_hot and
+   5.5 V landed on nb at -0.38 V, from which the wake latched with vtop
+   climbing to the supply. `make nodesets` now also walks the power-down
+   state at each corner (gmin and source stepping allowed there, each point
+   refused if a node is 0.1 V outside the rails) into
+   benches/nodeset_pd.spice, and the wake, iq and pd benches reach their
+   first point by Newton alone from it.
+
+Transients that leave power-down
+   With gear integration at the default trtol, wakes with a 20 or 50 ns
+   step limit still landed on false states as pdi fell (vtop at -216 V at
+   ss_cold and 5.5 V). trtol=1 cleared every case tried, and the wake's
+   figures moved by under 0.1 mV and 0.1 us against a 10 ns step.
+
+Nodesets after a redraw
+   The extracted core and ladder name their inner nets by position, so a
+   nodeset file that named them broke every deck after a layout change. The
+   fit now leaves the drawn cells' inner nets out (their ports stay in), and
+   a walk that cannot start from its fixed seed starts from the last point
+   of a 250 us wake.
 
 Code table from a stepped transient
    A first trim bench read the 64 codes from one transient with 12 us per

@@ -88,8 +88,9 @@ in the results table of the README.
        steps, run with signoff sim of the loop bench on commit c40f04a outside
        CI, reads pre_pm 55.8 to 54.5 deg and pre_gm 12.2 to 11.2 dB at tt, and
        56.3 to 55.1 deg and 12.1 to 11.2 dB at ss_cold, falling as the supply
-       rises. Every point shows two counter-clockwise Nyquist turns (V6 below).
-       A feed-forward capacitor across R3 cut the gain margin and is not used.
+       rises. Every point showed two counter-clockwise Nyquist turns, because
+       the loop was broken at vsense (V6 below). A feed-forward capacitor
+       across R3 cut the gain margin and is not used.
    * - R8
      - The load is 26.4 uA at 125 C against 16.5 uA at -40 C and mobility at
        125 C is about half, so a pass device sized at ss_cold gives 0.23 to
@@ -103,15 +104,15 @@ in the results table of the README.
      - design row (filter_drop)
      - Rf = 3.5 kohm with Cf = 46 pF.
      - dc bench, worst drop of codes 0, 32 and 63 (filter_drop, 91.0 mV at
-       ff_hot)
+       ff_hot in the whole run named in the README)
    * - R10
      - At ss, -40 C, 5.5 V and dvdd = 1.62 V the pd level shifter's input
        NMOS must overpower the cross-coupled PMOS by a strength ratio near 18.
        With the usual margin the shifter stays high and the macro never wakes.
      - binding row (wake_time)
      - Long-L or current-limited PMOS loads, ratio 25 or more.
-     - wake rows at 2.7 and 5.5 V at every corner: the macro wakes at
-       ss_cold and 5.5 V (settling itself is pending, V3)
+     - wake rows at 2.7 and 5.5 V at every corner: the macro wakes and
+       settles in time at ss_cold and 5.5 V
    * - R11
      - A trim write while active moves vref by up to 75 mV with ready high, and
        a brown-out leaves ready high.
@@ -175,7 +176,7 @@ gave three more cases. Each was run on the circuit where it could be.
        collapses within 10 us, vok still stays high until vdda is down to 0.1
        to 0.9 V, which belongs to V4 below.
      - ramp bench, vok_low_before_v (0.10 V at most while vdda is below 1 V
-       at the start) and vok_after_fall_v (dvdd, pending with V4)
+       at the start) and vok_after_fall_v
    * - S2
      - ready counts 40 us from the fall of pd only, so after a brown-out or a
        late vdda it rises with vok while vref still settles.
@@ -238,50 +239,90 @@ stand in the pending list.
        5.5 V against 40 us, and peaks at 1.445 V against 1.32 V. The release
        runs on an RC timer that races vhalf.
      - binding row (wake_time)
-     - not mended yet
-     - wake rows (pending)
+     - The start-up no longer holds the pass device. A source follower holds
+       vhalf near a VEB while vref is low, so vpre is regulated from the
+       start, and the kick makes gb the diode of a copy of Mdrv. vref
+       releases the kick and then the floor on two detectors. vhalf carries
+       1 pF and the trim switches are 250 um (design notes, start-up that
+       held the pass device low). In the whole run named in the README wake_time reads 20.3 to
+       34.4 us at every corner and supply. wake_peak reads 1.357 V at
+       ss_cold and 2.7 V and stays pending (design notes, overshoot of the
+       new start-up at 2.7 V).
+     - wake bench
    * - V4
      - vok rose 14 to 60 us before vref was within 1.2 mV of its final value
        in every start-up, and stayed high with vref 8 mV off while vdda fell
        slowly below 2.7 V.
      - integration
-     - not mended yet
-     - the wake and ramp benches print vok_rise_us and vok_err_mv (pending)
+     - vok rises on a timer that starts once the floor is released and the
+       pass gate shows the pre-regulator out of dropout, and it falls at once
+       in power-down, at a restart or in dropout. vref's error when vok rises
+       is a row of the wake and the ramp benches: at most 0.18 mV
+       (wake) and 0.16 mV (ramp) in the whole run named in the README. A
+       slow fall of vdda is not benched yet (pending).
+     - wake_vok_error, ramp_vok_error
    * - V5
      - A step of vdda from 2.7 to 5.5 V in 1 us restarted the macro at tt.
      - integration
-     - not mended yet
-     - pending
+     - A PMOS from vdda to ga, whose gate follows vdda through 2 Mohm and
+       1 pF, pulls the pass gate up while vdda rises fast. The step bench
+       steps vdda across the range and back in 1 us at every corner:
+       back within 1.2 mV in 12.6 to 20.0 us,
+       peak at most 1.250 V and no fall of vok, at every corner. The lowest
+       vref, 1.095 V at ss_cold against the project's 1.1 V row, stays
+       pending.
+     - step bench (step_up_time, step_down_time, step_peak, step_low,
+       step_vok)
    * - V6
      - Broken at vsense, the pre-regulator loop still holds the positive path
        through the core, so its Nyquist plot turns twice counter-clockwise and
        its margins are not the loop's.
      - design rows (pre_pm, pre_gm)
-     - not mended yet
-     - loop bench prints pre_nyquist_turns (pending)
+     - The pass gate is a port of its own (gp), and the loop bench breaks
+       the loop there. No Nyquist turns remain. The gain margin read there
+       was 9.0 dB at ss_cold and 5.5 V, so Cc went to 4.4 pF and Rz to
+       80 kohm: 52.2 to 59.2 deg and 12.6
+       to 17.2 dB over the nine points, with no Nyquist turn. The start-up never pulls ga, and its kick has no
+       latch: it comes back whenever vref falls below its threshold, so a
+       core that drops out is kicked again rather than left with vpre at
+       vdda. The dropout bench reaches -40 C by Newton at every corner.
+     - loop bench (pre_pm, pre_gm, pre_nyquist_turns)
    * - V7
      - The macro draws 46.0 uA at tt against 33.5 uA in the budget, 24.8 uA
        of it in the pre-regulator.
      - budget
-     - not mended yet
-     - iq bench (pending)
+     - Not brought to the plan's budget. With OTA2's bias diode at 3 uA in
+       place of 12 uA a 1 us supply step restarted the macro (design notes,
+       pre-regulator bias and supply steps), so the 12 uA diode stays.
+       iq_active reads 44.4 uA against the 70 uA row.
+     - iq bench
    * - V8
      - With dvdd at 0 V the level shifters' latches settle at random.
      - integration
-     - not mended yet
-     - pending
+     - A 17 Mohm resistor and an NMOS on dvdd hold the internal power-down
+       while dvdd is missing. With dvdd at 0 V the first circuit woke to
+       1.278 V (nodvdd bench at tt); now vref stays below 0.7 mV
+       and vok below 0.8 mV at every corner and supply.
+     - nodvdd bench (nodvdd_vref, nodvdd_vok)
    * - V9
      - The core OTA's tail comes from a resistor on vcore and grows 3.4 times
        while the start-up holds ga low.
      - margin
-     - not mended yet
-     - pending
+     - The start-up no longer holds ga low, so vcore stays near the floor's
+       target during a wake. A tail copied from the core current raised the
+       wake's peak to 1.37 to 1.40 V and ran into a false state at ss_cold,
+       so the resistor stays (design notes, core OTA tail from the core
+       current).
+     - wake bench
    * - V10
      - The start-up holds 78 devices, three latches and two hysteretic
        detectors.
      - area, risk
-     - not mended yet
-     - pending
+     - The latches, the detectors' hysteresis, the release timer and the ga
+       pull network are gone. The floor, the kick mirror, the dvdd detector,
+       the regulation detector and the vok timer are new, and the cell holds
+       89 devices.
+     - wake, ramp, step and nodvdd benches
    * - V11
      - ``make typical`` stopped at the first bench with a missed row, and the
        trim bench printed nothing for 26 minutes.

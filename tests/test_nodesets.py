@@ -57,7 +57,8 @@ def test_fit_recovers_a_node_that_follows_its_terms():
 
 def test_loop_bench_names_follow_the_broken_loops():
     assert macro_names("xdut.vtop") == ["core_x", "core_y"]
-    assert macro_names("xdut.vpre") == ["pre_x", "pre_y"]
+    assert macro_names("xdut.vpre") == ["vpre"]
+    assert macro_names("xdut.ga") == ["pre_x", "pre_y"]
     assert macro_names("xdut.xmacro.xota.tail") == ["xdut.xota.tail"]
     assert macro_names("vref") == ["vref"]
 
@@ -80,3 +81,12 @@ def test_walk_outside_signoff_fails_clearly(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
     assert nodesets.main(["walk"]) == 2
     assert "no shift" in capsys.readouterr().err
+
+
+def test_inner_nets_of_the_drawn_cells_get_no_nodeset():
+    assert not nodesets.macro_node("xdut.xmacro.xcore.net_93_13_56_95")
+    assert not nodesets.macro_node("xdut.xmacro.xtrim.x1")
+    assert nodesets.macro_node("xdut.xmacro.na")
+    assert nodesets.macro_node("xdut.xmacro.xprereg.x")
+    assert nodesets.macro_node("vref")
+    assert not nodesets.macro_node("vsrc")

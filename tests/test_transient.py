@@ -253,6 +253,8 @@ def run_deck(tmp_path, cases, bench, *params):
     (root / "benches").mkdir()
     shutil.copy(cases / "transient_stand_in.spice", root / "spice" / "vref_top.spice")
     shutil.copy(ROOT / "benches" / "harness.spice", root / "benches" / "harness.spice")
+    for name in ("nodeset.spice", "nodeset_pd.spice"):
+        shutil.copy(cases / "nodeset_stand_in.spice", root / "benches" / name)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(root))
     deck = deck.replace("\n.end\n", "\n" + "\n".join([".param vdd=5 dvdd=1.8", *params]) + "\n.end\n")
     folder = tmp_path / "run"

@@ -212,6 +212,23 @@ C {devices/lab_pin.sym} 120 -230 0 0 {name=l82 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l83 sig_type=std_logic lab=ne2}
 C {devices/lab_pin.sym} 100 -200 0 0 {name=l84 sig_type=std_logic lab=vssa}
 T {r1 one element (three units in parallel), 9.1 kohm for 6 uA at 27 C} 0 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 -200 0 0 {name=RD1
+L=18.5
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l294 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l295 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l296 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 260 -200 0 0 {name=RD2
+L=18.5
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 260 -230 0 0 {name=l297 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 260 -170 0 0 {name=l298 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 240 -200 0 0 {name=l299 sig_type=std_logic lab=vssa}
+T {rd1, rd2 end dummies of the r1/r2 array in the layout, shorted to vssa} 200 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 -50 0 0 {name=R2A_1
 L=18.5
 model=res_xhigh_po_1p41
@@ -769,8 +786,8 @@ C {devices/lab_pin.sym} 420 680 0 0 {name=l290 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 400 650 0 0 {name=l291 sig_type=std_logic lab=vssa}
 T {r6 eight long units each side (2.16 mohm), the ratio sets vref = 1.200 V at mid code with 0.27 uA} 0 320 0 0 0.25 0.25 {}
 T {long units keep the deck small; at 7 mV per short unit the voltage coefficient did not need them} 0 345 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 650 0 0 {name=Cvh model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 650 0 0 {name=Cvh model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 620 0 0 {name=l292 sig_type=std_logic lab=vhalf}
 C {devices/lab_pin.sym} -200 680 0 0 {name=l293 sig_type=std_logic lab=vssa}
-T {5 pf on vhalf, a 30 khz pole with r6, keeps the pre-regulator from closing a loop} -200 560 0 0 0.25 0.25 {}
-T {through vpre and the trim gates near the core crossover (pm 47 -> 57 deg, gm 8 -> 16 dB)} -200 585 0 0 0.25 0.25 {}
+T {1 pf on vhalf, a 150 khz pole with r6, keeps the pre-regulator from closing a loop} -200 560 0 0 0.25 0.25 {}
+T {through vpre and the trim gates near the core crossover; smaller, it follows vref within a few us at wake} -200 585 0 0 0.25 0.25 {}

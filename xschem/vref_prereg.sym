@@ -28,6 +28,9 @@ T {vhalf} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=ga dir=inout}
 L 7 -120 80 -100 80 {}
 T {ga} -95 74 0 0 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=gp dir=inout}
+L 7 120 80 100 80 {}
+T {gp} 95 74 0 1 0.2 0.2 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=ipre dir=inout}
 L 7 -120 100 -100 100 {}
 T {ipre} -95 94 0 0 0.2 0.2 {}

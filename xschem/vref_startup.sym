@@ -20,9 +20,15 @@ T {vcore} -95 -17 0 0 0.2 0.2 {}
 B 5 117.5 -52.5 122.5 -47.5 {name=vref dir=inout}
 L 4 120 -50 100 -50 {}
 T {vref} 95 -57 0 1 0.2 0.2 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=ga dir=inout}
+B 5 117.5 -32.5 122.5 -27.5 {name=vhalf dir=inout}
 L 4 120 -30 100 -30 {}
-T {ga} 95 -37 0 1 0.2 0.2 {}
+T {vhalf} 95 -37 0 1 0.2 0.2 {}
+B 5 117.5 67.5 122.5 72.5 {name=ga dir=inout}
+L 4 120 70 100 70 {}
+T {ga} 95 63 0 1 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=ipre dir=inout}
+L 4 -120 50 -100 50 {}
+T {ipre} -95 43 0 0 0.2 0.2 {}
 B 5 117.5 -12.5 122.5 -7.5 {name=gb dir=inout}
 L 4 120 -10 100 -10 {}
 T {gb} 95 -17 0 1 0.2 0.2 {}

@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 180 -470 0 0 {name=l11 sig_type=std_logic lab=m0}
 C {devices/lab_pin.sym} 160 -500 0 0 {name=l12 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -500 0 0 {name=MS0
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 620 -470 0 0 {name=l15 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l16 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -500 0 0 {name=MB0
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -76,7 +76,7 @@ mult=1}
 C {devices/lab_pin.sym} 1000 -530 0 0 {name=l21 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 1000 -470 0 0 {name=l22 sig_type=std_logic lab=s0f}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l23 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -500 0 0 {name=CG0 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -500 0 0 {name=CG0 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -530 0 0 {name=l24 sig_type=std_logic lab=s0f}
 C {devices/lab_pin.sym} 1100 -470 0 0 {name=l25 sig_type=std_logic lab=vssa}
 T {bit 0, 4 units in parallel} 0 -570 0 0 0.25 0.25 {}
@@ -98,8 +98,8 @@ C {devices/lab_pin.sym} 60 -270 0 0 {name=l30 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 40 -300 0 0 {name=l31 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -300 0 0 {name=MS1
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -109,8 +109,8 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=l34 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l35 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -300 0 0 {name=MB1
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -126,7 +126,7 @@ mult=1}
 C {devices/lab_pin.sym} 1000 -330 0 0 {name=l40 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l41 sig_type=std_logic lab=s1f}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l42 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=CG1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=CG1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -330 0 0 {name=l43 sig_type=std_logic lab=s1f}
 C {devices/lab_pin.sym} 1100 -270 0 0 {name=l44 sig_type=std_logic lab=vssa}
 T {bit 1, 2 units in parallel} 0 -370 0 0 0.25 0.25 {}
@@ -140,8 +140,8 @@ C {devices/lab_pin.sym} 0 -70 0 0 {name=l46 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l47 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -100 0 0 {name=MS2
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -151,8 +151,8 @@ C {devices/lab_pin.sym} 620 -70 0 0 {name=l50 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l51 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -100 0 0 {name=MB2
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -168,7 +168,7 @@ mult=1}
 C {devices/lab_pin.sym} 1000 -130 0 0 {name=l56 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1000 -70 0 0 {name=l57 sig_type=std_logic lab=s2f}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l58 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CG2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CG2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -130 0 0 {name=l59 sig_type=std_logic lab=s2f}
 C {devices/lab_pin.sym} 1100 -70 0 0 {name=l60 sig_type=std_logic lab=vssa}
 T {bit 2, 1 in series} 0 -170 0 0 0.25 0.25 {}
@@ -190,8 +190,8 @@ C {devices/lab_pin.sym} 60 130 0 0 {name=l65 sig_type=std_logic lab=m3}
 C {devices/lab_pin.sym} 40 100 0 0 {name=l66 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=MS3
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -201,8 +201,8 @@ C {devices/lab_pin.sym} 620 130 0 0 {name=l69 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l70 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 100 0 0 {name=MB3
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -218,7 +218,7 @@ mult=1}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l75 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l76 sig_type=std_logic lab=s3f}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l77 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=CG3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=CG3 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l78 sig_type=std_logic lab=s3f}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l79 sig_type=std_logic lab=vssa}
 T {bit 3, 2 in series} 0 30 0 0 0.25 0.25 {}
@@ -256,8 +256,8 @@ C {devices/lab_pin.sym} 180 330 0 0 {name=l90 sig_type=std_logic lab=m4}
 C {devices/lab_pin.sym} 160 300 0 0 {name=l91 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=MS4
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -267,8 +267,8 @@ C {devices/lab_pin.sym} 620 330 0 0 {name=l94 sig_type=std_logic lab=x4}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l95 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=MB4
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -284,7 +284,7 @@ mult=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l100 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l101 sig_type=std_logic lab=s4f}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l102 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=CG4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=CG4 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l103 sig_type=std_logic lab=s4f}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l104 sig_type=std_logic lab=vssa}
 T {bit 4, 4 in series} 0 230 0 0 0.25 0.25 {}
@@ -354,8 +354,8 @@ C {devices/lab_pin.sym} 420 530 0 0 {name=l127 sig_type=std_logic lab=m5}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l128 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=MS5
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -365,8 +365,8 @@ C {devices/lab_pin.sym} 620 530 0 0 {name=l131 sig_type=std_logic lab=x5}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l132 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=MB5
 L=0.5
-W=350
-nf=14
+W=250
+nf=10
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -382,13 +382,13 @@ mult=1}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l137 sig_type=std_logic lab=s5}
 C {devices/lab_pin.sym} 1000 530 0 0 {name=l138 sig_type=std_logic lab=s5f}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l139 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CG5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CG5 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l140 sig_type=std_logic lab=s5f}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l141 sig_type=std_logic lab=vssa}
 T {bit 5, 8 in series} 0 430 0 0 0.25 0.25 {}
 T {unit 1.05 kohm, lsb 262 ohm moves vref about 2.4 mV} 0 -660 0 0 0.25 0.25 {}
 T {series switch always on, so every code carries six switch resistances} 600 -660 0 0 0.25 0.25 {}
-T {w/l 700 keeps each switch under 35 ohm at ss cold and ff hot} 600 -630 0 0 0.25 0.25 {}
+T {w/l 500, 33 ohm at ss cold with 1.0 v on its source, under the 35 ohm allowed} 600 -630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -700 0 0 {name=RGON
 L=125
 model=res_xhigh_po_0p35
@@ -397,8 +397,25 @@ mult=1}
 C {devices/lab_pin.sym} 1000 -730 0 0 {name=l142 sig_type=std_logic lab=von}
 C {devices/lab_pin.sym} 1000 -670 0 0 {name=l143 sig_type=std_logic lab=vonf}
 C {devices/lab_pin.sym} 980 -700 0 0 {name=l144 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -700 0 0 {name=CGON model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -700 0 0 {name=CGON model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -730 0 0 {name=l145 sig_type=std_logic lab=vonf}
 C {devices/lab_pin.sym} 1100 -670 0 0 {name=l146 sig_type=std_logic lab=vssa}
-T {1 mohm and 2 pf on every gate net, since 0.5 pf of channel per switch would carry vpre ripple} 1000 -800 0 0 0.25 0.25 {}
-T {into nb and cost 25 dB of rejection at 1 mhz; the gates settle in about 5 us at wake} 1000 -775 0 0 0.25 0.25 {}
+T {0.7 mohm and 1.5 pf on every gate net, since 0.35 pf of channel per switch would carry vpre ripple} 1000 -800 0 0 0.25 0.25 {}
+T {into nb and cost 25 dB of rejection at 1 mhz; the gates settle in about 3 us at wake} 1000 -775 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} -300 -500 0 0 {name=RD1
+L=2.88
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -300 -530 0 0 {name=l147 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -300 -470 0 0 {name=l148 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -320 -500 0 0 {name=l149 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} -300 -300 0 0 {name=RD2
+L=2.88
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -300 -330 0 0 {name=l150 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -300 -270 0 0 {name=l151 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -320 -300 0 0 {name=l152 sig_type=std_logic lab=vssa}
+T {dummy units at both ends of the drawn row, shorted to vssa} -400 -570 0 0 0.25 0.25 {}

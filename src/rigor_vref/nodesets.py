@@ -27,13 +27,17 @@ SUPPLIES_UP = [5.5]
 CODE_TEMPS = (-40.0, 27.0, 125.0)
 CODE_SUPPLIES = (2.7, 4.0, 5.5)
 CODES = [0, 1, 2, 4, 8, 16, 31, 33, 48, 63]
+PD_TEMPS = (-40.0, -10.0, 27.0, 70.0, 125.0)
+PD_SUPPLIES = (2.7, 3.5, 4.5, 5.5)
+# nothing conducts in power-down, so a node a junction drop outside the rails is a false point
+PD_MARGIN_V = 0.1
 # smallest steps that a failed step may be split into
 MIN_STEP = {"temp": 0.5, "supply": 0.03}
 
 # first point of every walk, near the regulating state at 27 C and 5.0 V
 SEED = {"vref": 1.2, "xdut.vtop": 1.215, "xdut.vpre": 2.5, "xdut.xmacro.vcore": 2.42,
         "xdut.xmacro.na": 0.73, "xdut.xmacro.nb": 0.73, "xdut.xmacro.vhalf": 0.6,
-        "xdut.xmacro.gb": 1.4, "xdut.xmacro.ga": 3.7, "xdut.xmacro.ipre": 3.8,
+        "xdut.xmacro.gb": 1.4, "xdut.ga": 3.7, "xdut.xmacro.ipre": 3.8,
         "xdut.xmacro.pdi": 0.0, "xdut.xmacro.pdbi": 5.0}
 
 CIRCUIT = """
@@ -41,10 +45,16 @@ CIRCUIT = """
 .include {root}/benches/harness.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 vsup vsrc 0 {{vdd}}
-vpd pd_src 0 0
+vpd pd_src 0 {pd}
 .param code={code}
 .options reltol=1e-5
 """
+
+# a wake from power-down whose last point seeds Newton when the fixed seed fails;
+# the record is only a first guess, so ngspice may reach its start any way it can
+SETTLE_PD = "pwl(0 {dvdd} 5u {dvdd} 5.01u 0)"
+SETTLE_CONTROL = ["set strict_errorhandling", "option method=gear trtol=1", "tran 20n 250u 249u 20n uic",
+                  "set filetype=ascii", "write {tag}.raw"]
 
 # a fitted nodeset is dropped below this size; coefficients below it are left out
 COEFFICIENT_FLOOR_V = 0.5e-3
@@ -55,8 +65,12 @@ def code_node(name):
     return ".xtrim." in name or ".xls" in name or re.fullmatch(r"xdut\.xmacro\.[st]\d", name) is not None
 
 
+# the drawn cells' inner nets take their names from the layout, which any redraw changes
+DRAWN_CELLS = ("xdut.xmacro.xcore.", "xdut.xmacro.xtrim.")
+
+
 def macro_node(name):
-    return name in ("vref", "vok") or name.startswith("xdut.")
+    return (name in ("vref", "vok") or name.startswith("xdut.")) and not name.startswith(DRAWN_CELLS)
 
 
 class Walker:
@@ -71,7 +85,7 @@ class Walker:
         folder = self.folder / "walk"
         folder.mkdir(parents=True, exist_ok=True)
         lines = ["rigor-vref nodeset walk", retarget_header(self.header, temp, supply),
-                 f".include {self.netlist}", CIRCUIT.format(root=ROOT, code=code)]
+                 f".include {self.netlist}", CIRCUIT.format(root=ROOT, code=code, pd=0)]
         lines += [f".nodeset v({name})={value:.6f}" for name, value in nodesets.items()]
         lines += [".control", "set strict_errorhandling", "optran 1 0 0 0 1u 0", "op",
                   "set filetype=ascii", f"write {tag}.raw", ".endc", ".end", ""]
@@ -89,6 +103,63 @@ class Walker:
         deck.unlink()
         (folder / f"{tag}.log").unlink(missing_ok=True)
         return voltages
+
+    def solve_powerdown(self, temp, supply):
+        """The power-down state by Newton with gmin and source stepping, never ngspice's transient op."""
+        tag = f"pd_{temp:g}_{supply:g}"
+        folder = self.folder / "walk"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = ["rigor-vref power-down walk", retarget_header(self.header, temp, supply),
+                 f".include {self.netlist}", CIRCUIT.format(root=ROOT, code=32, pd="{dvdd}"),
+                 ".control", "set strict_errorhandling", "optran 1 1 1 0 1u 0", "op",
+                 "set filetype=ascii", f"write {tag}.raw", ".endc", ".end", ""]
+        deck = folder / f"{tag}.sp"
+        deck.write_text("\n".join(lines))
+        try:
+            run_ngspice(deck, folder / f"{tag}.log")
+            voltages = {name: value for name, value in read_raw(folder / f"{tag}.raw").items()
+                        if macro_node(name) and not code_node(name)}
+            check_physical(voltages, supply, PD_MARGIN_V)
+        except SpiceError:
+            return None
+        finally:
+            (folder / f"{tag}.raw").unlink(missing_ok=True)
+        return voltages
+
+    def walk_powerdown(self):
+        grid = [(temp, supply) for temp in PD_TEMPS for supply in PD_SUPPLIES]
+        with ThreadPoolExecutor(self.jobs) as pool:
+            results = list(pool.map(lambda point: self.solve_powerdown(*point), grid))
+        points = {(temp, supply, 32): result for (temp, supply), result in zip(grid, results) if result is not None}
+        failed = [(temp, supply, 32) for (temp, supply), result in zip(grid, results) if result is None]
+        return points, failed
+
+    def settle(self, temp, supply, code):
+        """Node voltages at the end of a wake transient, as a seed for Newton."""
+        tag = f"settle_{temp:g}_{supply:g}_{code}"
+        folder = self.folder / "walk"
+        folder.mkdir(parents=True, exist_ok=True)
+        control = [line.format(tag=tag) for line in SETTLE_CONTROL]
+        lines = ["rigor-vref nodeset seed", retarget_header(self.header, temp, supply),
+                 f".include {self.netlist}", CIRCUIT.format(root=ROOT, code=code, pd=SETTLE_PD),
+                 ".control", *control, ".endc", ".end", ""]
+        deck = folder / f"{tag}.sp"
+        deck.write_text("\n".join(lines))
+        run_ngspice(deck, folder / f"{tag}.log")
+        lines = (folder / f"{tag}.raw").read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        last = values[len(values) - count:]
+        if len(values) != count * points or len(last) != count:
+            raise SpiceError(f"{tag}.raw: {len(values)} values for {count} variables and {points} points")
+        seed = {name: value for name, value in zip(names, last)
+                if name.startswith("v(") and macro_node(name[2:-1])}
+        seed = {name[2:-1]: value for name, value in seed.items()}
+        check_physical(seed, supply)
+        return seed
 
     def chain(self, start, steps, axis):
         """Step from a solved point through the targets, halving a step that fails."""
@@ -132,7 +203,9 @@ class Walker:
         points, failed = {}, []
         start = self.solve(27.0, 5.0, 32, SEED)
         if start is None:
-            raise SpiceError("newton failed at 27 C and 5.0 V from the seed nodesets")
+            start = self.solve(27.0, 5.0, 32, self.settle(27.0, 5.0, 32))
+        if start is None:
+            raise SpiceError("newton failed at 27 C and 5.0 V from the seed nodesets and from a settled wake")
         points[(27.0, 5.0, 32)] = start
 
         with ThreadPoolExecutor(self.jobs) as pool:
@@ -234,6 +307,8 @@ def macro_names(node):
     if node == "xdut.vtop":
         return ["core_x", "core_y"]
     if node == "xdut.vpre":
+        return ["vpre"]
+    if node == "xdut.ga":
         return ["pre_x", "pre_y"]
     if node.startswith("xdut.xmacro."):
         return ["xdut." + node[len("xdut.xmacro."):]]
@@ -247,6 +322,16 @@ def write_nodesets(walks, folder):
     for name, rename in (("nodeset.spice", lambda node: [node]), ("nodeset_macro.spice", macro_names)):
         text = generated + FEATURE_PARAMS + "\n".join(nodeset_lines(nodes, coefficients, rename)) + "\n"
         (Path(folder) / name).write_text(text)
+    return nodes, worst
+
+
+def write_powerdown_nodesets(walks, folder):
+    """The power-down state on the same surface at code 32; the trim nodes are left free."""
+    nodes, coefficients, worst = fit(walks)
+    generated = ("* generated by `python3 -m rigor_vref.nodesets fit` from the power-down walks of "
+                 + ", ".join(walk["corner"] for walk in walks) + "; do not edit\n")
+    text = generated + FEATURE_PARAMS + "\n".join(nodeset_lines(nodes, coefficients, lambda node: [node])) + "\n"
+    (Path(folder) / "nodeset_pd.spice").write_text(text)
     return nodes, worst
 
 
@@ -264,21 +349,21 @@ def main_walk(args):
         raise SpiceError(f"process {process} has no shift in the fit (tt, ss, ff)")
     walker = Walker(environment("SIGNOFF_DIR"), Path(environment("SIGNOFF_HEADER")).read_text(),
                     environment("SIGNOFF_NETLIST"), args.jobs)
-    points, failed = walker.walk()
+    points, failed = walker.walk_powerdown() if args.powerdown else walker.walk()
     WALK_FOLDER.mkdir(parents=True, exist_ok=True)
     record = {"corner": corner, "process": process, "shift": PROCESS_SHIFT[process],
               "points": [[temp, supply, code, voltages] for (temp, supply, code), voltages in sorted(points.items())],
               "failed": sorted(failed)}
-    (WALK_FOLDER / f"{corner}.json").write_text(json.dumps(record))
+    (WALK_FOLDER / f"{corner}{'_pd' if args.powerdown else ''}.json").write_text(json.dumps(record))
     print(f"points = {len(points)}")
     print(f"failed = {len(failed)}")
     return 0
 
 
-def main_fit(args):
+def load_walks(suffix):
     walks = []
     for corner in CORNERS:
-        path = WALK_FOLDER / f"{corner}.json"
+        path = WALK_FOLDER / f"{corner}{suffix}.json"
         try:
             walk = json.loads(path.read_text())
             if walk.get("corner") != corner or not walk.get("points"):
@@ -286,9 +371,16 @@ def main_fit(args):
         except (OSError, ValueError) as error:
             raise SpiceError(f"{path}: no usable walk ({error}); run `make nodesets`") from None
         walks.append(walk)
-    nodes, worst = write_nodesets(walks, args.out)
+    return walks
+
+
+def main_fit(args):
+    nodes, worst = write_nodesets(load_walks(""), args.out)
     print(f"{len(nodes)} nodes; fit error median {np.median(worst) * 1e3:.2f} mV, worst {worst.max() * 1e3:.1f} mV"
           f" at {nodes[int(np.argmax(worst))]}")
+    nodes, worst = write_powerdown_nodesets(load_walks("_pd"), args.out)
+    print(f"power-down: {len(nodes)} nodes; fit error median {np.median(worst) * 1e3:.2f} mV,"
+          f" worst {worst.max() * 1e3:.1f} mV at {nodes[int(np.argmax(worst))]}")
     return 0
 
 
@@ -297,6 +389,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     walk = commands.add_parser("walk", help="walk one corner (a signoff command bench)")
     walk.add_argument("--jobs", type=int, default=2)
+    walk.add_argument("--powerdown", action="store_true", help="the power-down state with pd high")
     fitting = commands.add_parser("fit", help="fit the walks into the benches' nodeset files")
     fitting.add_argument("--out", default=str(ROOT / "benches"))
     args = parser.parse_args(argv)

@@ -213,7 +213,56 @@ def ramp(folder):
     return figures
 
 
-BENCHES = {"psrr": psrr, "ripple": ripple, "loop": loop, "wake": wake, "ramp": ramp}
+def read_steps(path):
+    """The 'up = seconds' and 'down = seconds' lines of the step bench."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    steps = {}
+    for line in filter(str.strip, lines):
+        name, _, value = line.partition("=")
+        try:
+            steps[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: '{line.strip()}' is not 'name = seconds'") from None
+    if set(steps) != {"up", "down"}:
+        raise MeasureError(f"{path}: needs one up and one down step, has {sorted(steps)}")
+    return steps
+
+
+def step(folder):
+    data = read_wrdata(folder / "step.txt")
+    check_record(data)
+    steps = read_steps(folder / "steps.txt")
+    time, vref = column(data, "time"), column(data, "v(vref)")
+    vok, dvdd = column(data, "v(vok)"), column(data, "v(dvdd)")
+    starts = sorted(steps.values())
+    figures = {}
+    for name, start in steps.items():
+        stop = next((later for later in starts if later > start), time[-1])
+        kept = time < stop if stop < time[-1] else time <= stop
+        final = final_value(time[kept], vref[kept], SETTLE_BAND_V / 4, start)
+        figures[f"settle_{name}_us"] = settle_time(time[kept], vref[kept], start, SETTLE_BAND_V, final=final) * 1e6
+    after = time >= starts[0]
+    figures["peak_v"] = float(vref[after].max())
+    figures["low_v"] = float(vref[after].min())
+    high = vok[after] > 0.5 * dvdd[after]
+    if not high[0]:
+        raise MeasureError("vok is low before the first step")
+    figures["vok_falls"] = float(np.count_nonzero(high[:-1] & ~high[1:]))
+    return figures
+
+
+def nodvdd(folder):
+    data = read_wrdata(folder / "nodvdd.txt")
+    check_record(data)
+    return {"vref_max_v": float(column(data, "v(vref)").max()), "vok_max_v": float(column(data, "v(vok)").max())}
+
+
+BENCHES = {"psrr": psrr, "ripple": ripple, "loop": loop, "wake": wake, "ramp": ramp, "step": step,
+           "nodvdd": nodvdd}
 
 
 def main(argv=None):

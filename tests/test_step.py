@@ -1,0 +1,88 @@
+import math
+
+import numpy as np
+import pytest
+
+from rigor_vref import post
+from rigor_vref.measure import MeasureError
+from test_transient import write_record
+
+FIRST = 20e-6
+SECOND = 101e-6
+STOP = 182e-6
+# a dip of 50 mV that decays with tau enters the 1.2 mV band after tau ln(50 / 1.2)
+TAU_FAST = 2e-6
+TAU_SLOW = 6e-6
+
+
+def step_record(first_tau, second_tau, dip_first=-0.05, dip_second=0.08, vok_gap=False):
+    time = np.linspace(0, STOP, 18201)
+    vref = np.full_like(time, 1.2)
+    after = time >= FIRST
+    vref[after] += dip_first * np.exp(-(time[after] - FIRST) / first_tau)
+    later = time >= SECOND
+    vref[later] += dip_second * np.exp(-(time[later] - SECOND) / second_tau)
+    vok = np.full_like(time, 1.8)
+    if vok_gap:
+        vok[(time > 30e-6) & (time < 35e-6)] = 0.0
+    return {"time": time, "v(vref)": vref, "v(vok)": vok, "v(vdda)": np.full_like(time, 2.7),
+            "v(dvdd)": np.full_like(time, 1.8), "v(xdut.vpre)": np.full_like(time, 2.5)}
+
+
+def write_steps(folder, up, down):
+    (folder / "steps.txt").write_text(f"up = {up}\ndown = {down}\n")
+
+
+@pytest.mark.parametrize("up, down", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_settling_of_each_step_in_either_order(tmp_path, up, down):
+    write_record(tmp_path / "step.txt", step_record(TAU_FAST, TAU_SLOW))
+    write_steps(tmp_path, up, down)
+    figures = post.step(tmp_path)
+    fast = TAU_FAST * math.log(0.05 / 1.2e-3) * 1e6
+    slow = TAU_SLOW * math.log(0.08 / 1.2e-3) * 1e6
+    assert figures["settle_up_us"] == pytest.approx(fast if up == FIRST else slow, abs=0.05)
+    assert figures["settle_down_us"] == pytest.approx(slow if up == FIRST else fast, abs=0.05)
+    assert figures["peak_v"] == pytest.approx(1.28, abs=1e-4)
+    assert figures["low_v"] == pytest.approx(1.15, abs=1e-4)
+    assert figures["vok_falls"] == 0
+
+
+def test_a_fall_of_vok_is_counted(tmp_path):
+    write_record(tmp_path / "step.txt", step_record(TAU_FAST, TAU_SLOW, vok_gap=True))
+    write_steps(tmp_path, FIRST, SECOND)
+    assert post.step(tmp_path)["vok_falls"] == 1
+
+
+def test_a_record_that_leaves_the_rails_gives_no_figure(tmp_path):
+    data = step_record(TAU_FAST, TAU_SLOW)
+    data["v(vref)"][5000] = -1.6
+    write_record(tmp_path / "step.txt", data)
+    write_steps(tmp_path, FIRST, SECOND)
+    with pytest.raises(Exception, match="rail|false|outside"):
+        post.step(tmp_path)
+
+
+def test_missing_and_garbled_step_times_fail(tmp_path):
+    write_record(tmp_path / "step.txt", step_record(TAU_FAST, TAU_SLOW))
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.step(tmp_path)
+    (tmp_path / "steps.txt").write_text("up = soon\n")
+    with pytest.raises(MeasureError, match="not 'name = seconds'"):
+        post.step(tmp_path)
+    (tmp_path / "steps.txt").write_text(f"up = {FIRST}\n")
+    with pytest.raises(MeasureError, match="one up and one down"):
+        post.step(tmp_path)
+
+
+def test_nodvdd_reads_the_highest_vref_and_vok(tmp_path):
+    data = step_record(TAU_FAST, TAU_SLOW)
+    data["v(vref)"] = np.where(data["time"] > 50e-6, 0.02, 0.0)
+    data["v(vok)"] = np.where(data["time"] > 60e-6, 0.05, 0.0)
+    write_record(tmp_path / "nodvdd.txt", data)
+    figures = post.nodvdd(tmp_path)
+    assert figures == {"vref_max_v": pytest.approx(0.02), "vok_max_v": pytest.approx(0.05)}
+
+
+def test_nodvdd_without_a_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.nodvdd(tmp_path)

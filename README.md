@@ -11,15 +11,16 @@ core runs from that rail through a series RC filter. The pre-regulator takes
 its bias from a copy of the core's PTAT current and its reference from the
 core's own output, so the two halves bias each other and no ideal source feeds
 either. A supply monitor and a pull-down start-up break the zero-current state
-and release both loops once the reference is up.
+and release both loops once the reference is up. The core and the trim ladder
+are drawn in Magic Tcl and simulated from their extracted layouts.
 
 ```
  vdda ─┬──────────────────────┬──────────────────────────────┐
        │                      │                              │
   vref_startup          vref_prereg (OTA2, Mpass) ──── vpre ─┴─ R3/R4
-  monitor, kick,              ▲ vhalf     ▲ ipre (PTAT)   │
+  monitor, floor, kick,       ▲ vhalf     ▲ ipre (PTAT)   │
   pdi/pdbi, vok               │           │          vref_filter (Rf, Cf)
-   │  pulls gb, ga            │           │               │ vcore
+   │  pulls gb, lifts vhalf   │           │               │ vcore
    │                          │     vref_ota (OTA, Mdrv, Mrep) ── vtop
    │                          │                               │
    │                          │     vref_core (Q1, Q2 x8, R1, R2A, R2B) + vref_trim
@@ -111,23 +112,45 @@ samples:
 | pd | input | dvdd logic | power-down, active high |
 | trim[5:0] | input | dvdd logic | trim code, binary, mid code 32, a higher code raises vref |
 | vref | output | 1.200 V | reference, up to 5 pF, no DC load beyond 10 nA |
-| vok | output | dvdd logic | vdda above the lockout threshold and the start-up released (it rises before vref has settled, see the pending list) |
+| vok | output | dvdd logic | vref usable: rises once the start-up has let go and the pre-regulator is out of dropout for a timer's span; low in power-down, with dvdd missing, below the lockout threshold, in dropout and at any restart |
 
 ## Cells
 
 | Cell | Contents | View |
 |---|---|---|
-| vref_core | Q1, Q2 x8 with dummies, R1, R2A, fixed part of R2B, R5, R6 | schematic (layout pending) |
-| vref_trim | six binary R2B segments, bypass and series switches | schematic (layout pending) |
+| vref_core | Q1, Q2 x8 with dummies, R1, R2A, fixed part of R2B, R5, R6, Cvh | drawn, extracted |
+| vref_trim | six binary R2B segments, bypass and series switches, gate filters | drawn, extracted |
 | vref_ota | core OTA, Mdrv, Mrep, bias mirrors, power-down switches | schematic |
 | vref_prereg | OTA2, Mpass, R3, R4, Cc, Rz, power-down switches | schematic |
 | vref_filter | Rf, Cf | schematic |
-| vref_startup | supply monitor, start-up, internal power-down, vok | schematic |
+| vref_startup | supply monitor, dvdd detector, vhalf floor, kick, internal power-down, vok | schematic |
 | vref_lshift | one static level shifter | schematic |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each
 size beside the device. `spice/vref_top.spice` is the hand-written top level.
-It places the leaves, the seven level shifters and the estimated wire loads.
+It places the leaves, the seven level shifters and the estimated wire loads
+of the cells that are not drawn.
+
+## Layout
+
+`layout/vref_core.tcl` and `layout/vref_trim.tcl` are Magic scripts that draw
+the two cells from the kit's own device generators; `make layout` writes their
+GDS into `build/layout` (no GDS is committed). In vref_core, Q1 sits in the
+centre of a 3 by 3 common-centroid array of the nine PNP units, inside a ring
+of 16 dummies, and the units of R1, R2A and R2B are interdigitated in one row
+with a dummy at each end. vref_trim holds the six segments in a row of
+identical units, the series and bypass switches below them and the gate
+filters beside them. Each cell is judged on its own by `signoff/vref_core.toml`
+and `signoff/vref_trim.toml` (DRC in the kit's KLayout deck and Magic's full
+rules, LVS with netgen, capacitance extraction and one row), and
+`signoff/vref.toml` simulates both extracted layouts inside the whole macro.
+
+| Cell | Area | Wiring capacitance | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+LAYOUT_ROWS
+
+![vref_core](doc/img/vref_core.png)
+![vref_trim](doc/img/vref_trim.png)
 
 ## Setting up and running
 
@@ -142,7 +165,7 @@ Two commands cover a fresh machine:
     make typical    # builds the netlists and runs every bench at the typical corner, nominal
     make check      # what CI runs: the pytest suite, then signoff run on each configuration in signoff/
 
-`make typical` runs all ten benches, even after a miss, and lists the benches
+`make typical` runs all twelve benches, even after a miss, and lists the benches
 with a missed row or a failed run at the end. `make check` is the test command
 that `.ci/run` calls. Both set up a virtual environment in `build/venv` with
 the project's Python package, which holds the production trim (`vref-trim`),
@@ -152,9 +175,12 @@ one corner runs as
     signoff sim signoff/vref.toml BENCH --corner tt --samples 0
 
 Every operating point comes from Newton, started from the nodesets in
-`benches/nodeset.spice` and `benches/nodeset_macro.spice`. Those files are
-generated: after a change to the circuit, `make nodesets` walks each corner
-again (about 2 minutes) and refits them. A deck whose Newton fails stops with
+`benches/nodeset.spice`, `benches/nodeset_macro.spice` (the loop bench) and
+`benches/nodeset_pd.spice` (the power-down state where a wake starts). Those
+files are generated: after a change to the circuit, `make nodesets` walks
+each corner and the power-down state again (about 4 minutes) and refits
+them. The inner nets of the drawn cells get no nodeset, so a redraw needs no
+new walk. A deck whose Newton fails stops with
 no figure, and an operating point or a record with a node beyond the rails is
 refused as a false state of the resistor model.
 
@@ -172,3 +198,14 @@ it or more. `vref-trim TABLE.csv` runs it on a table of reads (columns
 
 - `doc/design_review.rst`: the faults found in the plan before design, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
+- `doc/crossings.rst`: the crossings of process, supply, temperature and resistor corner that `make crossings` runs outside CI, with every figure of its last run (generated by `python3 -m rigor_vref.crossings`).
+- `doc/datasheet.rst`: the macro's operation, trim and power-down.
+
+## Planted faults
+
+Each [[fault]] is a patch under `tests/faults/` that signoff applies to a copy
+of the project, and it must make a passing check fail there. In
+`signoff/vref_core.toml`, one Q2 unit of the core's array loses its emitter
+via, which LVS catches. In `signoff/vref.toml`, one device of the core OTA's
+output mirror is drawn 14 um wide where its partners are 16 um, which moves
+vref at tt out of the vref_typ row.
