@@ -219,3 +219,12 @@ def test_final_value_ignores_the_ramp_before_release(tmp_path):
     assert final_value(time, values, 0.3e-3, 10e-3) == pytest.approx(1.2)
     with pytest.raises(MeasureError, match="still moves"):
         final_value(time, values, 0.3e-3, 0.0)
+
+
+def test_kit_tc_shift_has_the_sign_and_size_of_the_stated_coefficient():
+    from rigor_vref.measure import kit_tc_shift_v
+    shifts = kit_tc_shift_v([-40.0, 27.0, 125.0])
+    # a resistor that falls with temperature raises the core current when hot, so VEB1 and vref rise
+    assert shifts[0] == pytest.approx(-3.25e-3, abs=0.05e-3)
+    assert shifts[1] == pytest.approx(0.0, abs=1e-12)
+    assert shifts[2] == pytest.approx(8.25e-3, abs=0.05e-3)

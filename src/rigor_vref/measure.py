@@ -256,3 +256,25 @@ def encirclements(gain):
         raise MeasureError("encirclements need a finite sweep")
     turn = np.unwrap(np.angle(1 + gain))
     return int(round((turn[-1] - turn[0]) / math.pi))
+
+
+# the kit's stated body coefficients of res_xhigh_po (nominal sheet), which ngspice drops
+XHIGH_PO_TC1 = -2.47e-3
+XHIGH_PO_TC2 = 2.7e-6
+XHIGH_PO_TNOM_C = 25.0
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+
+def kit_tc_shift_v(temperature_c, trim_c=27.0, divider=0.98751):
+    """Estimated change of vref from the resistor coefficients that ngspice drops.
+
+    Every resistor of the core scales alike, so only the core current moves:
+    VEB1 shifts by -VT ln(R(T)/R(trim)) and vref by that through the output
+    divider. The trim at trim_c absorbs the rest.
+    """
+    def scale(temp):
+        delta = temp - XHIGH_PO_TNOM_C
+        return 1.0 + XHIGH_PO_TC1 * delta + XHIGH_PO_TC2 * delta * delta
+    temperature_c = np.asarray(temperature_c, dtype=float)
+    thermal = BOLTZMANN_OVER_Q * (temperature_c + 273.15)
+    return -divider * thermal * np.log(scale(temperature_c) / scale(trim_c))

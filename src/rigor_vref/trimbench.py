@@ -12,7 +12,9 @@ import re
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, box_drift_ppm
+import numpy as np
+
+from .measure import MeasureError, box_drift_ppm, kit_tc_shift_v
 from .spice import (ROOT, SpiceError, check_physical, macro_voltages, read_raw, retarget_header,
                     run_ngspice)
 from .trim import (CODES, MID_CODE, SLOPE_SPAN, TARGET_V, TableTester, TrimError, TrimReject,
@@ -199,6 +201,9 @@ def main():
             raise SpiceError("the verify session reads another vref at the trim point:"
                              f" {reads['trim_read']:.6f} V against {result.vref_v:.6f} V")
         drift = box_drift_ppm(DRIFT_TEMPS, sweep, nominal=reads["vref"], refine=True)
+        # an estimate: the same sweep with the kit's stated resistor coefficients put back
+        kit_sweep = list(np.asarray(sweep) + kit_tc_shift_v(DRIFT_TEMPS))
+        drift_kit = box_drift_ppm(DRIFT_TEMPS, kit_sweep, nominal=reads["vref"], refine=True)
         (folder / "drift.csv").write_text("temp_c,vref_v\n" + "".join(
             f"{temp:g},{value:.9f}\n" for temp, value in zip(DRIFT_TEMPS, sweep)))
     except (SpiceError, MeasureError, TrimError, OSError, ValueError) as error:
@@ -213,6 +218,7 @@ def main():
     print(f"err_mv = {abs(reads['vref'] - TARGET_V) * 1e3:.4f}")
     print(f"err_trim_mv = {abs(result.error_mv):.4f}")
     print(f"drift_ppm = {drift:.3f}")
+    print(f"drift_kit_tc_ppm = {drift_kit:.3f}")
     print(f"vpre_v = {reads['vpre']:.4f}")
     if table is not None:
         steps = steps_mv(table)
