@@ -329,29 +329,18 @@ Open failures
 These are met and not mended yet. Each stands in the pending list, and the
 figures of this section come from the whole run named in the README.
 
-Slow wake-up behind vhalf
-   vhalf lags vref by 5 to 10 us since it carries 5 pF. After the pass device
-   is released the pre-regulator sets vpre = 4.17 vhalf, so vpre dips and vref
-   settles late: 41.2 to 75.0 us against 40 us at the three corners and both
-   supplies. At 5.5 V the dip lets vref overshoot to 1.397 to 1.493 V against
-   1.32 V, and a 10 us ramp to 5.5 V does the same (1.397 to 1.496 V). A
-   release on the levels of vhalf and vref in place of the RC timer is the
-   candidate.
+Overshoot after the floor is let go at 2.7 V
+   The wake peaks at 1.357 V at ss_cold and 2.7 V, and the 10 ms ramp to
+   2.7 V at 1.350 V at tt, against 1.32 V. The attempts so far are listed
+   under overshoot of the new start-up at 2.7 V.
 
-Pre-regulator loop that leans on its own closure
-   The loop gain read at vsense has a phase margin of 51.8 to 56.3 deg and a
-   gain margin of 8.8 to 12.7 dB (8.8 dB at ss_cold and 5.5 V), but its
-   Nyquist plot turns twice counter-clockwise around -1 at every corner and
-   supply (pre_nyquist_turns = 2). With the divider path broken, the path
-   vpre, vcore, core, vref, vhalf, OTA2 is a positive loop with two
-   right-half-plane poles, and the closed divider loop holds them, so the
-   margins read at vsense are not the loop's own. The loop is to be broken at
-   the pass device's gate, where both paths open.
+Lowest vref after a step up of the supply
+   After vdda steps from 2.7 to 5.5 V in 1 us at ss_cold, vref dips to
+   1.095 V against the project's 1.1 V row and is back within 1.2 mV in
+   20.0 us. vok stays high and the macro does not restart. The pass gate
+   overshoots to vdda once x is held down, and vpre sags to 2.30 V.
 
-vok ahead of the reference
-   vok rises with the start-up's release, 6 to 30 us after a wake or a 10 us
-   ramp, while vref is still up to 69 mV off, and during a 10 ms ramp with
-   vref 2 to 277 mV off. While vdda falls from 5.5 V to 0 in 10 us, vok stays
-   high until vdda is down to 0.1 to 0.9 V. With vdda below 1 V at the start
-   of a ramp vok stays below 0.10 V, because it returns through two inverters
-   on dvdd from an active-high signal of the vdda side.
+Code 63 at 125 C and 2.7 V
+   The nodeset walks of every corner fail at 125 C, 2.7 V and code 63, and
+   the dc bench at the crossing ff, 125 C, 2.7 V fails there by Newton, so
+   that point has no figure (crossings record).

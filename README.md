@@ -3,7 +3,7 @@
 rigor-vref is a trimmed 1.200 V bandgap reference hard macro on SKY130 for an
 automotive sensor-interface chip, where it feeds the ADC and regulator
 references. It runs from a 2.7 to 5.5 V battery-derived rail over -40 to
-125 C, has a power-down pin and a 6-bit trim, and draws 42 uA at typical.
+125 C, has a power-down pin and a 6-bit trim, and draws 44 uA at typical.
 
 Every analog device is a g5v0d10v5 MOS, a pnp_05v5, a res_xhigh_po or a
 cap_mim_m3_1. A pre-regulator makes a 2.5 V rail from the supply, and the
@@ -32,75 +32,90 @@ are drawn in Magic Tcl and simulated from their extracted layouts.
 ## Results
 
 The figures below are signoff's own table (spec/table.md) from the whole
-sign-off run that `.ci/run` made in a clean clone of commit fa5483a on
-2026-12-22 (4 min 38 s for all of `.ci/run` on 8 cores, 264 s of it in the
-spec check). The last line of that run was SIGNOFF OPEN: every row that is
-not met stands in `signoff/pending` with its reason. Every figure comes from
-the schematic with estimated wire loads; no cell is drawn yet. Mismatch rows
-use 30 fixed-seed samples at each corner (10 at tt for the psrr row). The
-worst figure is given with the corner where it occurs. A second clean-clone
-run of `.ci/run` on commit 742206e, after the pd and iq benches moved to the
-shared range check, gave the same table in 4 min 46 s.
+sign-off run that `.ci/run` made in a clean clone of commit eca54b7 on
+2026-12-22 (8 min 32 s for all of `.ci/run` on 8 cores, 430 s of it in the
+spec check of `signoff/vref.toml`). Its last line for `signoff/vref.toml` was
+SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its
+reason. `signoff/vref_core.toml` and `signoff/vref_trim.toml` ended in SIGNOFF
+PASS. Every figure comes from the whole macro with vref_core and vref_trim
+extracted from their layouts and the other cells as schematics with estimated
+wire loads. Mismatch rows use 30 fixed-seed samples at each corner (10 at tt
+for the psrr row). The worst figure is given with the corner where it occurs.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vref_typ | 1.185 to 1.215 V | 1.1992 V | tt | met |
-| vref_spread | 1.125 to 1.275 V, 3 sigma | 1.1738 V | ff_hot | met |
-| ota_offset | sigma 1.5 mV at most | 0.537 mV | ss_cold | met |
+| vref_typ | 1.185 to 1.215 V | 1.1995 V | tt | met |
+| vref_spread | 1.125 to 1.275 V, 3 sigma | 1.1748 V | ff_hot | met |
+| ota_offset | sigma 1.5 mV at most | 0.508 mV | ss_cold | met |
 | filter_drop | 0.1 V at most | 0.0910 V | ff_hot | met |
-| dropout | 0.2 V at most | 0.0086 V | ff_hot, 125 C | met |
-| vpre | 2.45 to 2.55 V | 2.4977 V | ss_cold | met |
-| trim_error | 3 mV at most | 0.758 mV | tt | met |
-| trim_error_mismatch | 3 mV at most, every sample | 1.208 mV | ss_cold, sample 16 | met |
-| drift | 50 ppm/C at most | 28.9 ppm/C | ss_cold | met |
-| drift_stretch | 25 ppm/C at most | 28.9 ppm/C | ss_cold | missed (stretch) |
-| drift_mismatch | 50 ppm/C, reported | 48.4 ppm/C | ss_cold, sample 20 | met (stretch) |
+| dropout | 0.2 V at most | 0.0104 V | ff_hot, 125 C | met |
+| vpre | 2.45 to 2.55 V | 2.4983 V | ss_cold | met |
+| trim_error | 3 mV at most | 0.488 mV | tt | met |
+| trim_error_mismatch | 3 mV at most, every sample | 1.187 mV | tt, sample 29 | met |
+| drift | 50 ppm/C at most | 30.5 ppm/C | ss_cold | met |
+| drift_stretch | 25 ppm/C at most | 30.5 ppm/C | ss_cold | missed (stretch) |
+| drift_mismatch | 50 ppm/C, reported | 55.0 ppm/C | ss_cold, sample 8 | missed (reported) |
 | trim_span | 70 mV at least | 76.0 mV | ss_cold | met |
-| trim_step_min | 0.5 mV at least | 2.348 mV | ss_cold | met |
-| trim_step_max | 4 mV at most | 2.501 mV | ff_hot | met |
-| psrr_100hz | 60 dB at least | 116.7 dB | ff_hot, 2.7 V | met |
-| psrr_100hz_stretch | 80 dB at least | 116.7 dB | ff_hot, 2.7 V | met (stretch) |
-| psrr_1mhz | 20 dB at least | 33.0 dB | ff_hot, 2.7 V | met |
-| psrr_1mhz_unloaded | 20 dB at least, no load | 24.2 dB | ff_hot, 2.7 V | met |
-| psrr_100hz_mismatch | 60 dB at least | 115.8 dB | tt, 2.7 V, sample 10 | met |
-| ripple_100hz | 60 dB at least | 127.7 dB | ff_hot | met |
-| ripple_1mhz | 20 dB at least | 33.8 dB | ff_hot | met |
-| core_pm | 45 deg at least | 52.5 deg | ff_hot, 2.7 V | met |
-| core_gm | 10 dB at least | 14.5 dB | ff_hot, 5.5 V | met |
-| pre_pm | 45 deg at least | 51.8 deg | ss_cold, 5.5 V | met, probe under repair |
-| pre_gm | 10 dB at least | 8.8 dB | ss_cold, 5.5 V | not met, pending |
-| wake_time | 40 us at most | 75.0 us | ss_cold, 5.5 V | not met, pending |
-| wake_final | 1.125 to 1.275 V | 1.1952 V | ff_hot | met |
-| wake_peak | 1.32 V at most | 1.493 V | ff_hot, 5.5 V | not met, pending |
-| ramp_time | 100 us at most | 70.7 us | ss_cold, 10 us, 5.5 V | met |
-| ramp_final | 1.125 to 1.275 V | 1.1952 V | ff_hot | met |
-| ramp_peak | 1.32 V at most | 1.496 V | ff_hot, 10 us, 5.5 V | not met, pending |
-| iq_active | 70 uA at most | 42.2 uA | tt | met |
-| iq_pd | 2 uA at most | 0.022 uA | ff_hot, 125 C, 5.5 V | met |
+| trim_step_min | 0.5 mV at least | 2.338 mV | ss_cold | met |
+| trim_step_max | 4 mV at most | 2.504 mV | ff_hot | met |
+| psrr_100hz | 60 dB at least | 116.5 dB | ff_hot, 2.7 V | met |
+| psrr_100hz_stretch | 80 dB at least | 116.5 dB | ff_hot, 2.7 V | met (stretch) |
+| psrr_1mhz | 20 dB at least | 30.4 dB | ff_hot, 3.0 V | met |
+| psrr_1mhz_unloaded | 20 dB at least, no load | 21.9 dB | ff_hot, 5.5 V | met |
+| psrr_100hz_mismatch | 60 dB at least | 109.4 dB | tt, 2.7 V, sample 8 | met |
+| ripple_100hz | 60 dB at least | 125.9 dB | ss_cold | met |
+| ripple_1mhz | 20 dB at least | 30.6 dB | ff_hot | met |
+| core_pm | 45 deg at least | 46.0 deg | ff_hot, 2.7 V | met |
+| core_gm | 10 dB at least | 10.7 dB | ff_hot, 3.0 V | met |
+| pre_pm | 45 deg at least | 52.2 deg | ff_hot, 3.0 V | met |
+| pre_gm | 10 dB at least | 12.6 dB | ss_cold, 5.5 V | met |
+| wake_time | 40 us at most | 34.4 us | ss_cold, 2.7 V | met |
+| wake_final | 1.125 to 1.275 V | 1.1949 V | ff_hot | met |
+| wake_peak | 1.32 V at most | 1.357 V | ss_cold, 2.7 V | not met, pending |
+| ramp_time | 100 us at most | 29.9 us | tt, 10 us, 2.7 V | met |
+| ramp_final | 1.125 to 1.275 V | 1.1949 V | ff_hot | met |
+| ramp_peak | 1.32 V at most | 1.350 V | tt, 10 ms, 2.7 V | not met, pending |
+| iq_active | 70 uA at most | 44.4 uA | tt | met |
+| iq_pd | 2 uA at most | 0.318 uA | ff_hot, 125 C, 5.5 V | met |
+| wake_vok_error | 1.2 mV at most | 0.176 mV | ff_hot, 5.5 V | met |
+| ramp_vok_error | 1.2 mV at most | 0.163 mV | ff_hot, 10 us, 5.5 V | met |
+| step_up_time | 40 us at most | 20.0 us | ss_cold | met |
+| step_down_time | 40 us at most | 19.0 us | ss_cold | met |
+| step_peak | 1.32 V at most | 1.250 V | ss_cold | met |
+| step_low | 1.1 V at least | 1.095 V | ss_cold | not met, pending |
+| step_vok | no fall of vok | 0 | every corner | met |
+| nodvdd_vref | 0.05 V at most | 0.0007 V | ss_cold, 2.7 V | met |
+| nodvdd_vok | 0.1 V at most | 0.0007 V | ss_cold, 5.5 V | met |
 | model_agreement, trim_yield | 0.5 mV; 99.73 % | none | | model not built, pending |
 | logic_bench, flow rows | 0 failures; no violation, no negative slack | none | | controller not built, pending |
 
-The pre-regulator's margins are read at vsense, where its loop still holds
-the positive path through the core (two counter-clockwise Nyquist turns at
-every point), so pre_pm and pre_gm are not yet the loop's own figures. The
-drawn core and trim ladder, the model, the controller, the planted faults and
-the crossings are not built yet, and stand in `signoff/pending`.
+The rows from wake_vok_error down are the project's own (vok's meaning, the
+supply step and the missing logic supply); the others are the
+specification's. The pre-regulator's margins are read with its loop broken
+at the pass device's gate, where no Nyquist turn remains. ngspice drops the
+body temperature coefficient of res_xhigh_po. With the kit's stated
+coefficient (tc1 = -2.47e-3, tc2 = 2.7e-6) put back into the same sweep as an
+estimate of the core current's shift (the trim bench's drift_kit_tc_ppm), the
+trimmed drift of the typical part is 37.2 ppm/C against 27.9 ppm/C as
+simulated (33.6 and 42.0 ppm/C at ss_cold and ff_hot).
 
-CPU time of each bench in that run, summed over its corners, supplies and
-samples:
+Wall time of each bench in that run, summed over its corners, supplies and
+samples (eight runs share the cores):
 
-| Bench | Runs | CPU time | Longest run |
+| Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| dc | 93 | 2.6 min | 2.5 s |
-| dropout | 6 | 1.1 min | 10.8 s |
-| trim | 93 | 13.4 min | 24.6 s |
-| psrr | 35 | 1.9 min | 4.5 s |
-| ripple | 3 | 0.8 min | 17.1 s |
-| loop | 9 | 0.3 min | 1.9 s |
-| wake | 6 | 2.7 min | 33.8 s |
-| ramp | 12 | 7.9 min | 58.3 s |
-| iq | 1 | 0.3 min | 15.9 s |
-| pd | 3 | 0.05 min | 0.9 s |
+| dc | 93 | 4.3 min | 3.8 s |
+| dropout | 6 | 2.0 min | 21.9 s |
+| trim | 93 | 20.5 min | 46.2 s |
+| psrr | 35 | 2.4 min | 4.8 s |
+| ripple | 3 | 1.2 min | 25.5 s |
+| loop | 9 | 0.4 min | 2.6 s |
+| wake | 6 | 4.2 min | 51.5 s |
+| ramp | 12 | 13.1 min | 110.6 s |
+| iq | 1 | 0.4 min | 23.3 s |
+| pd | 3 | 0.1 min | 1.9 s |
+| step | 6 | 3.6 min | 42.6 s |
+| nodvdd | 6 | 1.8 min | 21.2 s |
 
 ## Ports
 
@@ -145,9 +160,12 @@ and `signoff/vref_trim.toml` (DRC in the kit's KLayout deck and Magic's full
 rules, LVS with netgen, capacitance extraction and one row), and
 `signoff/vref.toml` simulates both extracted layouts inside the whole macro.
 
-| Cell | Area | Wiring capacitance | Row | tt | ss_cold | ff_hot |
+The figures below come from the same clean-clone run of eca54b7.
+
+| Cell | Area | Wiring capacitance | Row (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-LAYOUT_ROWS
+| vref_core | 12,841 um2 | 240 fF | core_vbg, 1.0 to 1.25 V | 1.1340 V | 1.1516 V | 1.1009 V |
+| vref_trim | 18,944 um2 | 1,324 fF | ladder_dnl, 0.5 LSB at most | 0.0185 | 0.0152 | 0.0141 |
 
 ![vref_core](doc/img/vref_core.png)
 ![vref_trim](doc/img/vref_trim.png)
