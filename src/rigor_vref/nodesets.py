@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import ROOT, SpiceError, check_physical, read_raw, retarget_header, run_ngspice
+from .spice import RAIL_MARGIN_V, ROOT, SpiceError, check_physical, read_raw, retarget_header, run_ngspice
 
 WALK_FOLDER = ROOT / "build" / "nodesets"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -82,48 +82,36 @@ class Walker:
     def solve(self, temp, supply, code, nodesets):
         """Newton from the given nodesets; every node voltage of the macro, or None."""
         tag = f"op_{temp:g}_{supply:g}_{code}_{next(self.count)}"
+        lines = [f".nodeset v({name})={value:.6f}" for name, value in nodesets.items()]
+        return self.operating_point(tag, temp, supply, CIRCUIT.format(root=ROOT, code=code, pd=0), lines,
+                                    "optran 1 0 0 0 1u 0", macro_node, RAIL_MARGIN_V)
+
+    def solve_powerdown(self, temp, supply):
+        """The power-down state by Newton with gmin and source stepping, never ngspice's transient op."""
+        return self.operating_point(f"pd_{temp:g}_{supply:g}", temp, supply,
+                                    CIRCUIT.format(root=ROOT, code=32, pd="{dvdd}"), [],
+                                    "optran 1 1 1 0 1u 0", lambda name: macro_node(name) and not code_node(name),
+                                    PD_MARGIN_V)
+
+    def operating_point(self, tag, temp, supply, circuit, nodesets, optran, keep, margin):
         folder = self.folder / "walk"
         folder.mkdir(parents=True, exist_ok=True)
         lines = ["rigor-vref nodeset walk", retarget_header(self.header, temp, supply),
-                 f".include {self.netlist}", CIRCUIT.format(root=ROOT, code=code, pd=0)]
-        lines += [f".nodeset v({name})={value:.6f}" for name, value in nodesets.items()]
-        lines += [".control", "set strict_errorhandling", "optran 1 0 0 0 1u 0", "op",
-                  "set filetype=ascii", f"write {tag}.raw", ".endc", ".end", ""]
+                 f".include {self.netlist}", circuit, *nodesets,
+                 ".control", "set strict_errorhandling", optran, "op",
+                 "set filetype=ascii", f"write {tag}.raw", ".endc", ".end", ""]
         deck = folder / f"{tag}.sp"
         deck.write_text("\n".join(lines))
         try:
             run_ngspice(deck, folder / f"{tag}.log")
-            voltages = {name: value for name, value in read_raw(folder / f"{tag}.raw").items()
-                        if macro_node(name)}
-            check_physical(voltages, supply)
+            voltages = {name: value for name, value in read_raw(folder / f"{tag}.raw").items() if keep(name)}
+            check_physical(voltages, supply, margin)
         except SpiceError:
             return None
         finally:
             (folder / f"{tag}.raw").unlink(missing_ok=True)
         deck.unlink()
         (folder / f"{tag}.log").unlink(missing_ok=True)
-        return voltages
-
-    def solve_powerdown(self, temp, supply):
-        """The power-down state by Newton with gmin and source stepping, never ngspice's transient op."""
-        tag = f"pd_{temp:g}_{supply:g}"
-        folder = self.folder / "walk"
-        folder.mkdir(parents=True, exist_ok=True)
-        lines = ["rigor-vref power-down walk", retarget_header(self.header, temp, supply),
-                 f".include {self.netlist}", CIRCUIT.format(root=ROOT, code=32, pd="{dvdd}"),
-                 ".control", "set strict_errorhandling", "optran 1 1 1 0 1u 0", "op",
-                 "set filetype=ascii", f"write {tag}.raw", ".endc", ".end", ""]
-        deck = folder / f"{tag}.sp"
-        deck.write_text("\n".join(lines))
-        try:
-            run_ngspice(deck, folder / f"{tag}.log")
-            voltages = {name: value for name, value in read_raw(folder / f"{tag}.raw").items()
-                        if macro_node(name) and not code_node(name)}
-            check_physical(voltages, supply, PD_MARGIN_V)
-        except SpiceError:
-            return None
-        finally:
-            (folder / f"{tag}.raw").unlink(missing_ok=True)
         return voltages
 
     def walk_powerdown(self):

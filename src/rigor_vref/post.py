@@ -133,7 +133,7 @@ def loop(folder):
 SUPPLY_ABSENT_V = 1.0
 
 
-def read_times(path):
+def read_named_times(path):
     """The 'name = seconds' lines that a deck writes beside its record."""
     path = Path(path)
     try:
@@ -147,6 +147,11 @@ def read_times(path):
             times[name.strip()] = float(value)
         except ValueError:
             raise MeasureError(f"{path}: '{line.strip()}' is not 'name = seconds'") from None
+    return times
+
+
+def read_times(path):
+    times = read_named_times(path)
     if "release" not in times:
         raise MeasureError(f"{path}: no release time")
     return times
@@ -215,18 +220,7 @@ def ramp(folder):
 
 def read_steps(path):
     """The 'up = seconds' and 'down = seconds' lines of the step bench."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    steps = {}
-    for line in filter(str.strip, lines):
-        name, _, value = line.partition("=")
-        try:
-            steps[name.strip()] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}: '{line.strip()}' is not 'name = seconds'") from None
+    steps = read_named_times(path)
     if set(steps) != {"up", "down"}:
         raise MeasureError(f"{path}: needs one up and one down step, has {sorted(steps)}")
     return steps
