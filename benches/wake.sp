@@ -9,8 +9,8 @@ xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 vsup vsrc 0 {vdd}
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
 
-* trapezoidal steps of 50 ns and more, and gear steps of 20 ns at the default trtol, landed on
-* false states as the macro leaves power-down (vtop at -216 V at ss_cold, 5.5 V)
+* trapezoidal steps of 50 ns and more, and gear steps of 10 to 50 ns at the default trtol, landed
+* on false states as the macro leaves power-down (vtop at -216 V at ss_cold and 5.5 V)
 .option method=gear trtol=1
 .csparam release_time={release}
 .csparam stop_time={release+record}

@@ -304,10 +304,12 @@ Power-down operating point
    first point by Newton alone from it.
 
 Transients that leave power-down
-   With gear integration at the default trtol, wakes with a 20 or 50 ns
-   step limit still landed on false states as pdi fell (vtop at -216 V at
-   ss_cold and 5.5 V). trtol=1 cleared every case tried, and the wake's
-   figures moved by under 0.1 mV and 0.1 us against a 10 ns step.
+   With gear integration at the default trtol, wakes at ss_cold and 5.5 V
+   with step limits of 50, 20 and 10 ns landed on false states as pdi fell
+   (vpre at -2.1 V, then vtop at -216 V). trtol=1 with a 50 ns limit cleared
+   every case tried, and at the other five points of three corners and two
+   supplies the settling and peak moved by at most 0.1 us and 1 mV against a
+   10 ns limit at the default trtol (development decks).
 
 Nodesets after a redraw
    The extracted core and ladder name their inner nets by position, so a

@@ -41,6 +41,8 @@ PASS. Every figure comes from the whole macro with vref_core and vref_trim
 extracted from their layouts and the other cells as schematics with estimated
 wire loads. Mismatch rows use 30 fixed-seed samples at each corner (10 at tt
 for the psrr row). The worst figure is given with the corner where it occurs.
+A second clean-clone run of `.ci/run` on commit 83c77eb, after the crossings
+record and two refactors of helper code, gave the same tables in 8 min 3 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
