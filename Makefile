@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 CELLS := vref_core vref_trim vref_ota vref_prereg vref_filter vref_startup vref_lshift
-BENCHES := dc dropout trim psrr ripple loop wake ramp iq pd step nodvdd
+BENCHES := dc dropout trim psrr ripple loop wake ramp iq pd step fall nodvdd
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

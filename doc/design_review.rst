@@ -258,9 +258,13 @@ stand in the pending list.
        pass gate shows the pre-regulator out of dropout, and it falls at once
        in power-down, at a restart or in dropout. vref's error when vok rises
        is a row of the wake and the ramp benches: at most 0.18 mV
-       (wake) and 0.16 mV (ramp) in the whole run named in the README. A
-       slow fall of vdda is not benched yet (pending).
-     - wake_vok_error, ramp_vok_error
+       (wake) and 0.16 mV (ramp) in the whole run named in the README. The
+       fall bench lets vdda fall from 2.7 to 1.5 V in 1 ms: vok falls as the
+       pre-regulator drops out, at vdda about 2.48 V, with vref 0.30 to
+       0.42 mV from its value (fall_vok_error, development runs of the fall
+       bench at the three corners); the first circuit kept vok high there
+       with vref 8 mV off.
+     - wake_vok_error, ramp_vok_error, fall_vok_error
    * - V5
      - A step of vdda from 2.7 to 5.5 V in 1 us restarted the macro at tt.
      - integration

@@ -86,3 +86,42 @@ def test_nodvdd_reads_the_highest_vref_and_vok(tmp_path):
 def test_nodvdd_without_a_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.nodvdd(tmp_path)
+
+
+def fall_record(tau_error=None, vok_low_at=600e-6):
+    time = np.linspace(0, 1.02e-3, 10201)
+    vref = np.full_like(time, 1.2)
+    moving = time > 500e-6
+    # vref leaves its value by 0.5 mV per 100 us once vdda is low enough
+    vref[moving] -= 5.0 * (time[moving] - 500e-6)
+    vok = np.where(time < vok_low_at, 1.8, 0.0)
+    vdda = np.where(time < 20e-6, 2.7, 2.7 - 1.2 * (time - 20e-6) / 1e-3)
+    return {"time": time, "v(vref)": vref, "v(vok)": vok, "v(vdda)": vdda,
+            "v(dvdd)": np.full_like(time, 1.8), "v(xdut.vpre)": np.full_like(time, 2.5)}
+
+
+def test_fall_reads_vref_error_up_to_the_fall_of_vok(tmp_path):
+    write_record(tmp_path / "fall.txt", fall_record())
+    (tmp_path / "release.txt").write_text("release = 2e-05\n")
+    figures = post.fall(tmp_path)
+    assert figures["vok_fall_err_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["vok_fall_vdda_v"] == pytest.approx(2.7 - 1.2 * 0.58, abs=1e-3)
+
+
+def test_fall_with_a_late_vok_reads_a_larger_error(tmp_path):
+    write_record(tmp_path / "fall.txt", fall_record(vok_low_at=800e-6))
+    (tmp_path / "release.txt").write_text("release = 2e-05\n")
+    assert post.fall(tmp_path)["vok_fall_err_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_fall_where_vok_never_falls_or_never_rose_fails(tmp_path):
+    write_record(tmp_path / "fall.txt", fall_record(vok_low_at=2e-3))
+    (tmp_path / "release.txt").write_text("release = 2e-05\n")
+    with pytest.raises(MeasureError, match="never falls"):
+        post.fall(tmp_path)
+    write_record(tmp_path / "fall.txt", fall_record(vok_low_at=10e-6))
+    with pytest.raises(MeasureError, match="not high before"):
+        post.fall(tmp_path)
+    (tmp_path / "release.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.fall(tmp_path)

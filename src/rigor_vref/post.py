@@ -255,8 +255,28 @@ def nodvdd(folder):
     return {"vref_max_v": float(column(data, "v(vref)").max()), "vok_max_v": float(column(data, "v(vok)").max())}
 
 
+def fall(folder):
+    """vref's distance from its value before the fall at the instant vok falls, and vdda then."""
+    data = read_wrdata(folder / "fall.txt")
+    check_record(data)
+    start = read_times(folder / "release.txt")["release"]
+    time, vref = column(data, "time"), column(data, "v(vref)")
+    vok, dvdd, vdda = column(data, "v(vok)"), column(data, "v(dvdd)"), column(data, "v(vdda)")
+    before = time <= start
+    if np.count_nonzero(before) < 2 or not np.all(vok[before] > 0.5 * dvdd[before]):
+        raise MeasureError("vok is not high before the supply falls")
+    settled = float(vref[before].mean())
+    low = np.nonzero((time > start) & (vok < 0.5 * dvdd))[0]
+    if low.size == 0:
+        raise MeasureError("vok never falls while the supply falls")
+    index = low[0]
+    while_high = (time > start) & (time <= time[index])
+    return {"vok_fall_err_mv": float(np.abs(vref[while_high] - settled).max()) * 1e3,
+            "vok_fall_vdda_v": float(vdda[index])}
+
+
 BENCHES = {"psrr": psrr, "ripple": ripple, "loop": loop, "wake": wake, "ramp": ramp, "step": step,
-           "nodvdd": nodvdd}
+           "nodvdd": nodvdd, "fall": fall}
 
 
 def main(argv=None):

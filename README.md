@@ -185,7 +185,7 @@ Two commands cover a fresh machine:
     make typical    # builds the netlists and runs every bench at the typical corner, nominal
     make check      # what CI runs: the pytest suite, then signoff run on each configuration in signoff/
 
-`make typical` runs all twelve benches, even after a miss, and lists the benches
+`make typical` runs all thirteen benches, even after a miss, and lists the benches
 with a missed row or a failed run at the end. `make check` is the test command
 that `.ci/run` calls. Both set up a virtual environment in `build/venv` with
 the project's Python package, which holds the production trim (`vref-trim`),
