@@ -261,8 +261,8 @@ stand in the pending list.
        (wake) and 0.16 mV (ramp) in the whole run named in the README. The
        fall bench lets vdda fall from 2.7 to 1.5 V in 1 ms: vok falls as the
        pre-regulator drops out, at vdda about 2.48 V, with vref 0.30 to
-       0.42 mV from its value (fall_vok_error, development runs of the fall
-       bench at the three corners); the first circuit kept vok high there
+       0.42 mV from its value at the three corners (fall_vok_error, in the
+       whole run named in the README); the first circuit kept vok high there
        with vref 8 mV off.
      - wake_vok_error, ramp_vok_error, fall_vok_error
    * - V5

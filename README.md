@@ -32,8 +32,8 @@ are drawn in Magic Tcl and simulated from their extracted layouts.
 ## Results
 
 The figures below are signoff's own table (spec/table.md) from the whole
-sign-off run that `.ci/run` made in a clean clone of commit eca54b7 on
-2026-12-22 (8 min 32 s for all of `.ci/run` on 8 cores, 430 s of it in the
+sign-off run that `.ci/run` made in a clean clone of commit 0a12996 on
+2026-12-22 (7 min 23 s for all of `.ci/run` on 8 cores, 375 s of it in the
 spec check of `signoff/vref.toml`). Its last line for `signoff/vref.toml` was
 SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its
 reason. `signoff/vref_core.toml` and `signoff/vref_trim.toml` ended in SIGNOFF
@@ -41,8 +41,8 @@ PASS. Every figure comes from the whole macro with vref_core and vref_trim
 extracted from their layouts and the other cells as schematics with estimated
 wire loads. Mismatch rows use 30 fixed-seed samples at each corner (10 at tt
 for the psrr row). The worst figure is given with the corner where it occurs.
-A second clean-clone run of `.ci/run` on commit 83c77eb, after the crossings
-record and two refactors of helper code, gave the same tables in 8 min 3 s.
+Earlier clean-clone runs of eca54b7 and 83c77eb, before the fall bench, gave
+the same figures for every other row.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -86,13 +86,14 @@ record and two refactors of helper code, gave the same tables in 8 min 3 s.
 | step_peak | 1.32 V at most | 1.250 V | ss_cold | met |
 | step_low | 1.1 V at least | 1.095 V | ss_cold | not met, pending |
 | step_vok | no fall of vok | 0 | every corner | met |
+| fall_vok_error | 1.2 mV at most | 0.416 mV | ss_cold | met |
 | nodvdd_vref | 0.05 V at most | 0.0007 V | ss_cold, 2.7 V | met |
 | nodvdd_vok | 0.1 V at most | 0.0007 V | ss_cold, 5.5 V | met |
 | model_agreement, trim_yield | 0.5 mV; 99.73 % | none | | model not built, pending |
 | logic_bench, flow rows | 0 failures; no violation, no negative slack | none | | controller not built, pending |
 
 The rows from wake_vok_error down are the project's own (vok's meaning, the
-supply step and the missing logic supply); the others are the
+supply step, a slow fall of the supply and the missing logic supply); the others are the
 specification's. The pre-regulator's margins are read with its loop broken
 at the pass device's gate, where no Nyquist turn remains. ngspice drops the
 body temperature coefficient of res_xhigh_po. With the kit's stated
@@ -106,18 +107,19 @@ samples (eight runs share the cores):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| dc | 93 | 4.3 min | 3.8 s |
-| dropout | 6 | 2.0 min | 21.9 s |
-| trim | 93 | 20.5 min | 46.2 s |
-| psrr | 35 | 2.4 min | 4.8 s |
-| ripple | 3 | 1.2 min | 25.5 s |
-| loop | 9 | 0.4 min | 2.6 s |
-| wake | 6 | 4.2 min | 51.5 s |
-| ramp | 12 | 13.1 min | 110.6 s |
-| iq | 1 | 0.4 min | 23.3 s |
-| pd | 3 | 0.1 min | 1.9 s |
-| step | 6 | 3.6 min | 42.6 s |
-| nodvdd | 6 | 1.8 min | 21.2 s |
+| dc | 93 | 3.1 min | 2.5 s |
+| dropout | 6 | 1.6 min | 17.6 s |
+| trim | 93 | 17.3 min | 34.8 s |
+| psrr | 35 | 2.2 min | 4.0 s |
+| ripple | 3 | 1.0 min | 22.9 s |
+| loop | 9 | 0.3 min | 2.3 s |
+| wake | 6 | 3.0 min | 36.0 s |
+| ramp | 12 | 9.8 min | 83.6 s |
+| iq | 1 | 0.4 min | 21.4 s |
+| pd | 3 | 0.1 min | 1.8 s |
+| step | 6 | 2.8 min | 30.0 s |
+| fall | 3 | 2.2 min | 47.3 s |
+| nodvdd | 6 | 1.7 min | 21.3 s |
 
 ## Ports
 
@@ -162,7 +164,7 @@ and `signoff/vref_trim.toml` (DRC in the kit's KLayout deck and Magic's full
 rules, LVS with netgen, capacitance extraction and one row), and
 `signoff/vref.toml` simulates both extracted layouts inside the whole macro.
 
-The figures below come from the same clean-clone run of eca54b7.
+The figures below come from the same clean-clone run of 0a12996.
 
 | Cell | Area | Wiring capacitance | Row (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
