@@ -65,3 +65,17 @@ def test_header_is_retargeted_once():
     assert ".temp 27\n" in text and ".param vdd=5\n" in text and ".param dvdd=1.62" in text
     with pytest.raises(SpiceError, match="exactly one"):
         retarget_header(header + ".temp 85\n", 27.0, 5.0)
+
+
+def test_last_point_of_a_transient_raw(tmp_path):
+    raw = tmp_path / "tran.raw"
+    raw.write_text("Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\n"
+                   "Variables:\n\t0\ttime\ttime\n\t1\tv(vref)\tvoltage\n\t2\tv(xdut.vpre)\tvoltage\n"
+                   "Values:\n 0\t0.000000e+00\n\t1.000000e-01\n\t2.000000e-01\n"
+                   " 1\t1.000000e-06\n\t1.200000e+00\n\t2.500000e+00\n")
+    assert read_raw(raw, last_point=True) == {"vref": pytest.approx(1.2), "xdut.vpre": pytest.approx(2.5)}
+    with pytest.raises(SpiceError, match="2 points"):
+        read_raw(raw)
+    raw.write_text(raw.read_text().rsplit("\n\t2.5", 1)[0] + "\n")
+    with pytest.raises(SpiceError, match="values for 3 variables and 2 points"):
+        read_raw(raw, last_point=True)

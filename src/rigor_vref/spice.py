@@ -42,8 +42,11 @@ def run_ngspice(path, log):
     return result.stdout
 
 
-def read_raw(path):
-    """Node voltages of an operating point from an ASCII raw file, keyed by node name."""
+def read_raw(path, last_point=False):
+    """Node voltages of an operating point from an ASCII raw file, keyed by node name.
+
+    With last_point, a raw of several points (a transient) gives its last one.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -56,7 +59,7 @@ def read_raw(path):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise SpiceError(f"{path}: not an ASCII raw file of ngspice") from None
-    if points != 1:
+    if points != 1 and not last_point:
         raise SpiceError(f"{path}: holds {points} points, an operating point has one")
 
     names, kinds = [], []
@@ -71,8 +74,9 @@ def read_raw(path):
         fields = line.split()
         if fields:
             values.append(fields[-1])
-    if len(values) != count:
-        raise SpiceError(f"{path}: {len(values)} values for {count} variables")
+    if len(values) != count * points or points < 1:
+        raise SpiceError(f"{path}: {len(values)} values for {count} variables and {points} points")
+    values = values[len(values) - count:]
 
     voltages = {}
     for name, kind, text in zip(names, kinds, values):

@@ -202,7 +202,7 @@ def main():
                              f" {reads['trim_read']:.6f} V against {result.vref_v:.6f} V")
         drift = box_drift_ppm(DRIFT_TEMPS, sweep, nominal=reads["vref"], refine=True)
         # an estimate: the same sweep with the kit's stated resistor coefficients put back
-        kit_sweep = list(np.asarray(sweep) + kit_tc_shift_v(DRIFT_TEMPS))
+        kit_sweep = np.asarray(sweep) + kit_tc_shift_v(DRIFT_TEMPS)
         drift_kit = box_drift_ppm(DRIFT_TEMPS, kit_sweep, nominal=reads["vref"], refine=True)
         (folder / "drift.csv").write_text("temp_c,vref_v\n" + "".join(
             f"{temp:g},{value:.9f}\n" for temp, value in zip(DRIFT_TEMPS, sweep)))
