@@ -1,19 +1,19 @@
 SHELL := /bin/bash
 CELLS := vref_core vref_trim vref_ota vref_prereg vref_filter vref_startup vref_lshift
-BENCHES := dc dropout trim psrr ripple loop wake ramp iq pd step fall nodvdd
+BENCHES := dc dropout trim psrr ripple loop wake ramp iq pd step fall nodvdd noise model logic flow
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists nodesets layout typical crossings check test signoff clean
+.PHONY: all setup netlists nodesets layout model flow typical crossings yield-record psrr-record check test signoff clean
 
-all: netlists
+all: netlists layout model
 
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
 	@touch $@
 
 netlists: $(NETLISTS)
@@ -39,8 +39,27 @@ build/layout/%.gds: layout/%.tcl
 doc/img/%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
+# the macro's Verilog-A model
+model: build/model/vref.osdi
+
+build/model/vref.osdi: model/vref.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the controller through the stock OpenROAD flow, with its own timing at both corners
+FLOW_GDS := build/flow/results/sky130hd/vref_ctrl/base/6_final.gds
+
+flow: setup
+	python3 flow/run.py
+
+$(FLOW_GDS): rtl/vref_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/pad.tcl
+	python3 flow/run.py
+
+doc/img/vref_ctrl.png: $(FLOW_GDS) layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 # every bench runs, and the misses are listed at the end
-typical: setup netlists layout
+typical: setup netlists layout model
 	@missed=""; for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
 	  signoff sim signoff/vref.toml $$bench --corner tt --samples 0 --out build/signoff/typical_$$bench \
@@ -69,10 +88,27 @@ crossings: setup netlists layout
 	  echo "$$1 $$2: $$seconds s, exit $$code"' run || exit 1; \
 	python3 -m rigor_vref.crossings --seconds $$(awk -v a=$$begin -v b=$$EPOCHREALTIME 'BEGIN {print b - a}')
 
+# records too long for CI, on the model with the parameters of a model bench run at tt;
+# each writes its page in doc/records/, a miss too, and fails on a miss
+RECORD_RUN := build/records/model
+RECORD_LABEL = the model bench run at tt of commit $$(git rev-parse --short HEAD) on $$(date +%F)
+
+$(RECORD_RUN)/spec/model/tt/model_params.json: setup netlists layout model
+	signoff sim signoff/vref.toml model --corner tt --samples 0 --out $(RECORD_RUN)
+
+yield-record: $(RECORD_RUN)/spec/model/tt/model_params.json
+	@mkdir -p doc/records
+	python3 -m rigor_vref.modelrecords yield $(RECORD_RUN)/spec/model/tt doc/records/trim_yield.rst \
+	  "$(RECORD_LABEL)" 20000
+
+psrr-record: $(RECORD_RUN)/spec/model/tt/model_params.json
+	@mkdir -p doc/records
+	python3 -m rigor_vref.modelrecords psrr $(RECORD_RUN)/spec/model/tt doc/records/psrr.rst "$(RECORD_LABEL)"
+
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup netlists layout
+signoff: setup netlists layout model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; done

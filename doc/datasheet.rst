@@ -1,12 +1,130 @@
 rigor-vref datasheet
 ====================
 
-rigor-vref is a trimmed 1.200 V bandgap reference for SKY130, built from
-g5v0d10v5 MOS devices, pnp_05v5 bipolars, res_xhigh_po resistors and
-cap_mim_m3_1 capacitors. It runs from a 2.7 to 5.5 V rail over -40 to 125 C.
-Every figure on this page comes from ngspice 45 on the whole macro, with the
+rigor-vref is a trimmed 1.200 V bandgap reference hard macro for SKY130, built
+from g5v0d10v5 MOS devices, pnp_05v5 bipolars, res_xhigh_po resistors and
+cap_mim_m3_1 capacitors. It feeds the ADC and regulator references of an
+automotive sensor interface from a 2.7 to 5.5 V battery-derived rail over -40
+to 125 C. It has a power-down pin, a 6-bit trim and a vok output that tells
+when vref can be used. A small controller, vref_ctrl, sequences power-down and
+trim from the digital side and raises ready once vref has settled.
+
+The figures on this page come from ngspice 45 on the whole macro, with the
 core (vref_core) and the trim ladder (vref_trim) extracted from their drawn
-layouts and the other five cells as schematics with estimated wire loads.
+layouts and the other five cells as schematics with estimated wire loads,
+except where a row names the model, the RTL or the routed layout as its
+source.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - vdda
+     - supply
+     - 2.7 to 5.5 V
+     - battery-derived rail
+   * - vssa
+     - ground
+     - 0 V
+     - analog ground and substrate
+   * - dvdd
+     - supply
+     - 1.62 to 1.98 V
+     - supply of the input level shifters and of vok
+   * - pd
+     - input
+     - dvdd logic
+     - power-down, active high
+   * - trim[5:0]
+     - input
+     - dvdd logic
+     - trim code, binary, mid code 32; a higher code raises vref
+   * - vref
+     - output
+     - 1.200 V
+     - reference, up to 5 pF, no DC load beyond 10 nA
+   * - vok
+     - output
+     - dvdd logic
+     - vref usable; low in power-down, with dvdd missing, below the supply
+       monitor's threshold, in dropout and during any restart
+
+The controller vref_ctrl runs in the dvdd domain. Its parameters are
+CLOCK_HZ (4 MHz by default) and WAIT_NS (40,000 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - clock, up to 20% above CLOCK_HZ
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through a two-stage
+       synchroniser
+   * - enable
+     - input
+     - high to run the macro; pd follows its inverse one clock later
+   * - trim_write
+     - input
+     - loads trim_data into trim; taken only while pd is high
+   * - trim_data[5:0]
+     - input
+     - trim code to load
+   * - vok
+     - input
+     - the macro's vok
+   * - pd
+     - output
+     - to the macro's pd; high after reset
+   * - trim[5:0]
+     - output
+     - to the macro's trim; 32 after reset
+   * - ready
+     - output
+     - vref settled and usable; see the integration notes
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Typical
+   * - vdda
+     - 2.7 to 5.5 V
+     - 5.0 V
+   * - dvdd
+     - 1.62 to 1.98 V
+     - 1.8 V
+   * - Junction temperature
+     - -40 to 125 C
+     - 27 C
+   * - Load on vref
+     - 0 to 5 pF, at most 10 nA
+     - 5 pF
+   * - Source impedance of vdda
+     - as tested, 10 ohm
+     - 10 ohm
+
+The corners are tt (5.0 V, 27 C, dvdd 1.8 V), ss_cold (ss devices, high
+resistors and capacitors, 2.7 V, -40 C, dvdd 1.62 V) and ff_hot (ff devices,
+low resistors and capacitors, 5.5 V, 125 C, dvdd 1.98 V). Rows that name a
+supply or a temperature run there at each corner.
 
 Operation
 ---------
@@ -48,7 +166,17 @@ Six binary xhigh_po segments sit at the bottom of R2B. Each has a bypass
 switch and an always-on series switch, so every code has six switch
 resistances in the path and the code is monotonic. A higher code raises vref
 by about 2.4 mV a step, with a reach of about 76 mV either side of mid code.
-The production trim is described in the README.
+
+The production trim runs on the tester at 27 C and 5.0 V. It reads vref at
+mid code and at mid code +-8, takes the slope from those reads, predicts the
+code, then steps one code at a time until the error changes sign. It keeps the
+better of the last two codes, reads it again, and rejects the part if a step
+between that code and its neighbours has the wrong sign or departs from the
+measured slope by half of it or more. The tool ``vref-trim TABLE.csv`` runs
+the same trim on a table of reads (columns ``code,vref_v``) and prints the code
+with the error before and after trim. The trim bench runs it on the simulated
+macro at every corner and mismatch sample, and its rows give the error after
+trim.
 
 Power-down
 ----------
@@ -58,10 +186,161 @@ to their rails, disables the monitor and the start-up, and pulls vref to vssa.
 The same state holds whenever vdda is below the monitor's threshold or dvdd is
 below about one threshold voltage.
 
-Results
--------
+Integration notes
+-----------------
 
-The results, with every row of the specification and the run that made them,
-are in the README. The datasheet's curves (vref against temperature after
-trim, supply rejection against frequency, the wake-up transient) are to be
-drawn by doc/plots.py from a whole sign-off run; none is committed yet.
+vok is the macro's own monitor. It rises only once vref is within the error
+that the wake_vok_error and ramp_vok_error rows allow, and it falls at once on
+a restart, in dropout or when vdda falls below the monitor's threshold, before
+vref leaves its band (fall_vok_error row). A supply step across the whole
+range does not make it fall (step_vok row).
+
+ready is the controller's view of the same state. It rises only after pd has
+been low and the synchronised vok high for WAIT_NS without a break, counted
+in cycles of a clock 20% faster than CLOCK_HZ, so that the hold lasts 40 us
+or more at any clock up to that speed (192 cycles at 4 MHz). A fall of vok
+clears ready at once, without waiting for the clock, and restarts the count,
+as does pd. The controller takes a trim write only while pd is high, so the
+code never changes under a ready reference. Load the trim code after reset and
+before enable is raised.
+
+The macro needs no power sequence. Without dvdd it holds itself in
+power-down with vref and vok low (nodvdd rows), and with vdda below the
+monitor's threshold it stays off whatever pd reads. The vok level comes from
+dvdd, so vok reads low when dvdd is missing.
+
+Specification
+-------------
+
+The row table below is generated by ``python3 -m rigor_vref.datasheet`` from
+the spec folder (spec/table.md and spec/values.csv) of the whole run named in
+the README, and names that run at its top. Every row of the specification is
+listed, with its limit and the least, typical and greatest figure over the
+corners and mismatch samples. A row that the run did not measure is written
+as not run. Stretch rows are reported and gate nothing.
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+Every curve is a PNG generated by ``python3 doc/plots.py SPEC "RUN LABEL"``
+from the spec folder of the whole run named in the README, with that run's
+label printed under the plot. The layout images are drawn by layout/png.py
+from the GDS that ``make layout`` writes.
+
+.. figure:: img/vref_temperature.png
+
+   vref over temperature at codes 0, 32 and 63, tt, from the transistors and
+   from the Verilog-A model, with their difference (model bench).
+
+.. figure:: img/vref_trimmed.png
+
+   vref over temperature at each corner's supply, after trim at 27 C and
+   5.0 V (trim bench).
+
+.. figure:: img/code_table.png
+
+   vref against trim code at tt, 27 C and 5.0 V, as the production trim
+   reads it, and the step of each code (trim bench).
+
+.. figure:: img/psrr.png
+
+   Supply rejection against frequency after trim, at 2.7 and 5.5 V, with a
+   10 ohm source and a 5 pF load (psrr bench).
+
+.. figure:: img/wake.png
+
+   vref and vok after pd falls with the supply up, at 2.7 and 5.5 V (wake
+   bench).
+
+.. figure:: img/ramp.png
+
+   vdda, vref and vok for a supply ramp from 0 V in 10 us and in 10 ms, and
+   the supply's fall at the end of the record (ramp bench).
+
+.. figure:: img/vref_core.png
+
+   Layout of vref_core.
+
+.. figure:: img/vref_trim.png
+
+   Layout of vref_trim.
+
+.. figure:: img/vref_ctrl.png
+
+   Routed layout of vref_ctrl.
+
+Noise
+-----
+
+The noise figures are an estimate. They come from ngspice's small-signal
+.noise analysis of the whole macro at its operating point (code 32, untrimmed,
+10 ohm supply source, 5 pF load, dvdd up, pd low), from 0.1 Hz to 10 MHz, with
+the noise bench (benches/noise.sp) and ``python3 -m rigor_vref.noise``. The
+bench has no row, so a whole sign-off run does not run it. The figures below
+are from ``signoff sim signoff/vref.toml noise --corner CORNER --samples 0``
+at each corner, run on 2026-12-22 on the circuit of commit 8ad215a with the
+noise bench added. Each run took about 8 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Density at 1 kHz (nV/rtHz)
+     - 1009
+     - 992
+     - 1024
+   * - 0.1 to 10 Hz (uV rms)
+     - 56.7
+     - 57.7
+     - 54.0
+   * - 10 Hz to 100 kHz (uV rms)
+     - 166
+     - 156
+     - 183
+   * - res_xhigh_po body, estimated, at 1 kHz (nV/rtHz)
+     - 133
+     - 123
+     - 129
+   * - Negative device noise at 1 kHz (nV/rtHz)
+     - 0.008
+     - 0.004
+     - 0.009
+   * - Density at 1 kHz with both corrections (nV/rtHz)
+     - 1018
+     - 1000
+     - 1032
+   * - 10 Hz to 100 kHz with both corrections (uV rms)
+     - 171
+     - 160
+     - 188
+
+Below about 1 kHz the density falls as 1/f, and at 1 Hz about 64% of it comes
+from Q1 and most of the rest from the other PNP units and the core OTA. From
+10 kHz to 1 MHz the core OTA's devices give 75 to 98% of it, with a local
+peak at 100 to 180 kHz, about the core loop's crossover. The 0.1 to 10 Hz figure is flicker noise
+almost entirely.
+
+Two limits of the kit's models in ngspice bear on these figures. The body of
+res_xhigh_po is a behavioural source whose value depends on its own voltage,
+and ngspice gives such a source no noise, so only the two head resistors of
+each res_xhigh_po show thermal noise. A head is in series with its body and
+nothing else connects between them, so the body's thermal noise reaches vref
+as the head's does, scaled by the ratio of their resistances. The noise post
+step adds that scaled share for all 144 res_xhigh_po of the macro. It raises
+the 1 kHz density by about 1% and the 0.1 to 10 Hz figure by less than 0.01%.
+The kit gives res_xhigh_po no flicker noise at all, so none is included.
+
+A fully-on nfet_g5v0d10v5 shows negative thermal noise in ngspice. At tt 16
+devices have a negative share (9 at ff_hot, 14 at ss_cold), the largest being
+a power-down switch of the core OTA, then level-shifter and start-up devices.
+The trim ladder's switches show none. Together the negative shares at 1 kHz
+amount to 0.008 nV/rtHz, under 1e-10 of the total power, so they do not lower
+the figures visibly. The corrected figures count them as zero. The noise
+post step fails the run on any density that is negative, zero, not a number
+or missing within a band it integrates.

@@ -325,6 +325,94 @@ Code table from a stepped transient
    had not settled, and the production trim rejected the part. The table is
    now read from operating points.
 
+Model and controller
+--------------------
+
+Model off by 1.4 mV at 125 C
+   The first fit of the Verilog-A model took the core's pair from five block
+   temperatures and read the ladder's resistance in place from Q2's current.
+   At tt its vref sat within 0.12 mV of the transistors' from -40 to 95 C,
+   but 0.24 mV low at 110 C and 1.43 mV low at 125 C (development run of the
+   model bench). The macro's vtop at 125 C agreed with the bare core block to
+   13 uV, so the miss was in the model: the current into R2B and the current
+   out of R1 differ by 11.4 nA at 125 C (under 1.2 nA below 70 C), which the
+   trim switches' junctions leak to the substrate. Q2 then carries 0.14% less
+   than the resistor ratio says and dVEB reads 48 uV low. The bench now
+   samples the block at 95, 110 and 125 C as well, the model carries the
+   leakage as a floor plus a junction's exponential (about 11 C to e), and
+   the mid-code error fell to 0.06 mV.
+
+Model off at the ends of the trim
+   With the leakage in, codes 0 and 63 still missed by up to 0.4 mV and
+   0.36 mV, while mid code met 0.06 mV. At 27 C the core's block gave an
+   emission of 1.0153 at code 0 and 1.0168 at code 63: dVEB grows faster
+   with the current ratio than with the area ratio (about 1.031 against
+   1.016), and the segments of the ladder lose about 0.8% from 27 to 125 C
+   where the model had held them fixed. The block now runs at codes 0, 32 and
+   63 at each temperature, the model separates the area term (nf) from the
+   current-ratio term (nq) and takes the single device's slope from the three
+   currents (nv), and the ladder alone is read at every temperature for its
+   segments' law. Codes 0 and 63 then met 0.26 mV and 0.10 mV in a
+   development fit.
+
+Block sweeps under the sign-off's ngspice settings
+   The core block's sweeps of vtop in 0.25 mV steps took 28 s each under
+   signoff (ngbehavior=hsa in its spice init) against about 4 s in a plain
+   ngspice, so the block runs took four minutes. The balance is now read on
+   a parabola through the three samples about it from a sweep in 10 mV steps;
+   on the same data this lands within 0.15 uV of the fine sweep read on
+   straight lines. The ladder is swept over all 64 codes at 27 C only, and
+   read at code 0 and each bit elsewhere. The mismatch samples, the wake,
+   the block, macro and rejection runs and the yield tables run three
+   single-threaded ngspice runs at a time.
+
+Mismatch copies in one deck
+   Sixteen mismatch copies of the macro and the ladder in one deck took 11.6
+   minutes for one operating point. The twelve samples now run as twelve
+   small sessions with their own seeds.
+
+Ladder gates of the mismatch samples
+   The first mismatch samples set the ladder's gates with `alter` before
+   the `reset` of each operating point, which undoes an `alter`: every code
+   read the code-0 resistance, so the segments' spreads came out as zero.
+   The gates are now parameters set with `alterparam`.
+
+Trim gates in the block runs
+   The trim's level shifters invert, so a switch gate is high for a code bit
+   at 0. The first ladder block drove the gates with the code itself and read
+   its table reversed (code 0 as the longest ladder); the block now drives the
+   complement and reads the table through it.
+
+Supply rejection of the model
+   With a shelf for the pre-regulator, the filter's pole and a shelf for the
+   core, the model read 7.4 dB too much rejection at 100 Hz and 23 dB too
+   little at 1 MHz (5 V, tt). The core's leak from vcore to vtop rises to
+   -15 dB near 100 kHz and falls again to -28 dB at 1 MHz, so the core's
+   section is now a shelf followed by a pole (about 53 kHz), fitted from 100
+   Hz, the lowest frequency of a rejection row. At 125 C the core's response
+   already rises at 100 Hz, where a floor read from the lowest point came out
+   negative and stopped the fit; floor and corner are now searched together.
+   The floors follow supply and temperature from fits at 5.0 and 2.7 V and at
+   -40, 27 and 125 C, on the supply's departure from its own level, so the
+   law adds no false gain at a supply away from 5 V.
+
+Wake of the model at tight tolerance
+   The model's wake at reltol=1e-9, the tolerance of its operating points,
+   ran for over two minutes; it now runs at reltol=1e-5 with a 20 ns step
+   limit, in about a second.
+
+Fast supply dips in the logic bench
+   The logic bench first dipped vdda in a few microseconds. The model's
+   rejection then moved vref outside 1.2 mV of its final value while vok
+   was still high, so the bench saw a ready that was right by the
+   controller's rules and wrong by the check. The dips now take 120 us, so
+   the bench judges the controller and not the macro's transient rejection,
+   which the step and ripple benches judge on the transistors. One fault is
+   known not to be caught by the bench: ready's next state without the
+   synchronised vok; the count then restarts one clock later and ready falls
+   a clock late, and the model's vok does not dip for less than a clock
+   while vref is out of its band.
+
 Open failures
 -------------
 

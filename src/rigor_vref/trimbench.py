@@ -52,12 +52,6 @@ PREAMBLE = ["set strict_errorhandling", "optran 1 0 0 0 1u 0", "set filetype=asc
             "alterparam nodeset_temp = $temp"]
 
 
-def deck(header, netlist, control):
-    lines = ["rigor-vref trim bench", header, f".include {netlist}", CIRCUIT.format(root=ROOT)]
-    lines += [".control"] + PREAMBLE + [control, ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 class Session:
     """One ngspice session of operating points; each is written out and checked for a false state."""
 
@@ -83,8 +77,13 @@ class Session:
         self.lines += [f"let dv = ({expression}-{offset:g})*1e6", f'echo "read {name} = $&dv"']
 
     def run(self, folder, header, netlist, tag, supply, names):
+        circuit = "\n".join(["rigor-vref trim bench", header, f".include {netlist}", CIRCUIT.format(root=ROOT)])
+        return self.run_deck(folder, circuit, tag, supply, names)
+
+    def run_deck(self, folder, circuit, tag, supply, names):
+        """Runs the session's points on a circuit given as a deck without its control block."""
         path = folder / f"{tag}.sp"
-        path.write_text(deck(header, netlist, "\n".join(self.lines)))
+        path.write_text("\n".join([circuit, ".control"] + PREAMBLE + ["\n".join(self.lines), ".endc", ".end", ""]))
         output = run_ngspice(path, folder / f"{tag}.log")
         reads = parse_reads(output, names)
         current = supply
