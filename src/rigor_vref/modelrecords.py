@@ -161,8 +161,9 @@ def main(argv=None):
         lines = header(kind, folder, label) + [
             "The model's rejection floors are fitted at 5 V and 2.7 V (27 C) and at -40, 27 and 125 C (5 V),"
             " and follow a log-linear law in supply and a log-quadratic law in temperature between those"
-            " points; its corners are fitted at 5 V and 27 C. Rejection in dB, vref over the supply, with"
-            " the macro's 5 pF load.", "",
+            " points; its corners are fitted at 5 V and 27 C. The model is fitted at the typical process"
+            " only, so the slow and fast corners of the psrr rows are not in this record. Rejection in dB,"
+            " vref over the supply, with the macro's 5 pF load.", "",
             ".. list-table::", "   :header-rows: 1", "",
             "   * - supply (V)", "     - temperature (C)"] + [f"     - {name} (dB)" for _, name in RECORD_TONES]
         misses = []

@@ -177,8 +177,10 @@ The figures below come from the same clean-clone run of 0a12996.
 ## Setting up and running
 
 The project needs the tools of this machine image on PATH: ngspice 45,
-xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and `signoff`, the
-sign-off command that judges every row of the specification. Only a last line
+xschem, Magic, OpenVAF, Icarus Verilog, Yosys and OpenROAD, the SKY130 PDK
+under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME`, Python 3.11,
+and `signoff`, the sign-off command that judges every row of the
+specification. Only a last line
 of SIGNOFF PASS from `signoff` is signed off. Until every row is met the last
 line is SIGNOFF OPEN, with the open rows listed from `signoff/pending`.
 
@@ -187,11 +189,13 @@ Two commands cover a fresh machine:
     make typical    # builds the netlists and runs every bench at the typical corner, nominal
     make check      # what CI runs: the pytest suite, then signoff run on each configuration in signoff/
 
-`make typical` runs all thirteen benches, even after a miss, and lists the benches
-with a missed row or a failed run at the end. `make check` is the test command
-that `.ci/run` calls. Both set up a virtual environment in `build/venv` with
-the project's Python package, which holds the production trim (`vref-trim`),
-the trim bench, the nodeset generator and the bench measurements. One bench at
+`make typical` runs all seventeen benches (the noise bench, which no row
+uses, included), even after a miss, and lists the benches with a missed row or
+a failed run at the end. `make check` is the test command that `.ci/run`
+calls. Both set up a virtual environment in `build/venv` with the project's
+Python package, which holds the production trim (`vref-trim`), the trim,
+model and logic benches, the model's fits and records, the nodeset generator,
+the bench measurements and the datasheet's table. One bench at
 one corner runs as
 
     signoff sim signoff/vref.toml BENCH --corner tt --samples 0
@@ -216,12 +220,73 @@ neighbours has the wrong sign or departs from the measured slope by half of
 it or more. `vref-trim TABLE.csv` runs it on a table of reads (columns
 `code,vref_v`), and prints the code with the error before and after trim.
 
+## Model
+
+`model/vref.va` is the macro's Verilog-A model, continuous-time, compiled by
+OpenVAF (`make model`, into `build/model/vref.osdi`). It has the macro's
+ports and reads like the core's equations: VEB of Q1 over temperature with
+its curvature (vg0, xti), the PTAT term from the PNP pair's area ratio and
+current ratio (nf, nq), the ladder's code step and its temperature law, the
+leakage of the trim switches to the substrate above 100 C, the core OTA's
+offset, the output divider behind its resistance, the supply rejection as RC
+sections (the pre-regulator's shelf, the filter's pole, the core's shelf and
+its roll-off) and the wake as a settle behind the release, with vok behind
+its timer and the supply monitor, power-down and missing-dvdd lockouts.
+
+The model bench (`signoff sim signoff/vref.toml model --corner tt --samples 0`,
+about 3 minutes) fits every parameter in the same run from block simulations
+of the transistors at that corner: the core balanced without its amplifier at
+codes 0, 32 and 63 and seven temperatures, the ladder alone, resistor units,
+the whole macro over temperature at three codes, the psrr deck at 5.0 and
+2.7 V and at -40 and 125 C, the wake, and twelve mismatch samples of the
+macro and the ladder for the spreads. It then compares the model's vref with
+the transistors' from -40 to 125 C (row model_agreement, at mid code; codes 0
+and 63 are printed), and prints the trim yield: 2000 model parts drawn with
+those spreads (seed 20261222), each trimmed by the production trim's own code
+at 5.0 V, counted within 3 mV at 2.7, 5.0 and 5.5 V (row trim_yield). The
+fitted emission of the pair's area term must stay that of the kit's pnp_05v5
+(row model_emission), so a pair drawn with the wrong count is caught.
+
+Records too long for CI run on the model with the parameters of a model bench
+run, and write their page in `doc/records/`, a miss too:
+
+    make yield-record   # trim yield over 20,000 model parts
+    make psrr-record    # supply rejection over 2.7 to 5.5 V and -40 to 125 C
+
+## Controller
+
+`rtl/vref_ctrl.sv` is the macro's controller in synthesisable SystemVerilog for
+sky130hd, in the dvdd domain. It resets to pd = 1, ready = 0 and trim = 32,
+takes a trim write only while pd is high, and raises ready only once pd has
+been low and the synchronised vok high for 40 us without a break, counted at
+a clock 20% above its CLOCK_HZ parameter (192 cycles at 4 MHz). A fall of vok
+clears ready at once and restarts the count, as pd does.
+
+The logic bench (`signoff sim signoff/vref.toml logic --corner tt --samples 0`,
+about 8 s) first runs a reset test in Icarus that fails on any unknown output,
+then runs the controller through ngspice's d_cosim around the macro's model,
+at 2.7 V with a 10 ohm source: a wake, a trim write in power-down and one
+attempted while active, a slow supply dip below the monitor, a brown-out and a
+late vok. It checks that ready is never high while the model's vref is outside
+1.2 mV of its final value and prints the failures (row logic_bench).
+
+`flow/run.py` (`make flow`, about 2 minutes) runs the kit's stock OpenROAD
+flow from `$FLOW_HOME` on vref_ctrl (platform sky130hd, `flow/config.mk`,
+`flow/constraint.sdc` at 4.8 MHz), then counts the routed result's DRC and
+antenna violations and times it in OpenSTA at the slow corner
+(ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with a 5% derate.
+The kit's sky130hd Liberty files stop at 100 C, so the slow corner is timed
+there and not at 125 C. The routed layout:
+
+![vref_ctrl](doc/img/vref_ctrl.png)
+
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan before design, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the crossings of process, supply, temperature and resistor corner that `make crossings` runs outside CI, with every figure of its last run (generated by `python3 -m rigor_vref.crossings`).
-- `doc/datasheet.rst`: the macro's operation, trim and power-down.
+- `doc/datasheet.rst`: the datasheet: ports, operating conditions, operation, trim, power-down, integration notes, the row table (`doc/datasheet_rows.rst`, generated by `python3 -m rigor_vref.datasheet`), the curves (`doc/img`, generated by `python3 doc/plots.py`) and the noise estimate.
+- `doc/records/`: the records made on the model outside CI (generated by `make yield-record` and `make psrr-record`).
 
 ## Planted faults
 
@@ -230,4 +295,8 @@ of the project, and it must make a passing check fail there. In
 `signoff/vref_core.toml`, one Q2 unit of the core's array loses its emitter
 via, which LVS catches. In `signoff/vref.toml`, one device of the core OTA's
 output mirror is drawn 14 um wide where its partners are 16 um, which moves
-vref at tt out of the vref_typ row.
+vref at tt out of the vref_typ row; the core is drawn and captured with seven
+Q2 units where the design has eight (schematic and layout agree, so LVS
+passes), which moves the model's fitted emission from 1.016 to 0.951 and out
+of the model_emission row; and the controller's count restarts on pd only,
+not on a vok dip, which the logic bench catches.
