@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists nodesets layout model flow typical crossings yield-record psrr-record check test signoff clean
+.PHONY: all setup netlists nodesets layout model flow typical crossings yield-record psrr-record datasheet check test signoff clean
 
 all: netlists layout model
 
@@ -104,6 +104,14 @@ yield-record: $(RECORD_RUN)/spec/model/tt/model_params.json
 psrr-record: $(RECORD_RUN)/spec/model/tt/model_params.json
 	@mkdir -p doc/records
 	python3 -m rigor_vref.modelrecords psrr $(RECORD_RUN)/spec/model/tt doc/records/psrr.rst "$(RECORD_LABEL)"
+
+# the datasheet's curves and row table from a whole run's spec folder
+DATASHEET_SPEC ?= build/signoff/vref/spec
+DATASHEET_LABEL ?= the whole run in $(DATASHEET_SPEC)
+
+datasheet: setup
+	python3 doc/plots.py $(DATASHEET_SPEC) "$(DATASHEET_LABEL)"
+	python3 -m rigor_vref.datasheet $(DATASHEET_SPEC) "$(DATASHEET_LABEL)" doc/datasheet_rows.rst
 
 test: setup
 	python3 -m pytest -q tests

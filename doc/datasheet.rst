@@ -195,6 +195,10 @@ a restart, in dropout or when vdda falls below the monitor's threshold, before
 vref leaves its band (fall_vok_error row). A supply step across the whole
 range does not make it fall (step_vok row).
 
+In the wake bench of the clean-clone run of commit d17dda1, vok rose 33.0 us
+(ff_hot, 5.5 V) to 98.7 us (ss_cold, 2.7 V) after pd fell, 62.4 us at tt and
+5.5 V, with vref within 0.18 mV of its final value by then.
+
 ready is the controller's view of the same state. It rises only after pd has
 been low and the synchronised vok high for WAIT_NS without a break, counted
 in cycles of a clock 20% faster than CLOCK_HZ, so that the hold lasts 40 us
@@ -202,7 +206,8 @@ or more at any clock up to that speed (192 cycles at 4 MHz). A fall of vok
 clears ready at once, without waiting for the clock, and restarts the count,
 as does pd. The controller takes a trim write only while pd is high, so the
 code never changes under a ready reference. Load the trim code after reset and
-before enable is raised.
+before enable is raised. With the wake above and a clock of 4 to 4.8 MHz, ready
+rises some 75 to 150 us after enable.
 
 The macro needs no power sequence. Without dvdd it holds itself in
 power-down with vref and vok low (nodvdd rows), and with vdda below the
@@ -248,6 +253,20 @@ from the GDS that ``make layout`` writes.
 
    Supply rejection against frequency after trim, at 2.7 and 5.5 V, with a
    10 ohm source and a 5 pF load (psrr bench).
+
+The rows state the rejection at 100 Hz and 1 MHz. Between them it has a
+minimum where the core loop's crossover meets the filter and the
+pre-regulator's rolled-off gain: in the clean-clone run of commit d17dda1 it
+is 20.5 dB at 178 kHz at tt and 5.5 V, 18.6 dB at 178 kHz at tt and 2.7 V and
+17.8 dB at 158 kHz at ss_cold and 2.7 V with the 5 pF load, and 15.4 dB at
+282 kHz at ss_cold and 2.7 V with no load on vref but its wiring (psrr bench
+runs of the psrr_1mhz and psrr_1mhz_unloaded rows). Supply ripple near 150 to
+500 kHz therefore reaches vref attenuated by some 15 to 20 dB only.
+
+Records made on the model outside CI, over many parts and over supply and
+temperature, are in the records folder beside this page (trim yield over
+20,000 parts; supply rejection over 2.7 to 5.5 V and -40 to 125 C at the
+typical process), each with the model bench run that fitted it.
 
 .. figure:: img/wake.png
 

@@ -33,8 +33,8 @@ in the results table of the README.
      - vtop is centred between the two views (about 1.21 to 1.22 V, divider
        0.983 to 0.990), where both give 32 to 42 ppm/C. R5 stays near 60 kohm
        for the output pole.
-     - trim bench (drift); the model's drift with the stated tc1, once the
-       model is built (listed as pending)
+     - trim bench (drift, drift_kit_tc_ppm); model bench (drift_kit_tc_ppm,
+       the model with the stated coefficient in every xhigh_po resistor)
    * - R3
      - Trimming R2B alone also moves I1/I2 and VEB1, so vref moves 9.1 uV/ohm.
        A 370 ohm LSB is 3.4 mV and the 31 to 32 carry with 50 ohm switches is
@@ -119,7 +119,8 @@ in the results table of the README.
      - margin, no row
      - The controller resets with pd high and ready low, takes trim writes
        only with pd high, and ready needs vok.
-     - the controller's bench, once built (listed as pending)
+     - logic bench (row logic_bench): a trim write attempted while active,
+       a supply dip and a brown-out
    * - R12
      - 60 dB on 100 mVpp is 100 uVpp at vref, below what a transient resolves
        at the default tolerance.
@@ -149,7 +150,9 @@ in the results table of the README.
        from a converged operating point.
      - design row (model_agreement)
      - The trim and model decks set reltol to 1e-6.
-     - trim bench deck (reltol 1e-6); the model deck once built
+     - trim bench deck (reltol 1e-6); model bench (macro and mismatch
+       operating points at reltol 1e-6, block runs at 1e-7, the model's own
+       operating points at 1e-9)
 
 Second review of the plan
 -------------------------
@@ -182,8 +185,8 @@ gave three more cases. Each was run on the circuit where it could be.
        late vdda it rises with vok while vref still settles.
      - integration
      - The controller's count restarts whenever pd is high or vok is low.
-     - the controller's bench, with a vok dip and a late vok (not built,
-       pending)
+     - logic bench (row logic_bench), with a vok dip and a late vok; the
+       planted fault of a count that restarts on pd only is caught there
    * - S3
      - The plan takes about 6 dB of the 1 MHz rejection from R5 and the
        5 pF load, but the port allows any load up to 5 pF; with 1 pF the pole

@@ -12,7 +12,11 @@ its bias from a copy of the core's PTAT current and its reference from the
 core's own output, so the two halves bias each other and no ideal source feeds
 either. A supply monitor and a pull-down start-up break the zero-current state
 and release both loops once the reference is up. The core and the trim ladder
-are drawn in Magic Tcl and simulated from their extracted layouts.
+are drawn in Magic Tcl and simulated from their extracted layouts. The IP
+comes with a Verilog-A model fitted to the transistors, a small controller
+(vref_ctrl) that sequences power-down and trim and raises ready once vref has
+settled, taken through the kit's stock OpenROAD flow, and a datasheet
+(`doc/datasheet.rst`).
 
 ```
  vdda ─┬──────────────────────┬──────────────────────────────┐
@@ -32,94 +36,114 @@ are drawn in Magic Tcl and simulated from their extracted layouts.
 ## Results
 
 The figures below are signoff's own table (spec/table.md) from the whole
-sign-off run that `.ci/run` made in a clean clone of commit 0a12996 on
-2026-12-22 (7 min 23 s for all of `.ci/run` on 8 cores, 375 s of it in the
-spec check of `signoff/vref.toml`). Its last line for `signoff/vref.toml` was
-SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its
-reason. `signoff/vref_core.toml` and `signoff/vref_trim.toml` ended in SIGNOFF
-PASS. Every figure comes from the whole macro with vref_core and vref_trim
-extracted from their layouts and the other cells as schematics with estimated
-wire loads. Mismatch rows use 30 fixed-seed samples at each corner (10 at tt
-for the psrr row). The worst figure is given with the corner where it occurs.
-Earlier clean-clone runs of eca54b7 and 83c77eb, before the fall bench, gave
-the same figures for every other row.
+sign-off run that `.ci/run` made in a clean clone of commit d17dda1 on
+2026-12-22 (23 min 5 s for all of `.ci/run` on 8 cores: 1030 s in the spec
+check of `signoff/vref.toml` and 199 s in its three planted faults, the rest
+in the builds, the tests and the two drawn cells). Its last line for
+`signoff/vref.toml` was SIGNOFF OPEN: every row that is not met stands in
+`signoff/pending` with its reason. `signoff/vref_core.toml` and
+`signoff/vref_trim.toml` ended in SIGNOFF PASS. The macro's figures come from
+the whole macro with vref_core and vref_trim extracted from their layouts and
+the other cells as schematics with estimated wire loads; model_agreement,
+trim_yield and model_emission come from the model bench (the Verilog-A model
+against the transistors at tt), logic_bench from the controller's RTL around
+the model, and the flow rows from the routed controller. Mismatch rows use 30
+fixed-seed samples at each corner (10 at tt for the psrr row). The worst
+figure is given with the corner and condition where it occurs; a statistic
+names its sample count.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vref_typ | 1.185 to 1.215 V | 1.1995 V | tt | met |
-| vref_spread | 1.125 to 1.275 V, 3 sigma | 1.1748 V | ff_hot | met |
-| ota_offset | sigma 1.5 mV at most | 0.508 mV | ss_cold | met |
-| filter_drop | 0.1 V at most | 0.0910 V | ff_hot | met |
-| dropout | 0.2 V at most | 0.0104 V | ff_hot, 125 C | met |
-| vpre | 2.45 to 2.55 V | 2.4983 V | ss_cold | met |
-| trim_error | 3 mV at most | 0.488 mV | tt | met |
-| trim_error_mismatch | 3 mV at most, every sample | 1.187 mV | tt, sample 29 | met |
-| drift | 50 ppm/C at most | 30.5 ppm/C | ss_cold | met |
-| drift_stretch | 25 ppm/C at most | 30.5 ppm/C | ss_cold | missed (stretch) |
-| drift_mismatch | 50 ppm/C, reported | 55.0 ppm/C | ss_cold, sample 8 | missed (reported) |
-| trim_span | 70 mV at least | 76.0 mV | ss_cold | met |
-| trim_step_min | 0.5 mV at least | 2.338 mV | ss_cold | met |
-| trim_step_max | 4 mV at most | 2.504 mV | ff_hot | met |
-| psrr_100hz | 60 dB at least | 116.5 dB | ff_hot, 2.7 V | met |
-| psrr_100hz_stretch | 80 dB at least | 116.5 dB | ff_hot, 2.7 V | met (stretch) |
-| psrr_1mhz | 20 dB at least | 30.4 dB | ff_hot, 3.0 V | met |
-| psrr_1mhz_unloaded | 20 dB at least, no load | 21.9 dB | ff_hot, 5.5 V | met |
-| psrr_100hz_mismatch | 60 dB at least | 109.4 dB | tt, 2.7 V, sample 8 | met |
-| ripple_100hz | 60 dB at least | 125.9 dB | ss_cold | met |
-| ripple_1mhz | 20 dB at least | 30.6 dB | ff_hot | met |
-| core_pm | 45 deg at least | 46.0 deg | ff_hot, 2.7 V | met |
-| core_gm | 10 dB at least | 10.7 dB | ff_hot, 3.0 V | met |
-| pre_pm | 45 deg at least | 52.2 deg | ff_hot, 3.0 V | met |
-| pre_gm | 10 dB at least | 12.6 dB | ss_cold, 5.5 V | met |
-| wake_time | 40 us at most | 34.4 us | ss_cold, 2.7 V | met |
-| wake_final | 1.125 to 1.275 V | 1.1949 V | ff_hot | met |
-| wake_peak | 1.32 V at most | 1.357 V | ss_cold, 2.7 V | not met, pending |
-| ramp_time | 100 us at most | 29.9 us | tt, 10 us, 2.7 V | met |
-| ramp_final | 1.125 to 1.275 V | 1.1949 V | ff_hot | met |
-| ramp_peak | 1.32 V at most | 1.350 V | tt, 10 ms, 2.7 V | not met, pending |
-| iq_active | 70 uA at most | 44.4 uA | tt | met |
-| iq_pd | 2 uA at most | 0.318 uA | ff_hot, 125 C, 5.5 V | met |
-| wake_vok_error | 1.2 mV at most | 0.176 mV | ff_hot, 5.5 V | met |
-| ramp_vok_error | 1.2 mV at most | 0.163 mV | ff_hot, 10 us, 5.5 V | met |
-| step_up_time | 40 us at most | 20.0 us | ss_cold | met |
-| step_down_time | 40 us at most | 19.0 us | ss_cold | met |
-| step_peak | 1.32 V at most | 1.250 V | ss_cold | met |
-| step_low | 1.1 V at least | 1.095 V | ss_cold | not met, pending |
-| step_vok | no fall of vok | 0 | every corner | met |
-| fall_vok_error | 1.2 mV at most | 0.416 mV | ss_cold | met |
-| nodvdd_vref | 0.05 V at most | 0.0007 V | ss_cold, 2.7 V | met |
-| nodvdd_vok | 0.1 V at most | 0.0007 V | ss_cold, 5.5 V | met |
-| model_agreement, trim_yield | 0.5 mV; 99.73 % | none | | model not built, pending |
-| logic_bench, flow rows | 0 failures; no violation, no negative slack | none | | controller not built, pending |
+| vref_typ | at least 1.185, at most 1.215 V | 1.1995 V | tt | met |
+| vref_spread | at least 1.125, at most 1.275 V | 1.1748 V | ff_hot, 3sigma of 30 samples | met |
+| ota_offset | at most 1.5 mV | 0.50827 mV | ss_cold, sigma of 30 samples | met |
+| filter_drop | at most 0.1 V | 0.090954 V | ff_hot | met |
+| dropout | at most 0.2 V | 0.01036 V | ff_hot temp=125 | met |
+| vpre | at least 2.45, at most 2.55 V | 2.4983 V | ss_cold | met |
+| trim_error | at most 3 mV | 0.4881 mV | tt | met |
+| trim_error_mismatch | at most 3 mV | 1.1865 mV | tt sample 29 | met |
+| drift | at most 50 ppm/C | 30.487 ppm/C | ss_cold | met |
+| drift_stretch | at most 25 ppm/C | 30.487 ppm/C | ss_cold | missed (stretch) |
+| drift_mismatch | at most 50 ppm/C | 55.013 ppm/C | ss_cold sample 8 | missed (stretch) |
+| trim_span | at least 70 mV | 75.951 mV | ss_cold | met |
+| trim_step_min | at least 0.5 mV | 2.3384 mV | ss_cold | met |
+| trim_step_max | at most 4 mV | 2.5043 mV | ff_hot | met |
+| psrr_100hz | at least 60 dB | 116.51 dB | ff_hot vdd=2.7 | met |
+| psrr_100hz_stretch | at least 80 dB | 116.51 dB | ff_hot vdd=2.7 | met (stretch) |
+| psrr_1mhz | at least 20 dB | 30.386 dB | ff_hot vdd=3.0 | met |
+| psrr_100hz_mismatch | at least 60 dB | 109.43 dB | tt vdd=2.7 sample 8 | met |
+| ripple_100hz | at least 60 dB | 125.92 dB | ss_cold | met |
+| ripple_1mhz | at least 20 dB | 30.628 dB | ff_hot | met |
+| core_pm | at least 45 deg | 45.995 deg | ff_hot vdd=2.7 | met |
+| core_gm | at least 10 dB | 10.734 dB | ff_hot vdd=3.0 | met |
+| core_gain | no limit dB | 54.802 dB | tt vdd=2.7 | measured (stretch) |
+| pre_pm | at least 45 deg | 52.209 deg | ff_hot vdd=3.0 | met |
+| pre_gm | at least 10 dB | 12.587 dB | ss_cold vdd=5.5 | met |
+| pre_gain | no limit dB | 96.198 dB | tt vdd=2.7 | measured (stretch) |
+| wake_time | at most 40 us | 34.441 us | ss_cold vdd=2.7 | met |
+| wake_final | at least 1.125, at most 1.275 V | 1.1949 V | ff_hot vdd=2.7 | met |
+| wake_peak | at most 1.32 V | 1.3572 V | ss_cold vdd=2.7 | missed |
+| ramp_time | at most 100 us | 29.861 us | tt tramp=1e-05 vdd=2.7 | met |
+| ramp_final | at least 1.125, at most 1.275 V | 1.1949 V | ff_hot tramp=1e-05 vdd=2.7 | met |
+| ramp_peak | at most 1.32 V | 1.3504 V | tt tramp=0.01 vdd=2.7 | missed |
+| iq_active | at most 70 uA | 44.433 uA | tt | met |
+| iq_pd | at most 2 uA | 0.31757 uA | ff_hot temp=125 vdd=5.5 | met |
+| model_agreement | at most 0.5 mV | 0.0327 mV | tt | met |
+| trim_yield | at least 99.73 % | 99.95 % | tt | met (stretch) |
+| logic_bench | at most 0 count | 0 count | tt | met |
+| flow_violations | at most 0 count | 0 count | tt | met |
+| flow_setup_slow | at least 0 ns | 9.1706 ns | tt | met |
+| flow_hold_slow | at least 0 ns | 0.2333 ns | tt | met |
+| flow_setup_fast | at least 0 ns | 9.6655 ns | tt | met |
+| flow_hold_fast | at least 0 ns | 0.0946 ns | tt | met |
+| psrr_1mhz_unloaded | at least 20 dB | 21.949 dB | ff_hot cload=1f vdd=5.5 | met |
+| wake_vok_error | at most 1.2 mV | 0.17649 mV | ff_hot vdd=5.5 | met |
+| ramp_vok_error | at most 1.2 mV | 0.16287 mV | ff_hot tramp=1e-05 vdd=5.5 | met |
+| step_up_time | at most 40 us | 20.029 us | ss_cold vdd=2.7 | met |
+| step_down_time | at most 40 us | 18.988 us | ss_cold vdd=5.5 | met |
+| step_peak | at most 1.32 V | 1.2502 V | ss_cold vdd=2.7 | met |
+| step_low | at least 1.1 V | 1.0946 V | ss_cold vdd=5.5 | missed |
+| step_vok | at most 0 | 0 | tt vdd=2.7 | met |
+| nodvdd_vref | at most 0.05 V | 0.00067016 V | ss_cold vdd=2.7 | met |
+| nodvdd_vok | at most 0.1 V | 0.00074696 V | ss_cold vdd=5.5 | met |
+| fall_vok_error | at most 1.2 mV | 0.41567 mV | ss_cold vdd=2.7 | met |
+| model_emission | at least 1, at most 1.03 | 1.0162 | tt | met |
 
-The rows from wake_vok_error down are the project's own (vok's meaning, the
-supply step, a slow fall of the supply and the missing logic supply); the others are the
-specification's. The pre-regulator's margins are read with its loop broken
-at the pass device's gate, where no Nyquist turn remains. ngspice drops the
-body temperature coefficient of res_xhigh_po. With the kit's stated
-coefficient (tc1 = -2.47e-3, tc2 = 2.7e-6) put back into the same sweep as an
-estimate of the core current's shift (the trim bench's drift_kit_tc_ppm), the
-trimmed drift of the typical part is 37.2 ppm/C against 27.9 ppm/C as
-simulated (33.6 and 42.0 ppm/C at ss_cold and ff_hot).
+The rows from psrr_1mhz_unloaded down are the project's own (the rejection
+with no load, vok's meaning, the supply step, the missing logic supply, a
+slow fall of the supply, and the model's fitted emission, which a wrong PNP
+count moves); the others are the specification's. The pre-regulator's
+margins are read with its loop broken at the pass device's gate, where no
+Nyquist turn remains. ngspice drops the body temperature coefficient of
+res_xhigh_po. With the kit's stated coefficient (tc1 = -2.47e-3, tc2 =
+2.7e-6) put back into the same sweep as an estimate of the core current's
+shift (the trim bench's drift_kit_tc_ppm), the trimmed drift of the typical
+part is 37.2 ppm/C against 27.9 ppm/C as simulated (33.6 and 42.0 ppm/C at
+ss_cold and ff_hot); the model bench's own estimate, with the coefficient put
+into every xhigh_po resistor of the model, is 39.7 ppm/C at tt.
 
 Wall time of each bench in that run, summed over its corners, supplies and
-samples (eight runs share the cores):
+samples, from the times of the files in each run folder (the runs share the
+cores, and the model bench runs three ngspice runs at a time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| dc | 93 | 3.1 min | 2.5 s |
-| dropout | 6 | 1.6 min | 17.6 s |
-| trim | 93 | 17.3 min | 34.8 s |
-| psrr | 35 | 2.2 min | 4.0 s |
-| ripple | 3 | 1.0 min | 22.9 s |
-| loop | 9 | 0.3 min | 2.3 s |
-| wake | 6 | 3.0 min | 36.0 s |
-| ramp | 12 | 9.8 min | 83.6 s |
-| iq | 1 | 0.4 min | 21.4 s |
-| pd | 3 | 0.1 min | 1.8 s |
-| step | 6 | 2.8 min | 30.0 s |
-| fall | 3 | 2.2 min | 47.3 s |
-| nodvdd | 6 | 1.7 min | 21.3 s |
+| dc | 93 | 6.5 min | 5.2 s |
+| dropout | 6 | 4.5 min | 51.3 s |
+| fall | 3 | 5.1 min | 112.5 s |
+| flow | 1 | 2.7 min | 161.7 s |
+| iq | 1 | 1.2 min | 73.7 s |
+| logic | 1 | 0.1 min | 7.9 s |
+| loop | 9 | 0.7 min | 5.3 s |
+| model | 1 | 4.4 min | 266.9 s |
+| nodvdd | 6 | 6.0 min | 67.7 s |
+| pd | 3 | 0.2 min | 4.3 s |
+| psrr | 35 | 4.6 min | 13.5 s |
+| ramp | 12 | 32.9 min | 297.7 s |
+| ripple | 3 | 3.0 min | 60.3 s |
+| step | 6 | 10.5 min | 110.9 s |
+| trim | 93 | 37.2 min | 83.8 s |
+| wake | 6 | 8.5 min | 91.6 s |
 
 ## Ports
 
@@ -164,7 +188,7 @@ and `signoff/vref_trim.toml` (DRC in the kit's KLayout deck and Magic's full
 rules, LVS with netgen, capacitance extraction and one row), and
 `signoff/vref.toml` simulates both extracted layouts inside the whole macro.
 
-The figures below come from the same clean-clone run of 0a12996.
+The figures below come from the same clean-clone run of d17dda1 (unchanged since the drawing).
 
 | Cell | Area | Wiring capacitance | Row (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
