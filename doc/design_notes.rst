@@ -260,7 +260,8 @@ Operating points by Newton from fitted nodesets
    converged at 300 of 300 random points of process, temperature, supply and
    code, at every code at 27 C and 5.0 V in each process, and at the eight
    extreme points (-40 and 125 C, 2.7 and 5.5 V, codes 0 and 63) of each
-   process. Each op takes about 0.3 s. Every deck sets
+   process, the code-63 point at 125 C and 2.7 V aside (see code 63 in
+   dropout). Each op takes about 0.3 s. Every deck sets
    the temperature of the fit with `alterparam nodeset_temp`, moves a code or
    a supply with `alterparam` and `reset`, and runs with
    `optran 1 0 0 0 1u 0` and `set strict_errorhandling`, so a failed Newton
@@ -292,6 +293,23 @@ Transient steps and false states
    the second holds the step near 40 ns from 20 us before it. Halving every
    step limit moved settle_us by at most 0.075 us and the vref figures by under
    0.1 uV.
+
+Code 63 in dropout
+   The nodeset walks of every corner failed at 125 C, 2.7 V and code 63, and
+   so did the dc bench at the crossing ff, 125 C, 2.7 V. At code 63 and
+   125 C vref is 1.296 V, so the pre-regulator asks for a vpre of about
+   2.70 V, and the pass device drops out: Newton walked in temperature at
+   code 63 from 110 C reached vpre 2.691 V, ga 0.12 V and vok low at ff,
+   with vref unchanged from 3.0 V, while a walk down in supply at 125 C
+   failed between 2.75 and 2.7 V, and the jump from code 32 failed. The
+   walk now reaches a code that fails from code 32 in steps of temperature
+   at its own code from 27 C. Fitted on the smooth surface, the three
+   dropout points spread 1.1 V of error into ga and 1.7 V into the vok
+   timer, so the fit gives them terms of their own, weighted by a share
+   that rises from 0 to 1 as the vpre asked for (a fit of vpre to the
+   points that regulate) comes within 30 mV of the supply. The fit error
+   stays at a median of 0.91 mV with or without those points, and the
+   operating points of the dc bench at tt, ss_cold and ff_hot did not move.
 
 Power-down operating point
    From all nodes at 0 V, Newton failed with a singular matrix in the
@@ -429,8 +447,3 @@ Lowest vref after a step up of the supply
    1.095 V against the project's 1.1 V row and is back within 1.2 mV in
    20.0 us. vok stays high and the macro does not restart. The pass gate
    overshoots to vdda once x is held down, and vpre sags to 2.30 V.
-
-Code 63 at 125 C and 2.7 V
-   The nodeset walks of every corner fail at 125 C, 2.7 V and code 63, and
-   the dc bench at the crossing ff, 125 C, 2.7 V fails there by Newton, so
-   that point has no figure (crossings record).

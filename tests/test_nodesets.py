@@ -44,7 +44,8 @@ def test_fit_recovers_a_node_that_follows_its_terms():
         return 0.73 - 1.9e-3 * (temp - 27) + 0.01 * shift + 0.002 * (supply - 5) + 1.2e-3 * (code & 1) + 0.04 * (code >> 5)
 
     walks = [walk(0.0, "tt", law), walk(1.0, "ss_cold", law), walk(-1.0, "ff_hot", law)]
-    nodes, coefficients, worst = fit(walks)
+    nodes, coefficients, worst, asked = fit(walks)
+    assert asked is None
     assert nodes == ["vref", "xdut.xmacro.na"]
     assert worst.max() < 1e-9
     column = coefficients[:, 1]
@@ -90,3 +91,31 @@ def test_inner_nets_of_the_drawn_cells_get_no_nodeset():
     assert nodesets.macro_node("xdut.xmacro.xprereg.x")
     assert nodesets.macro_node("vref")
     assert not nodesets.macro_node("vsrc")
+
+
+def test_dropout_points_get_terms_of_their_own():
+    def vpre(shift, temp, supply, code):
+        return min(2.2 + 0.0069 * code + 0.0005 * temp, supply - 0.009)
+
+    def gate(shift, temp, supply, code):
+        return 0.12 if supply - vpre(shift, temp, supply, code) < 0.02 else 1.8 + 0.1 * (supply - 2.7)
+
+    walks = []
+    for shift, corner in ((0.0, "tt"), (1.0, "ss_cold"), (-1.0, "ff_hot")):
+        base = walk(shift, corner, lambda *point: 0.73)
+        for temp, supply, code, voltages in base["points"]:
+            voltages["xdut.vpre"] = vpre(shift, temp, supply, code)
+            voltages["xdut.ga"] = gate(shift, temp, supply, code)
+        walks.append(base)
+    nodes, coefficients, worst, asked = fit(walks, dropout=True)
+    assert asked is not None
+    # the regulating points keep their smooth surface, and the one dropout point of each walk is met
+    column = coefficients[:, nodes.index("xdut.ga")]
+    for shift in (0.0, 1.0, -1.0):
+        terms = features(shift, 125.0, 2.7, 63)
+        headroom = 2.7 - float(np.dot(terms, asked))
+        share = float(nodesets.dropout_share(headroom))
+        value = np.dot(terms + [share, shift * share, shift * shift * share], column)
+        assert value == pytest.approx(0.12, abs=1e-6)
+    assert nodesets.dropout_share(0.05) == 0.0
+    assert nodesets.dropout_share(0.0) == 1.0

@@ -58,6 +58,10 @@ SETTLE_CONTROL = ["set strict_errorhandling", "option method=gear trtol=1", "tra
 
 # a fitted nodeset is dropped below this size; coefficients below it are left out
 COEFFICIENT_FLOOR_V = 0.5e-3
+# the pass device has dropped out when vpre sits this close to vdda
+DROPOUT_HEADROOM_V = 0.02
+# the dropout terms fade in as the vpre that the loop asks for comes this close to vdda
+DROPOUT_SPAN_V = 0.03
 
 
 def code_node(name):
@@ -205,11 +209,24 @@ class Walker:
                      if (temp, supply, 32) in points]
             results = pool.map(lambda task: self.solve(*task[0], {name: volts for name, volts in task[1].items()
                                                                   if not code_node(name)}), tasks)
+            missed = []
             for (point, _), result in zip(tasks, results):
                 if result is None:
-                    failed.append(point)
+                    missed.append(point)
                 else:
                     points[point] = result
+
+            # a code missed from the mid-code point is walked in temperature at its own code from 27 C:
+            # at 125 C, 2.7 V and the top codes vpre asks for more than the supply and the pass device
+            # drops out, a state that Newton does not reach in one jump from code 32
+            tasks = [(((27.0, supply, code), points[(27.0, supply, code)]),
+                      [step for step in (TEMPS_UP if temp > 27.0 else TEMPS_DOWN)
+                       if min(temp, 27.0) <= step <= max(temp, 27.0)])
+                     for temp, supply, code in missed if temp != 27.0 and (27.0, supply, code) in points]
+            results = pool.map(lambda task: self.chain(task[0], task[1], "temp"), tasks)
+            for (_, steps), (reached, _) in zip(tasks, results):
+                points.update((point, solution) for point, solution in reached if point[0] == steps[-1])
+            failed += [point for point in missed if point not in points]
         return points, failed
 
 
@@ -248,36 +265,69 @@ def feature_expressions():
     return terms
 
 
-def fit(walks):
-    """Least-squares coefficients for every node seen in every walk; returns nodes, coefficients, worst error."""
-    rows, solutions = [], []
+# in dropout the pre-regulator's loop is open and its nodes leave the smooth surface, so they get
+# terms of their own, weighted by how far the asked vpre reaches into the supply
+DROPOUT_EXPRESSIONS = ["ns_d", "ns_p*ns_d", "ns_p*ns_p*ns_d"]
+
+
+def dropout_share(headroom):
+    """Weight of the dropout terms: 0 with DROPOUT_SPAN_V of headroom or more, 1 with none."""
+    return np.clip(1.0 - np.asarray(headroom, dtype=float) / DROPOUT_SPAN_V, 0.0, 1.0)
+
+
+def fit(walks, dropout=False):
+    """Least-squares coefficients for every node seen in every walk.
+
+    Returns nodes, coefficients, worst error, and with dropout the coefficients of the vpre that the
+    pre-regulator asks for, fitted to the points where it regulates (None without).
+    """
+    rows, solutions, supplies, shifts = [], [], [], []
     for walk in walks:
         for temp, supply, code, voltages in walk["points"]:
             rows.append(features(walk["shift"], temp, supply, code))
             solutions.append(voltages)
+            supplies.append(supply)
+            shifts.append(walk["shift"])
     nodes = sorted(set.intersection(*(set(voltages) for voltages in solutions)))
     matrix = np.array(rows)
     targets = np.array([[voltages[node] for node in nodes] for voltages in solutions])
+    asked = None
+    if dropout:
+        supplies, shifts = np.array(supplies), np.array(shifts)
+        vpre = targets[:, nodes.index("xdut.vpre")]
+        regulating = supplies - vpre > DROPOUT_HEADROOM_V
+        asked, *_ = np.linalg.lstsq(matrix[regulating], vpre[regulating], rcond=None)
+        share = dropout_share(supplies - matrix @ asked)
+        matrix = np.hstack([matrix, share[:, None] * np.stack([np.ones_like(shifts), shifts, shifts ** 2], axis=1)])
     coefficients, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
     worst = np.abs(targets - matrix @ coefficients).max(axis=0)
     # terms that move a node by less than the floor anywhere in the data are left out
     reach = np.abs(matrix).max(axis=0)[:, None] * np.abs(coefficients)
     coefficients[reach < COEFFICIENT_FLOOR_V] = 0.0
-    return nodes, coefficients, worst
+    return nodes, coefficients, worst, asked
+
+
+def sum_of_terms(coefficients, digits=4):
+    terms = []
+    for expression, value in zip(feature_expressions() + DROPOUT_EXPRESSIONS, coefficients):
+        if value != 0.0:
+            terms.append(f"{value:.{digits}g}" if expression == "1" else f"{value:.{digits}g}*{expression}")
+    return "+".join(terms).replace("+-", "-") or "0"
 
 
 def nodeset_lines(nodes, coefficients, rename):
-    expressions = feature_expressions()
     lines = []
     for index, node in enumerate(nodes):
-        terms = []
-        for expression, value in zip(expressions, coefficients[:, index]):
-            if value != 0.0:
-                terms.append(f"{value:.4g}" if expression == "1" else f"{value:.4g}*{expression}")
-        body = "+".join(terms).replace("+-", "-") or "0"
+        body = sum_of_terms(coefficients[:, index])
         for name in rename(node):
             lines.append(f".nodeset v({name})={{{body}}}")
     return lines
+
+
+def dropout_params(asked):
+    """The asked vpre and the dropout terms' weight as ngspice parameters."""
+    return (f".param ns_ask={{{sum_of_terms(asked, 6)}}}\n"
+            f".param ns_d={{max(0, min(1, 1-(nodeset_vdd-ns_ask)/{DROPOUT_SPAN_V:g}))}}\n")
 
 
 def macro_names(node):
@@ -298,12 +348,13 @@ ACTIVE_FILES = (("nodeset.spice", lambda node: [node]), ("nodeset_macro.spice", 
 POWERDOWN_FILES = (("nodeset_pd.spice", lambda node: [node]),)
 
 
-def write_nodesets(walks, folder, files=ACTIVE_FILES, kind="walks"):
-    nodes, coefficients, worst = fit(walks)
+def write_nodesets(walks, folder, files=ACTIVE_FILES, kind="walks", dropout=True):
+    nodes, coefficients, worst, asked = fit(walks, dropout)
     generated = (f"* generated by `python3 -m rigor_vref.nodesets fit` from the {kind} of "
                  + ", ".join(walk["corner"] for walk in walks) + "; do not edit\n")
+    params = FEATURE_PARAMS + (dropout_params(asked) if asked is not None else "")
     for name, rename in files:
-        text = generated + FEATURE_PARAMS + "\n".join(nodeset_lines(nodes, coefficients, rename)) + "\n"
+        text = generated + params + "\n".join(nodeset_lines(nodes, coefficients, rename)) + "\n"
         (Path(folder) / name).write_text(text)
     return nodes, worst
 
@@ -351,7 +402,7 @@ def main_fit(args):
     nodes, worst = write_nodesets(load_walks(""), args.out)
     print(f"{len(nodes)} nodes; fit error median {np.median(worst) * 1e3:.2f} mV, worst {worst.max() * 1e3:.1f} mV"
           f" at {nodes[int(np.argmax(worst))]}")
-    nodes, worst = write_nodesets(load_walks("_pd"), args.out, POWERDOWN_FILES, "power-down walks")
+    nodes, worst = write_nodesets(load_walks("_pd"), args.out, POWERDOWN_FILES, "power-down walks", dropout=False)
     print(f"power-down: {len(nodes)} nodes; fit error median {np.median(worst) * 1e3:.2f} mV,"
           f" worst {worst.max() * 1e3:.1f} mV at {nodes[int(np.argmax(worst))]}")
     return 0
