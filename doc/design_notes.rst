@@ -290,9 +290,13 @@ Transient steps and false states
    false states at ss_cold and ff_hot (vtop at 43 V, then at -452 V), and
    whether a given step passed changed from one step size to the next. That
    ramp now runs twice: a first pass with long steps finds the start-up, and
-   the second holds the step near 40 ns from 20 us before it. Halving every
-   step limit moved settle_us by at most 0.075 us and the vref figures by under
-   0.1 uV.
+   the second places a breakpoint every 100 ns from 20 us before it, for
+   100 us, which holds the step to about 21 ns (53 ns at most). Breakpoints
+   up to 16 times further apart gave no false state and moved ramp_peak by
+   at most 1.04 mV at any corner or supply, and at 32 times two runs at
+   2.7 V stopped with too small a timestep (held step of the 10 ms supply
+   ramp, in the records). Halving every step limit moved settle_us by at
+   most 0.075 us and the vref figures by under 0.1 uV.
 
 Code 63 in dropout
    The nodeset walks of every corner failed at 125 C, 2.7 V and code 63, and
