@@ -180,6 +180,51 @@ Core OTA tail from the core current
    state at 8,330 V. The resistor stays. With the new start-up vcore follows
    the floor's target during a wake, not vdda.
 
+   In the wake bench, run with a development copy that also writes the tail
+   current, the tail settles at 2.13, 1.69 and 2.76 uA at tt, ss_cold and
+   ff_hot. Its peak during the wake is 1.09 and 1.44 times that at tt (2.7
+   and 5.5 V), 1.18 and 1.82 times at ss_cold and 1.05 and 1.03 times at
+   ff_hot, with vcore at most 3.37 V (ss_cold, 5.5 V), so the new start-up
+   has removed most of the growth. Three tail biases that do not follow
+   vcore were then tried, each with regenerated nodesets (wake at three
+   corners, loop at three, step at ss_cold, psrr at tt, dc at tt and
+   ss_cold with 30 samples):
+
+   * the tail resistor below an NMOS whose gate is a VGS above a VEB, the
+     stack fed from vcore through about 5 Mohm: growth at most 1.12 times,
+     but the current falls with temperature (2.26 uA at ss_cold, 1.74 uA at
+     ff_hot). The wake peaked at 1.320 V at tt, 2.7 V, 1.256 V at tt,
+     5.5 V and 1.403 V at ss_cold, 2.7 V (was 1.311, 1.200 and 1.357 V),
+     and core_pm went from 50.9 to 45.5 deg at ss_cold (59.6 deg at
+     ff_hot). The ramp bench was not run;
+   * a resistor from vtop into an NMOS diode, mirrored 4:1 into the tail
+     diode: the tail then follows vtop and closes the local loop through
+     gb and Mdrv described under local positive loop through Mrep, and the
+     loop bench read a negative loop gain at its lowest frequency at every
+     corner, so it gave no margin. The wake peaked at 1.390 V at tt and
+     took 47.5 us at ff_hot, 2.7 V, and the ramp bench at tt peaked at
+     1.379 to 1.429 V;
+   * the resistor from vcore kept, with an NMOS in series whose gate is a
+     VEB and a long-channel VGS above vssa, fed with half the bias current
+     (so that it is a switch at the steady vcore and caps the current above
+     it): the steady tail moved under 1% at tt and ss_cold and 1.5% at
+     ff_hot, and the growth fell to 1.29 times at tt and 1.42 times at
+     ss_cold. The wake still peaked at 1.329 V at tt, 2.7 V (was 1.311 V),
+     1.249 V at tt, 5.5 V (was 1.200 V) and 1.341 V at ss_cold, 5.5 V (was
+     1.322 V), with 1.353 V at ss_cold, 2.7 V (was 1.357 V). The ramp bench
+     at tt peaked at 1.352 V for 10 ms and 1.323 V for 10 us to 2.7 V (was
+     1.350 and 1.320 V), and core_gm at ff_hot fell from 10.73 to 10.56 dB.
+
+   At tt and 2.7 V the last attempt grew the tail as much as the resistor
+   did (1.10 against 1.09 times), yet its peak rose by 17 mV. The only
+   difference in the record is an early lag of its tail (1.20 against
+   1.82 uA 3 us after release, equal 1 us later), so the overshoot after the
+   floor is let go depends on that timing more than on the growth.
+   Every attempt raised step_low above 1.1 V (1.102 to 1.111 V at ss_cold),
+   and ota_offset stayed at 0.49 to 0.56 mV (30 samples, whose draw changes
+   with the device list). None left every row as it was, so the resistor
+   stays.
+
 Pre-regulator bias and supply steps
    With OTA2's bias diode cut from 12 to 3 uA (the plan's budget for the
    block), a 1 us step of vdda from 2.7 to 5.5 V left ga 1.6 V behind vdda,
