@@ -241,6 +241,68 @@ Pre-regulator bias and supply steps
    peak to 1.245 V and the settling to 20.5 us. The 12 uA diode stays; the
    budget is in the design review.
 
+   At tt, 5.0 V and 27 C the macro draws 44.4 uA in the iq bench. The split
+   below comes from an operating point by Newton from the fitted nodesets in
+   a development deck with a 0 V source on each block's supply pins, which
+   reads 44.41 uA in all.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Current (uA)
+        - Plan (uA)
+      * - Core branches (Mdrv)
+        - 12.22
+        - 12
+      * - Core OTA (Mrep, bias, tail, output mirror)
+        - 6.35
+        - 6
+      * - Pre-regulator (bias diode 10.45, tail 5.81, second stage 5.20,
+          pass replica 0.12)
+        - 21.58
+        - 12
+      * - R3/R4 divider
+        - 2.00
+        - 2
+      * - Start-up and supply monitor (0.73 of it the floor's bias, which
+          flows into MFS once the floor is off)
+        - 2.26
+        - 1
+      * - Level shifters and dvdd
+        - under 0.001
+        - 0
+
+   Three attempts to shrink the diode's share followed, each on commit
+   7f0f463 with regenerated nodesets, and each run through the iq bench at
+   tt, the step, wake and loop benches at tt and ss_cold, and the psrr bench
+   at tt. In each, Mipre was three units of Mnb's size (3.1 uA at 27 C), MPB
+   was narrowed so that the tail and the second stage keep their current, and
+   RB was lengthened in the same ratio, so the kick adds the same current to
+   the tail.
+
+   * MPB 14 um, RB 157 um: 36.49 uA. The tail and second stage fell to 5.36
+     and 4.77 uA, step_low fell from 1.0946 to 1.0927 V at ss_cold and from
+     1.1093 to 1.1057 V at tt, pre_pm lost about 2.3 deg at 2.7 and 3.0 V,
+     and wake_peak at ss_cold and 5.5 V rose from 1.3217 to 1.3221 V.
+   * MPB 13 um, RB 169 um, and a PMOS in series with the floor's bias MPF,
+     off once the floor is released (start-up 1.53 uA): 36.51 uA, with the
+     tail at 5.75 uA at tt. step_low still fell, to 1.0938 V at ss_cold and
+     1.1078 V at tt, and wake_peak at ss_cold and 5.5 V rose to 1.3219 V. In
+     a development copy of the step bench at ss_cold and 2.7 V the tail
+     carried 3.15 uA before the step, against 3.36 uA in the present circuit.
+   * MPB 12 um, RB 183 um, with the same switch: 37.39 uA, of which the
+     pre-regulator draws 15.27 uA (diode 3.39, tail 6.20, second stage
+     5.55). The open rows moved the right way (step_low 1.0952 V, wake_peak
+     1.3563 and 1.3216 V at ss_cold), but pre_gm at ss_cold and 5.5 V fell
+     from 12.59 to 12.01 dB, wake_time at ss_cold and 2.7 V rose from 34.44
+     to 34.48 us and step_up_time at ss_cold from 20.03 to 20.09 us.
+
+   Across the three attempts the lowest vref after the step up followed the
+   OTA2 tail current at ss_cold. No attempt kept every row, so the circuit
+   is unchanged. The ff_hot corner and the other benches were not run for
+   these attempts.
+
 Pre-regulator margins at the pass gate
    Broken at the pass device's gate, where the divider path and the path
    through the core both open, the loop showed no Nyquist turns, a phase
