@@ -238,8 +238,8 @@ Pre-regulator bias and supply steps
    0.81 V. An NMOS on x whose gate is coupled to vdda through 0.5 pF (and
    held at vssa by 1.1 Mohm) keeps x down while vdda rises; in a
    development deck at ss_cold and 2.7 V the lowest vref went to 1.102 V, the
-   peak to 1.245 V and the settling to 20.5 us. The 12 uA diode stays; the
-   budget is in the design review.
+   peak to 1.245 V and the settling to 20.5 us. The 12 uA diode stayed at
+   that point, and the attempts below came after these two aids.
 
    At tt, 5.0 V and 27 C the macro draws 44.4 uA in the iq bench. The split
    below comes from an operating point by Newton from the fitted nodesets in
@@ -299,9 +299,14 @@ Pre-regulator bias and supply steps
      to 34.48 us and step_up_time at ss_cold from 20.03 to 20.09 us.
 
    Across the three attempts the lowest vref after the step up followed the
-   OTA2 tail current at ss_cold. No attempt kept every row, so the circuit
-   is unchanged. The ff_hot corner and the other benches were not run for
-   these attempts.
+   OTA2 tail current at ss_cold. The third attempt is kept. It saves 7.0 uA
+   and moves the three open rows the right way, at the cost of 0.58 dB of
+   pre_gm (12.01 dB against the 10 dB limit) and under 0.1 us on two times
+   that have 20 us of margin. The ff_hot corner and the other benches were
+   not run for the attempts. The kept circuit was run whole in the run
+   named in the README. The active current stays 3.9 uA above the plan,
+   because the pre-regulator's tail and second stage keep about 6 uA each
+   for the supply step.
 
 Pre-regulator margins at the pass gate
    Broken at the pass device's gate, where the divider path and the path

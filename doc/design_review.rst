@@ -298,10 +298,14 @@ stand in the pending list.
      - The macro draws 46.0 uA at tt against 33.5 uA in the budget, 24.8 uA
        of it in the pre-regulator.
      - budget
-     - Not brought to the plan's budget. With OTA2's bias diode at 3 uA in
-       place of 12 uA a 1 us supply step restarted the macro (design notes,
-       pre-regulator bias and supply steps), so the 12 uA diode stays.
-       iq_active reads 44.4 uA against the 70 uA row.
+     - Not brought to the plan's budget. OTA2's bias diode now carries
+       3.4 uA in place of 12 uA, with its tail and second stage kept near
+       6 uA each, because the lowest vref after a supply step follows that
+       tail current. The first cut to 3 uA restarted the macro on a 1 us
+       supply step before the step aids were added, and three cuts after
+       them are in the design notes (pre-regulator bias and supply steps).
+       iq_active reads 37.4 uA against the 70 uA row; the gap to the plan
+       is open in the pending list.
      - iq bench
    * - V8
      - With dvdd at 0 V the level shifters' latches settle at random.
@@ -318,8 +322,11 @@ stand in the pending list.
      - The start-up no longer holds ga low, so vcore stays near the floor's
        target during a wake. A tail copied from the core current raised the
        wake's peak to 1.37 to 1.40 V and ran into a false state at ss_cold,
-       so the resistor stays (design notes, core OTA tail from the core
-       current).
+       so the resistor stays. The tail now grows at most 1.82 times its
+       steady value (ss_cold, 5.5 V). Three biases that do not follow vcore
+       cut that to 1.12 to 1.42 times but raised the wake's peak, so the
+       item is open in the pending list (design notes, core OTA tail from
+       the core current).
      - wake bench
    * - V10
      - The start-up holds 78 devices, three latches and two hysteretic
