@@ -299,14 +299,16 @@ Pre-regulator bias and supply steps
      to 34.48 us and step_up_time at ss_cold from 20.03 to 20.09 us.
 
    Across the three attempts the lowest vref after the step up followed the
-   OTA2 tail current at ss_cold. The third attempt is kept. It saves 7.0 uA
-   and moves the three open rows the right way, at the cost of 0.58 dB of
-   pre_gm (12.01 dB against the 10 dB limit) and under 0.1 us on two times
-   that have 20 us of margin. The ff_hot corner and the other benches were
-   not run for the attempts. The kept circuit was run whole in the run
-   named in the README. The active current stays 3.9 uA above the plan,
-   because the pre-regulator's tail and second stage keep about 6 uA each
-   for the supply step.
+   OTA2 tail current at ss_cold. The third attempt was kept at first. Its
+   clean-clone sign-off run (commit 28bf04e) read 37.4 uA, with every other
+   row within 0.6 dB, 0.1 us or 1 mV of the present circuit and the same
+   three rows open. The crossings run (`make crossings`, commit 2fef191)
+   then showed two runs through false states at the crossing ss_hot_2v7
+   (ss devices with low resistors and capacitors), where the present
+   circuit has none. In its wake at 5.5 V vtop fell to -0.57 V and vref to
+   -0.46 V at the release, and in its dropout run at -40 C vpre read
+   3.04 V. The cut was withdrawn, so the 12 uA diode stays and
+   the gap to the plan is open in the pending list.
 
 Pre-regulator margins at the pass gate
    Broken at the pass device's gate, where the divider path and the path

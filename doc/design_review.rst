@@ -298,14 +298,13 @@ stand in the pending list.
      - The macro draws 46.0 uA at tt against 33.5 uA in the budget, 24.8 uA
        of it in the pre-regulator.
      - budget
-     - Not brought to the plan's budget. OTA2's bias diode now carries
-       3.4 uA in place of 12 uA, with its tail and second stage kept near
-       6 uA each, because the lowest vref after a supply step follows that
-       tail current. The first cut to 3 uA restarted the macro on a 1 us
-       supply step before the step aids were added, and three cuts after
-       them are in the design notes (pre-regulator bias and supply steps).
-       iq_active reads 37.4 uA against the 70 uA row; the gap to the plan
-       is open in the pending list.
+     - Not brought to the plan's budget. The first cut of OTA2's bias diode
+       to 3 uA restarted the macro on a 1 us supply step, before the step
+       aids were added. Three cuts after them are in the design notes
+       (pre-regulator bias and supply steps). The best read 37.4 uA but ran
+       into false states at one crossing, so the 12 uA diode stays.
+       iq_active reads 44.4 uA against the 70 uA row, and the gap to the
+       plan is open in the pending list.
      - iq bench
    * - V8
      - With dvdd at 0 V the level shifters' latches settle at random.

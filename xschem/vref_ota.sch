@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 220 -270 0 0 {name=l14 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l15 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -300 0 0 {name=Mipre
 L=4
-W=12
-nf=3
+W=39
+nf=8
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 620 -330 0 0 {name=l16 sig_type=std_logic lab=ipre}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l18 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l19 sig_type=std_logic lab=vssa}
-T {ipre three units, 3.1 uA at 27 C} 560 -360 0 0 0.25 0.25 {}
+T {ipre twelve units, 12 uA at 27 C} 560 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -500 0 0 {name=Mpb
 L=4
 W=4

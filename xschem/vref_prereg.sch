@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {diode for the ptat 3.4 uA from the core ota, narrow so the tail and second stage keep their 6 uA} 60 -70 0 0 0.2 0.2 {}
-T {tail, 5/3 of the diode, 6.2 uA at 27 C} 760 -70 0 0 0.2 0.2 {}
-T {second stage load, 5.5 uA at 27 C} 1460 -70 0 0 0.2 0.2 {}
+T {diode for the ptat 12 uA from the core ota; at 3 uA a 1 us supply step up restarted the macro} 60 -70 0 0 0.2 0.2 {}
+T {tail, half the diode, 6 uA at 27 C} 760 -70 0 0 0.2 0.2 {}
+T {second stage load, 6 uA at 27 C} 1460 -70 0 0 0.2 0.2 {}
 T {pmos pair, body on tail for headroom at 2.7 V, 80 um2 for 2.3 mV offset sigma} 60 430 0 0 0.2 0.2 {}
 T {mirror load, w/l 1 and 36 um2 for matching} 60 930 0 0 0.2 0.2 {}
 T {twice mn3 at twice its current, so no systematic offset} 1460 930 0 0 0.2 0.2 {}
@@ -33,7 +33,7 @@ C {devices/iopin.sym} -200 -190 0 0 {name=p8 lab=pdbi}
 C {devices/iopin.sym} -200 -160 0 0 {name=p9 lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPB
 L=2
-W=12
+W=40
 nf=1
 mult=1
 model=pfet_g5v0d10v5

@@ -716,7 +716,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 3670 0 1 {name=l223 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -20 3700 0 0 {name=l224 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 20 3730 0 1 {name=l225 sig_type=std_logic lab=vgs}
+C {devices/lab_pin.sym} 20 3730 0 1 {name=l225 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 20 3700 0 1 {name=l226 sig_type=std_logic lab=vdda}
 T {charges vg, a soft start of a few us} -40 3750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 3700 0 0 {name=CVG model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
@@ -769,19 +769,6 @@ C {devices/lab_pin.sym} 1280 3700 0 0 {name=l241 sig_type=std_logic lab=flb}
 C {devices/lab_pin.sym} 1320 3730 0 1 {name=l242 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1320 3700 0 1 {name=l243 sig_type=std_logic lab=vssa}
 T {floor off once vref is up} 1260 3750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 3700 0 0 {name=MPFS
-L=0.5
-W=1
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 3670 0 1 {name=l934 sig_type=std_logic lab=vgs}
-C {devices/lab_pin.sym} 1540 3700 0 0 {name=l935 sig_type=std_logic lab=flb}
-C {devices/lab_pin.sym} 1580 3730 0 1 {name=l936 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1580 3700 0 1 {name=l937 sig_type=std_logic lab=vdda}
-T {cuts mpf's bias once the floor is off} 1520 3750 0 0 0.2 0.2 {}
 T {pre-regulator bias during the kick} 0 3980 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4100 0 0 {name=MBS
 L=0.5
@@ -795,9 +782,9 @@ C {devices/lab_pin.sym} 20 4070 0 1 {name=l244 sig_type=std_logic lab=ipre}
 C {devices/lab_pin.sym} -20 4100 0 0 {name=l245 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 20 4130 0 1 {name=l246 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 4100 0 1 {name=l247 sig_type=std_logic lab=vssa}
-T {adds 1.2 to 3.3 uA to the pre-regulator bias during the kick, 2 to 5.5 uA in its tail} -40 4150 0 0 0.2 0.2 {}
+T {adds 4 to 11 uA to the pre-regulator bias during the kick} -40 4150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 4100 0 0 {name=RB
-L=183
+L=55
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
