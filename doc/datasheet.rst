@@ -195,7 +195,7 @@ a restart, in dropout or when vdda falls below the monitor's threshold, before
 vref leaves its band (fall_vok_error row). A supply step across the whole
 range does not make it fall (step_vok row).
 
-In the wake bench of the clean-clone run of commit d17dda1, vok rose 33.0 us
+In the wake bench of the clean-clone run of commit 27eb744, vok rose 33.0 us
 (ff_hot, 5.5 V) to 98.7 us (ss_cold, 2.7 V) after pd fell, 62.4 us at tt and
 5.5 V, with vref within 0.18 mV of its final value by then.
 
@@ -256,7 +256,7 @@ from the GDS that ``make layout`` writes.
 
 The rows state the rejection at 100 Hz and 1 MHz. Between them it has a
 minimum where the core loop's crossover meets the filter and the
-pre-regulator's rolled-off gain: in the clean-clone run of commit d17dda1 it
+pre-regulator's rolled-off gain: in the clean-clone run of commit 27eb744 it
 is 20.5 dB at 178 kHz at tt and 5.5 V, 18.6 dB at 178 kHz at tt and 2.7 V and
 17.8 dB at 158 kHz at ss_cold and 2.7 V with the 5 pF load, and 15.4 dB at
 282 kHz at ss_cold and 2.7 V with no load on vref but its wiring (psrr bench

@@ -36,9 +36,9 @@ settled, taken through the kit's stock OpenROAD flow, and a datasheet
 ## Results
 
 The figures below are signoff's own table (spec/table.md) from the whole
-sign-off run that `.ci/run` made in a clean clone of commit 28bf04e on
-2026-12-22 (12 min 18 s for all of `.ci/run` on 8 cores: 586 s in the spec
-check of `signoff/vref.toml` and 80 s in its three planted faults, the rest
+sign-off run that `.ci/run` made in a clean clone of commit 27eb744 on
+2026-12-22 (11 min 17 s for all of `.ci/run` on 8 cores: 496 s in the spec
+check of `signoff/vref.toml` and 104 s in its three planted faults, the rest
 in the builds, the tests and the two drawn cells). Its last line for
 `signoff/vref.toml` was SIGNOFF OPEN: every row that is not met stands in
 `signoff/pending` with its reason. `signoff/vref_core.toml` and
@@ -55,58 +55,58 @@ names its sample count.
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | vref_typ | at least 1.185, at most 1.215 V | 1.1995 V | tt | met |
-| vref_spread | at least 1.125, at most 1.275 V | 1.1736 V | ff_hot, 3sigma of 30 samples | met |
-| ota_offset | at most 1.5 mV | 0.50899 mV | ss_cold, sigma of 30 samples | met |
-| filter_drop | at most 0.1 V | 0.090955 V | ff_hot | met |
-| dropout | at most 0.2 V | 0.010298 V | ff_hot temp=125 | met |
+| vref_spread | at least 1.125, at most 1.275 V | 1.1748 V | ff_hot, 3sigma of 30 samples | met |
+| ota_offset | at most 1.5 mV | 0.50827 mV | ss_cold, sigma of 30 samples | met |
+| filter_drop | at most 0.1 V | 0.090954 V | ff_hot | met |
+| dropout | at most 0.2 V | 0.01036 V | ff_hot temp=125 | met |
 | vpre | at least 2.45, at most 2.55 V | 2.4983 V | ss_cold | met |
 | trim_error | at most 3 mV | 0.4881 mV | tt | met |
-| trim_error_mismatch | at most 3 mV | 1.2194 mV | ff_hot sample 23 | met |
+| trim_error_mismatch | at most 3 mV | 1.1865 mV | tt sample 29 | met |
 | drift | at most 50 ppm/C | 30.487 ppm/C | ss_cold | met |
 | drift_stretch | at most 25 ppm/C | 30.487 ppm/C | ss_cold | missed (stretch) |
-| drift_mismatch | at most 50 ppm/C | 55.633 ppm/C | ss_cold sample 8 | missed (stretch) |
+| drift_mismatch | at most 50 ppm/C | 55.013 ppm/C | ss_cold sample 8 | missed (stretch) |
 | trim_span | at least 70 mV | 75.951 mV | ss_cold | met |
 | trim_step_min | at least 0.5 mV | 2.3384 mV | ss_cold | met |
 | trim_step_max | at most 4 mV | 2.5043 mV | ff_hot | met |
-| psrr_100hz | at least 60 dB | 116.55 dB | ff_hot vdd=2.7 | met |
-| psrr_100hz_stretch | at least 80 dB | 116.55 dB | ff_hot vdd=2.7 | met (stretch) |
-| psrr_1mhz | at least 20 dB | 30.504 dB | ff_hot vdd=3.0 | met |
-| psrr_100hz_mismatch | at least 60 dB | 109.11 dB | tt vdd=2.7 sample 8 | met |
-| ripple_100hz | at least 60 dB | 126.18 dB | ss_cold | met |
-| ripple_1mhz | at least 20 dB | 30.957 dB | ff_hot | met |
-| core_pm | at least 45 deg | 46.033 deg | ff_hot vdd=2.7 | met |
-| core_gm | at least 10 dB | 10.756 dB | ff_hot vdd=3.0 | met |
+| psrr_100hz | at least 60 dB | 116.51 dB | ff_hot vdd=2.7 | met |
+| psrr_100hz_stretch | at least 80 dB | 116.51 dB | ff_hot vdd=2.7 | met (stretch) |
+| psrr_1mhz | at least 20 dB | 30.386 dB | ff_hot vdd=3.0 | met |
+| psrr_100hz_mismatch | at least 60 dB | 109.43 dB | tt vdd=2.7 sample 8 | met |
+| ripple_100hz | at least 60 dB | 125.92 dB | ss_cold | met |
+| ripple_1mhz | at least 20 dB | 30.628 dB | ff_hot | met |
+| core_pm | at least 45 deg | 45.995 deg | ff_hot vdd=2.7 | met |
+| core_gm | at least 10 dB | 10.734 dB | ff_hot vdd=3.0 | met |
 | core_gain | no limit dB | 54.802 dB | tt vdd=2.7 | measured (stretch) |
-| pre_pm | at least 45 deg | 52.787 deg | ff_hot vdd=3.0 | met |
-| pre_gm | at least 10 dB | 12.013 dB | ss_cold vdd=5.5 | met |
-| pre_gain | no limit dB | 96.186 dB | tt vdd=2.7 | measured (stretch) |
-| wake_time | at most 40 us | 34.48 us | ss_cold vdd=2.7 | met |
+| pre_pm | at least 45 deg | 52.209 deg | ff_hot vdd=3.0 | met |
+| pre_gm | at least 10 dB | 12.587 dB | ss_cold vdd=5.5 | met |
+| pre_gain | no limit dB | 96.198 dB | tt vdd=2.7 | measured (stretch) |
+| wake_time | at most 40 us | 34.441 us | ss_cold vdd=2.7 | met |
 | wake_final | at least 1.125, at most 1.275 V | 1.1949 V | ff_hot vdd=2.7 | met |
-| wake_peak | at most 1.32 V | 1.3563 V | ss_cold vdd=2.7 | missed |
-| ramp_time | at most 100 us | 29.971 us | ss_cold tramp=1e-05 vdd=2.7 | met |
+| wake_peak | at most 1.32 V | 1.3572 V | ss_cold vdd=2.7 | missed |
+| ramp_time | at most 100 us | 29.861 us | tt tramp=1e-05 vdd=2.7 | met |
 | ramp_final | at least 1.125, at most 1.275 V | 1.1949 V | ff_hot tramp=1e-05 vdd=2.7 | met |
 | ramp_peak | at most 1.32 V | 1.3504 V | tt tramp=0.01 vdd=2.7 | missed |
-| iq_active | at most 70 uA | 37.394 uA | tt | met |
-| iq_pd | at most 2 uA | 0.31742 uA | ff_hot temp=125 vdd=5.5 | met |
+| iq_active | at most 70 uA | 44.433 uA | tt | met |
+| iq_pd | at most 2 uA | 0.31757 uA | ff_hot temp=125 vdd=5.5 | met |
 | model_agreement | at most 0.5 mV | 0.0327 mV | tt | met |
-| trim_yield | at least 99.73 % | 100 % | tt | met (stretch) |
+| trim_yield | at least 99.73 % | 99.95 % | tt | met (stretch) |
 | logic_bench | at most 0 count | 0 count | tt | met |
 | flow_violations | at most 0 count | 0 count | tt | met |
 | flow_setup_slow | at least 0 ns | 9.1706 ns | tt | met |
 | flow_hold_slow | at least 0 ns | 0.2333 ns | tt | met |
 | flow_setup_fast | at least 0 ns | 9.6655 ns | tt | met |
 | flow_hold_fast | at least 0 ns | 0.0946 ns | tt | met |
-| psrr_1mhz_unloaded | at least 20 dB | 22.292 dB | ff_hot cload=1f vdd=2.7 | met |
-| wake_vok_error | at most 1.2 mV | 0.23893 mV | ff_hot vdd=5.5 | met |
-| ramp_vok_error | at most 1.2 mV | 0.22121 mV | ff_hot tramp=1e-05 vdd=5.5 | met |
-| step_up_time | at most 40 us | 20.086 us | ss_cold vdd=2.7 | met |
-| step_down_time | at most 40 us | 18.808 us | ss_cold vdd=5.5 | met |
-| step_peak | at most 1.32 V | 1.2496 V | ss_cold vdd=2.7 | met |
-| step_low | at least 1.1 V | 1.0952 V | ss_cold vdd=2.7 | missed |
+| psrr_1mhz_unloaded | at least 20 dB | 21.949 dB | ff_hot cload=1f vdd=5.5 | met |
+| wake_vok_error | at most 1.2 mV | 0.17649 mV | ff_hot vdd=5.5 | met |
+| ramp_vok_error | at most 1.2 mV | 0.16287 mV | ff_hot tramp=1e-05 vdd=5.5 | met |
+| step_up_time | at most 40 us | 20.029 us | ss_cold vdd=2.7 | met |
+| step_down_time | at most 40 us | 18.988 us | ss_cold vdd=5.5 | met |
+| step_peak | at most 1.32 V | 1.2502 V | ss_cold vdd=2.7 | met |
+| step_low | at least 1.1 V | 1.0946 V | ss_cold vdd=5.5 | missed |
 | step_vok | at most 0 | 0 | tt vdd=2.7 | met |
-| nodvdd_vref | at most 0.05 V | 0.00066733 V | ss_cold vdd=2.7 | met |
-| nodvdd_vok | at most 0.1 V | 0.00074695 V | ss_cold vdd=5.5 | met |
-| fall_vok_error | at most 1.2 mV | 0.41515 mV | ss_cold vdd=2.7 | met |
+| nodvdd_vref | at most 0.05 V | 0.00067016 V | ss_cold vdd=2.7 | met |
+| nodvdd_vok | at most 0.1 V | 0.00074696 V | ss_cold vdd=5.5 | met |
+| fall_vok_error | at most 1.2 mV | 0.41567 mV | ss_cold vdd=2.7 | met |
 | model_emission | at least 1, at most 1.03 | 1.0162 | tt | met |
 
 The rows from psrr_1mhz_unloaded down are the project's own (the rejection
@@ -128,22 +128,22 @@ cores, and the model bench runs three ngspice runs at a time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| dc | 93 | 3.7 min | 3.3 s |
-| dropout | 6 | 1.4 min | 15.7 s |
-| fall | 3 | 2.0 min | 43.5 s |
-| flow | 1 | 1.4 min | 81.0 s |
-| iq | 1 | 0.4 min | 25.1 s |
-| logic | 1 | 0.1 min | 8.4 s |
-| loop | 9 | 0.3 min | 2.3 s |
-| model | 1 | 1.8 min | 107.1 s |
-| nodvdd | 6 | 2.0 min | 22.7 s |
-| pd | 3 | 0.1 min | 1.9 s |
-| psrr | 35 | 2.4 min | 6.6 s |
-| ramp | 12 | 14.6 min | 309.4 s |
-| ripple | 3 | 1.0 min | 21.6 s |
-| step | 6 | 4.1 min | 50.6 s |
-| trim | 93 | 18.9 min | 36.9 s |
-| wake | 6 | 3.1 min | 32.3 s |
+| dc | 93 | 3.3 min | 3.1 s |
+| dropout | 6 | 1.9 min | 20.9 s |
+| fall | 3 | 2.9 min | 69.1 s |
+| flow | 1 | 1.4 min | 83.8 s |
+| iq | 1 | 0.4 min | 26.9 s |
+| logic | 1 | 0.1 min | 8.1 s |
+| loop | 9 | 0.4 min | 3.1 s |
+| model | 1 | 1.9 min | 112.2 s |
+| nodvdd | 6 | 2.3 min | 27.0 s |
+| pd | 3 | 0.1 min | 2.3 s |
+| psrr | 35 | 2.7 min | 5.9 s |
+| ramp | 12 | 13.2 min | 124.9 s |
+| ripple | 3 | 1.4 min | 29.1 s |
+| step | 6 | 4.3 min | 45.5 s |
+| trim | 93 | 18.7 min | 36.0 s |
+| wake | 6 | 4.4 min | 53.0 s |
 
 ## Ports
 
@@ -188,7 +188,7 @@ and `signoff/vref_trim.toml` (DRC in the kit's KLayout deck and Magic's full
 rules, LVS with netgen, capacitance extraction and one row), and
 `signoff/vref.toml` simulates both extracted layouts inside the whole macro.
 
-The figures below come from the same clean-clone run of 28bf04e (unchanged since the drawing).
+The figures below come from the same clean-clone run of 27eb744 (unchanged since the drawing).
 
 | Cell | Area | Wiring capacitance | Row (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
