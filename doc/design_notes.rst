@@ -301,8 +301,9 @@ Pre-regulator bias and supply steps
    Across the three attempts the lowest vref after the step up followed the
    OTA2 tail current at ss_cold. The third attempt was kept at first. Its
    clean-clone sign-off run (commit 28bf04e) read 37.4 uA, with every other
-   row within 0.6 dB, 0.1 us or 1 mV of the present circuit and the same
-   three rows open. The crossings run (`make crossings`, commit 2fef191)
+   worst figure within 1.2 mV, 0.6 dB, 0.6 deg, 0.2 us, 0.7 ppm/C and 0.05 %
+   of the present circuit's (clean-clone run of 27eb744) and the same three
+   rows open. The crossings run (`make crossings`, commit 2fef191)
    then showed two runs through false states at the crossing ss_hot_2v7
    (ss devices with low resistors and capacitors), where the present
    circuit has none. In its wake at 5.5 V vtop fell to -0.57 V and vref to
