@@ -18,10 +18,12 @@ export ABC_CLOCK_PERIOD_IN_PS = 208333
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 
-# repair both corners of the dvdd range: ss 100 C 1.60 V and ff -40 C 1.95 V
+# repair both slow files and the fast one: ss 100 C and -40 C at 1.60 V, ff -40 C at 1.95 V
+# (the kit's fast files stop at 1.95 V, below dvdd's 1.98 V)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow slow_cold fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -17,7 +17,7 @@ SDC = ROOT / "flow" / "constraint.sdc"
 STA = ROOT / "flow" / "sta.tcl"
 WORK = ROOT / "build" / "flow"
 DESIGN = "sky130hd/vref_ctrl/base"
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "slow_cold", "fast")
 
 
 class FlowError(Exception):

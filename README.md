@@ -297,10 +297,20 @@ late vok. It checks that ready is never high while the model's vref is outside
 `flow/run.py` (`make flow`, about 2 minutes) runs the kit's stock OpenROAD
 flow from `$FLOW_HOME` on vref_ctrl (platform sky130hd, `flow/config.mk`,
 `flow/constraint.sdc` at 4.8 MHz), then counts the routed result's DRC and
-antenna violations and times it in OpenSTA at the slow corner
-(ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with a 5% derate.
-The kit's sky130hd Liberty files stop at 100 C, so the slow corner is timed
-there and not at 125 C. The routed layout:
+antenna violations and times it in OpenSTA with a 5% derate at three corners,
+each of which the flow also repairs:
+
+| Corner | Liberty file | Figures |
+|---|---|---|
+| slow | ss, 100 C, 1.60 V | setup_slack_slow_ns, hold_slack_slow_ns |
+| slow cold | ss, -40 C, 1.60 V | setup_slack_slow_cold_ns, hold_slack_slow_cold_ns |
+| fast | ff, -40 C, 1.95 V | setup_slack_fast_ns, hold_slack_fast_ns |
+
+Both slow files are timed because the controller is slower at ss and -40 C
+than at ss and 100 C. The kit's sky130hd Liberty files stop at 100 C, so the
+hot corner is timed there and not at 125 C. They also stop at 1.95 V, so the
+fast corner is timed at 1.95 V, 30 mV below the top of dvdd's range
+(1.98 V). The routed layout:
 
 ![vref_ctrl](doc/img/vref_ctrl.png)
 
