@@ -3,9 +3,11 @@
 //   vtop = VEB1(T, I1) - vos + I(R2B) (R2B + Rtrim(code, T))
 //   VEB1 = vg0 - (vg0 - veb0) T/T0 - xti VT ln(T/T0) + nv VT ln(I1/i10)
 //   dVEB = VT (nf ln(area) + nq ln(I1/I2)),  I2 = (dVEB - vos)/R1,  I(R2B) = I2 + ileak
-//   vref = kdiv vtop + kdiv (supply ripple through the pre-regulator shelf, the filter's
+//   vref = kdiv vtop + the supply's static law (line terms and the dropout knee)
+//          + kdiv (supply ripple through the pre-regulator shelf, the filter's
 //          pole and the core's shelf and roll-off), behind rout,
-//   released after trelease, settling with tsettle, vok after tvok inside vband.
+//   released after trelease once the supply monitor lets go, settling with tsettle,
+//   vok after tvok inside vband while the pre-regulator is out of dropout.
 //
 // The model bench fits every parameter from block runs of the transistors at its corner
 // and passes them as a card; the defaults below are a typical part rounded from such a fit
@@ -18,9 +20,9 @@ module vref(vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref
     inout vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref, vok;
     electrical vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref, vok;
 
-    // states: delay timer, settle, vok timer, rejection sections
-    // (a timer crosses 1 V after its time on a charge towards 1.5 V)
-    electrical delay, settle, okay, hold, pre, filter, core, roll;
+    // states: delay timer, settle, vok timer, rejection sections, supply monitor and
+    // dropout detector (a timer crosses 1 V after its time on a charge towards 1.5 V)
+    electrical delay, settle, okay, hold, pre, filter, core, roll, monitor, regulated;
 
     // pnp pair
     parameter real tnom = 27.0;
@@ -89,20 +91,47 @@ module vref(vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref
     parameter real coret1 = -0.001017;
     parameter real coret2 = -6.353e-06;
 
+    // static supply law: line terms about vnom on the held supply, and the dropout knee as
+    // eight smoothed hinges below their knots
+    parameter real line1 = 0.0;
+    parameter real line2 = 0.0;
+    parameter real kneew = 0.03 from (0:inf);
+    parameter real vk0 = 2.0;
+    parameter real vk1 = 2.1;
+    parameter real vk2 = 2.2;
+    parameter real vk3 = 2.3;
+    parameter real vk4 = 2.4;
+    parameter real vk5 = 2.5;
+    parameter real vk6 = 2.6;
+    parameter real vk7 = 2.7;
+    parameter real kk0 = 0.0;
+    parameter real kk1 = 0.0;
+    parameter real kk2 = 0.0;
+    parameter real kk3 = 0.0;
+    parameter real kk4 = 0.0;
+    parameter real kk5 = 0.0;
+    parameter real kk6 = 0.0;
+    parameter real kk7 = 0.0;
+
     // wake, vok and lockouts
     parameter real trelease = 3.042e-06 from (0:inf);
     parameter real tsettle = 3.235e-06 from (0:inf);
     parameter real tvok = 6.405e-05 from (0:inf);
     parameter real tfall = 50e-9 from (0:inf);
     parameter real vband = 1.0e-3 from (0:inf);
-    parameter real vmonitor = 2.45;
+    // supply monitor and dropout detector: falling thresholds, hysteresis above them
+    parameter real vmonitor = 1.97;
+    parameter real vmonhys = 0.08 from [0:inf);
+    parameter real vdropout = 2.49;
+    parameter real vdrophys = 0.03 from [0:inf);
+    parameter real vedge = 1e-3 from (0:inf);
     parameter real vdetect = 0.9;
     parameter real vlogic = 0.02 from (0:inf);
 
     real temp, dtemp, vt, rscale, code, rtrim, r2tot, nf, nq, ratio, dveb, vos, ileak, i1, i2, iupper;
     real veb1, vtop, target;
     real bit0, bit1, bit2, bit3, bit4, bit5, enable, let_go, settled, ripple, tnomk, floorpre, floorcore;
-    real vdev;
+    real vdev, gate, knee, kneenom, shift;
 
     analog begin
         tnomk = tnom + `P_CELSIUS0;
@@ -153,10 +182,19 @@ module vref(vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref
         vtop = veb1 - vos + iupper * r2tot;
         target = (kdiv0 + kdiv1 * dtemp) * vtop;
 
+        // supply monitor and dropout detector, each holding its state across its hysteresis; the
+        // threshold moves only once the state is past half way, or the feedback would make the
+        // detector switch a few vedge early
+        I(monitor) <+ ddt(V(monitor)) - (0.5 * (1 + tanh((V(vdda, vssa) - vmonitor
+                      - vmonhys * 0.5 * (1 - tanh((V(monitor) - 0.5) / 0.05))) / vedge)) - V(monitor)) / tfall;
+        I(regulated) <+ ddt(V(regulated)) - (0.5 * (1 + tanh((V(vdda, vssa) - vdropout
+                        - vdrophys * 0.5 * (1 - tanh((V(regulated) - 0.5) / 0.05))) / vedge))
+                        - V(regulated)) / tfall;
+
         // power-down, supply lockout and missing dvdd
-        enable = 0.125 * (1 - tanh((V(pd, vssa) - 0.5 * V(dvdd, vssa)) / vlogic))
-                 * (1 + tanh((V(vdda, vssa) - vmonitor) / vlogic))
-                 * (1 + tanh((V(dvdd, vssa) - vdetect) / vlogic));
+        enable = 0.25 * (1 - tanh((V(pd, vssa) - 0.5 * V(dvdd, vssa)) / vlogic))
+                 * V(monitor) * (1 + tanh((V(dvdd, vssa) - vdetect) / vlogic));
+        gate = enable * V(regulated);
 
         // let go after a delay, then a first-order settle
         I(delay) <+ ddt(V(delay)) - (1.5 * enable - V(delay)) * ln(3.0) / trelease
@@ -165,11 +203,11 @@ module vref(vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref
         I(settle) <+ ddt(V(settle)) - let_go * (1 - V(settle)) / tsettle
                      + (1 - enable) * V(settle) / tfall;
 
-        // vok once the timer has run and vref is inside its band
-        I(okay) <+ ddt(V(okay)) - (1.5 * enable - V(okay)) * ln(3.0) / tvok
-                   + (1 - enable) * V(okay) / tfall;
+        // vok once the timer has run out of dropout and vref is inside its band
+        I(okay) <+ ddt(V(okay)) - (1.5 * gate - V(okay)) * ln(3.0) / tvok
+                   + (1 - gate) * V(okay) / tfall;
         settled = 0.5 * (1 + tanh(((V(settle) - 1) * target + vband) / (0.1 * vband)));
-        V(vok, vssa) <+ V(dvdd, vssa) * enable * settled * 0.5 * (1 + tanh((V(okay) - 1) / 0.02));
+        V(vok, vssa) <+ V(dvdd, vssa) * gate * settled * 0.5 * (1 + tanh((V(okay) - 1) / 0.02));
 
         // supply rejection as rc sections on the supply's departure from its own level (held
         // below 0.1 Hz), with the floors at that level and this temperature
@@ -184,7 +222,28 @@ module vref(vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref
         I(roll) <+ ddt(V(roll)) - `M_TWO_PI * froll * (V(filter) - (1 - floorcore) * V(core) - V(roll));
         ripple = V(roll);
 
+        // static supply law, zero at vnom; each hinge is zero above its knot, a parabola for
+        // kneew below it and a straight line further down, so it leaves no slope above its knot
+        knee = kk0 * (pow(min(max(vk0 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk0 - V(vdda, vssa) - kneew, 0))
+               + kk1 * (pow(min(max(vk1 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk1 - V(vdda, vssa) - kneew, 0))
+               + kk2 * (pow(min(max(vk2 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk2 - V(vdda, vssa) - kneew, 0))
+               + kk3 * (pow(min(max(vk3 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk3 - V(vdda, vssa) - kneew, 0))
+               + kk4 * (pow(min(max(vk4 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk4 - V(vdda, vssa) - kneew, 0))
+               + kk5 * (pow(min(max(vk5 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk5 - V(vdda, vssa) - kneew, 0))
+               + kk6 * (pow(min(max(vk6 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk6 - V(vdda, vssa) - kneew, 0))
+               + kk7 * (pow(min(max(vk7 - V(vdda, vssa), 0), kneew), 2) / (2 * kneew) + max(vk7 - V(vdda, vssa) - kneew, 0));
+        kneenom = kk0 * (pow(min(max(vk0 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk0 - vnom - kneew, 0))
+                  + kk1 * (pow(min(max(vk1 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk1 - vnom - kneew, 0))
+                  + kk2 * (pow(min(max(vk2 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk2 - vnom - kneew, 0))
+                  + kk3 * (pow(min(max(vk3 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk3 - vnom - kneew, 0))
+                  + kk4 * (pow(min(max(vk4 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk4 - vnom - kneew, 0))
+                  + kk5 * (pow(min(max(vk5 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk5 - vnom - kneew, 0))
+                  + kk6 * (pow(min(max(vk6 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk6 - vnom - kneew, 0))
+                  + kk7 * (pow(min(max(vk7 - vnom, 0), kneew), 2) / (2 * kneew) + max(vk7 - vnom - kneew, 0));
+        // the line terms ride on the held supply, so the rejection sections alone carry its ripple
+        shift = line1 * (V(hold) - vnom) + line2 * (V(hold) - vnom) * (V(hold) - vnom) + knee - kneenom;
+
         // output behind the divider's resistance
-        I(vref, vssa) <+ (V(vref, vssa) - V(settle) * (target + (kdiv0 + kdiv1 * dtemp) * ripple)) / rout;
+        I(vref, vssa) <+ (V(vref, vssa) - V(settle) * (target + shift + (kdiv0 + kdiv1 * dtemp) * ripple)) / rout;
     end
 endmodule

@@ -1,12 +1,14 @@
 """Model bench: block runs of the macro, the Verilog-A model's fit, and the model against the transistors.
 
-Run by signoff as a command bench at the typical corner. Every parameter of
+Run by signoff as a command bench at the typical corner. Every fitted parameter of
 model/vref.va comes from the runs below at the corner and in the same run:
 the core and its ladder balanced without the amplifier at three codes and
 seven temperatures, the ladder alone, resistor units, the whole macro over
-temperature at three codes, the supply rejection of the psrr deck at four
-points of supply and temperature, the wake, and twelve mismatch samples of
-the macro and the ladder for the spreads that the trim yield draws from.
+temperature at three codes and at three supplies, a slow fall and rise of the
+supply, the supply rejection of the psrr deck at four points of supply and
+temperature, the wake, and thirty mismatch samples of the macro and the ladder
+for the covariance that the trim yield draws from. The logic bench runs the
+same fit for its card.
 """
 
 import json
@@ -32,7 +34,12 @@ TNOM = 27.0
 TRIM_SUPPLY = 5.0
 # the ladder's switch junctions leak a few nA above 100 C, so the hot end is sampled closely
 FIT_TEMPS = [-40.0, -10.0, 27.0, 70.0, 95.0, 110.0, 125.0]
-COMPARE_TEMPS = [-40.0 + 15.0 * step for step in range(12)]
+# the offset and divider laws are fitted on a 15 C grid from -40 C, and the model is compared
+# with the transistors between those points and at both ends of the range
+FIT_GRID = [-40.0 + 15.0 * step for step in range(12)]
+COMPARE_TEMPS = [-40.0] + [-32.5 + 15.0 * step for step in range(11)] + [125.0]
+MACRO_TEMPS = sorted(set(FIT_GRID) | set(COMPARE_TEMPS))
+MACRO_STEP = 7.5
 PLOT_CODES = [0, MID_CODE, CODES - 1]
 GATE_V = 2.5
 PNP_RATIO = 8.0
@@ -40,7 +47,7 @@ PNP_RATIO = 8.0
 # R2A nine in series of three in parallel, R2B eight, R5 two in series
 R1_UNITS, R2A_UNITS, R2B_UNITS = 1 / 3, 3.0, 8 / 3
 R5_UNITS, R6_UNITS = 2.0, 16.0
-MISMATCH_SAMPLES = 12
+MISMATCH_SAMPLES = 30
 # ngspice runs at a time within the bench, each on one thread
 WORKERS = 3
 YIELD_PARTS = 2000
@@ -51,6 +58,20 @@ WAKE_BAND_V = 1.2e-3
 # the temperature range at the trim supply: the model's floors follow supply and temperature
 PSRR_POINTS = [(TRIM_SUPPLY, TNOM), (2.7, TNOM), (TRIM_SUPPLY, -40.0), (TRIM_SUPPLY, 125.0)]
 PSRR_SUPPLIES = [TRIM_SUPPLY, 2.7]
+# the line law's supplies, and the slow supply record: a fall from the lowest rated supply
+# to below the monitor, a hold, and a rise back, at a pace the loops follow
+LINE_SUPPLIES = [2.7, TRIM_SUPPLY, 5.5]
+RECORD_TOP = 2.7
+RECORD_BOTTOM = 1.6
+RECORD_RATE = 2e3
+RECORD_HOLD = 20e-6
+RECORD_TAIL = 100e-6
+RECORD_STEP = 200e-9
+KNEE_KNOTS = 8
+# the knots span from the monitor's fall to this far above vok's fall
+KNEE_REACH = 0.1
+# the knee is fitted above the collapse by this much, clear of its edge
+KNEE_MARGIN_V = 0.02
 
 # the core and its ladder at mid code with vtop forced, the ladder alone, and resistor units;
 # the trim level shifters invert, so a switch gate is high for a code bit at 0
@@ -166,24 +187,23 @@ def run_blocks(folder, header, netlist):
     return rows
 
 
-def run_macro(folder, header, netlist, supply):
-    """vref over temperature at three codes, and the core's nodes at mid code."""
+MACRO_NODES = [("vref", "v(vref)", TARGET_V), ("vos", "v(xdut.xmacro.na)-v(xdut.xmacro.nb)", 0.0),
+               ("vtop", "v(xdut.vtop)", TARGET_V)]
+
+
+def run_macro(folder, header, netlist, supply, code):
+    """vref, the offset and vtop of the macro at one code over the temperature grid: {temp: {name: V}}."""
     session = Session()
     reads = []
-    for code in PLOT_CODES:
-        for index, temp in enumerate(COMPARE_TEMPS):
-            session.op(code=code if index == 0 else None, temp=temp)
-            tag = f"c{code}t{index}"
-            session.read(f"{tag}vref", "v(vref)", TARGET_V)
-            reads.append(f"{tag}vref")
-            session.read(f"{tag}vos", "v(xdut.xmacro.na)-v(xdut.xmacro.nb)", 0.0)
-            reads.append(f"{tag}vos")
-            if code == MID_CODE:
-                session.read(f"{tag}vtop", "v(xdut.vtop)", TARGET_V)
-                reads.append(f"{tag}vtop")
-    found = session.run(folder, header_for(header, TNOM, supply), netlist, "macro", supply, reads)
-    values = {name: value_of(found, name, 0.0 if name.endswith("vos") else TARGET_V) for name in reads}
-    return values
+    for index, temp in enumerate(MACRO_TEMPS):
+        session.op(code=code if index == 0 else None, temp=temp)
+        for name, expression, offset in MACRO_NODES:
+            session.read(f"t{index}{name}", expression, offset)
+            reads.append((f"t{index}{name}", offset))
+    found = session.run(folder, header_for(header, TNOM, supply), netlist, f"macro{code}", supply,
+                        [name for name, _ in reads])
+    return {temp: {name: value_of(found, f"t{index}{name}", offset) for name, _, offset in MACRO_NODES}
+            for index, temp in enumerate(MACRO_TEMPS)}
 
 
 PSRR = """
@@ -238,6 +258,64 @@ def run_wake(folder, header, netlist, supply):
     return read_wrdata(folder / "wake.txt"), float(release.group(1))
 
 
+def record_points():
+    """The slow supply record's corners (time, vdda) and the instant it turns back up."""
+    span = (RECORD_TOP - RECORD_BOTTOM) / RECORD_RATE
+    points = [(0.0, RECORD_TOP), (RECORD_HOLD, RECORD_TOP), (RECORD_HOLD + span, RECORD_BOTTOM),
+              (2 * RECORD_HOLD + span, RECORD_BOTTOM), (2 * RECORD_HOLD + 2 * span, RECORD_TOP),
+              (2 * RECORD_HOLD + 2 * span + RECORD_TAIL, RECORD_TOP)]
+    return points, 1.5 * RECORD_HOLD + span
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{moment:.9g} {level:g}" for moment, level in points) + ")"
+
+
+RECORD = """
+.include {root}/spice/vref_top.spice
+.include {root}/benches/harness.spice
+.include {root}/benches/nodeset.spice
+xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
+vsup vsrc 0 {source}
+vpd pd_src 0 0
+.options reltol=1e-5
+.option method=gear trtol=1
+.save v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vpre)
+"""
+
+
+def run_supply_record(folder, header, netlist):
+    """The macro through a slow fall of vdda below its monitor and back, from a Newton operating point."""
+    points, turn = record_points()
+    stop = points[-1][0]
+    lines = ["rigor-vref model bench, slow supply record", header_for(header, TNOM, RECORD_TOP),
+             f".include {netlist}", RECORD.format(root=ROOT, source=pwl(points)), ".control",
+             "set strict_errorhandling", "optran 1 0 0 0 1u 0", "set filetype=ascii",
+             f"alterparam nodeset_temp = {TNOM:g}", "reset", "op", "write record_op.raw",
+             "set wr_singlescale", "set wr_vecnames", f"tran {RECORD_STEP:g} {stop:.9g} 0 {RECORD_STEP:g}",
+             "wrdata record.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vpre)", ".endc", ".end", ""]
+    path = folder / "record.sp"
+    path.write_text("\n".join(lines))
+    run_ngspice(path, folder / "record.log")
+    check_physical(macro_voltages(read_raw(folder / "record_op.raw")), RECORD_TOP)
+    data = read_wrdata(folder / "record.txt")
+    # every sample of the record must stay inside the rails, or the record came through a false state
+    check_physical({f"{name} {side.__name__}": float(side(data[name].real))
+                    for name in ("v(vref)", "v(vok)", "v(xdut.vpre)") for side in (np.min, np.max)}, RECORD_TOP)
+    return data, turn
+
+
+def run_line(folder, header, netlist):
+    """vref at mid code and 27 C at each of the line law's supplies."""
+    session = Session()
+    for index, level in enumerate(LINE_SUPPLIES):
+        session.op(code=MID_CODE if index == 0 else None, supply=level, temp=TNOM if index == 0 else None)
+        session.read(f"line{index}", "v(vref)", TARGET_V)
+    found = session.run(folder, header_for(header, TNOM, LINE_SUPPLIES[0]), netlist, "line", LINE_SUPPLIES[0],
+                        [f"line{index}" for index in range(len(LINE_SUPPLIES))])
+    return [value_of(found, f"line{index}", TARGET_V) for index in range(len(LINE_SUPPLIES))]
+
+
 def mismatch_deck(header, netlist):
     """The macro at mid code and the ladder alone, each with its own mismatch draw."""
     return "\n".join([
@@ -248,8 +326,7 @@ def mismatch_deck(header, netlist):
         ".param supply={vdd}", "vsup vsrc 0 {supply}", "vpd pd_src 0 0", ".options reltol=1e-6",
         "xladder ltrh lnb lg0 lg1 lg2 lg3 lg4 lg5 lvon 0 vref_trim", "iladder 0 ltrh 5u",
         ".nodeset v(ltrh)=0.78", "vlnb lnb 0 0.73", f"vlon lvon 0 {GATE_V}"]
-        + [f".param lgate{bit}={GATE_V}" for bit in range(6)]
-        + [f"vlg{bit} lg{bit} 0 {{lgate{bit}}}" for bit in range(6)])
+        + [f"vlg{bit} lg{bit} 0 dc {GATE_V}" for bit in range(6)])
 
 
 MACRO_READS = [("vref", "v(vref)", TARGET_V), ("vtop", "v(xdut.vtop)", TARGET_V),
@@ -268,9 +345,13 @@ def run_mismatch(folder, header, netlist, supply, seed):
     session = Session()
     names = []
     for code in LADDER_CODES:
-        # alterparam, since a reset undoes an alter
-        session.lines += [f"alterparam lgate{bit} = {0 if code >> bit & 1 else GATE_V}" for bit in range(6)]
-        session.op(code=MID_CODE if code == 0 else None, temp=TNOM if code == 0 else None)
+        # one parse for the sample at code 0, the deck's own gates, then the other gates by
+        # alter, which keeps every draw
+        session.lines += [f"alter vlg{bit} dc = {0 if code >> bit & 1 else GATE_V}" for bit in range(6)]
+        if code == 0:
+            session.op(code=MID_CODE, temp=TNOM)
+        else:
+            session.op(fresh=False)
         session.read(f"ladder{code}", "(v(ltrh)-v(lnb))/5e-6", 8000.0)
         names.append((f"ladder{code}", 8000.0))
         if code == 0:
@@ -293,8 +374,10 @@ def subfolder(folder, name):
     return path
 
 
-def fit(rows, macro, psrr, wake, release, supply):
+def fit(results, supply):
     """The model's parameters, and a few figures of the fit itself."""
+    rows, macro, psrr = results["blocks"], results["macro"], results["psrr"]
+    wake, release = results["wake"]
     temps = [row["temp"] for row in rows]
     units = [row["unit"] for row in rows]
     unit = float(np.interp(TNOM, temps, units))
@@ -337,16 +420,14 @@ def fit(rows, macro, psrr, wake, release, supply):
                                      nv, TNOM))
 
     # amplifier offset and divider, from the macro at mid code
-    vos = modelfit.polynomial(COMPARE_TEMPS, [macro[f"c{MID_CODE}t{index}vos"]
-                                              for index in range(len(COMPARE_TEMPS))], 2, TNOM)
+    middle = macro[MID_CODE]
+    vos = modelfit.polynomial(FIT_GRID, [middle[temp]["vos"] for temp in FIT_GRID], 2, TNOM)
     # the offset moves with the code as the drive device's gate follows the core's current
     steps = [np.polyfit([(code - MID_CODE) / MID_CODE for code in PLOT_CODES],
-                        [macro[f"c{code}t{index}vos"] for code in PLOT_CODES], 1)[0]
-             for index in range(len(COMPARE_TEMPS))]
+                        [macro[code][temp]["vos"] for code in PLOT_CODES], 1)[0] for temp in FIT_GRID]
     params["vosk"] = float(np.mean(steps))
-    division = [macro[f"c{MID_CODE}t{index}vref"] / macro[f"c{MID_CODE}t{index}vtop"]
-                for index in range(len(COMPARE_TEMPS))]
-    kdiv = modelfit.polynomial(COMPARE_TEMPS, division, 1, TNOM)
+    division = [middle[temp]["vref"] / middle[temp]["vtop"] for temp in FIT_GRID]
+    kdiv = modelfit.polynomial(FIT_GRID, division, 1, TNOM)
     r5, r6 = R5_UNITS * unit, R6_UNITS * long_unit
     params.update(vos0=vos[0], vos1=vos[1], vos2=vos[2], kdiv0=kdiv[0], kdiv1=kdiv[1],
                   rout=r5 * r6 / (r5 + r6))
@@ -385,9 +466,32 @@ def fit(rows, macro, psrr, wake, release, supply):
         raise FitError("vok never rises in the wake")
     params.update(trelease=max(delay, 1e-7), tsettle=constant, tvok=time[rise[0]] - release)
 
+    # monitor and dropout thresholds from the slow supply record, placed so that the model's
+    # own delays after them land on the transistors' edges
+    record, turn = results["record"]
+    time, vdda, vref = record["time"].real, record["v(vdda)"].real, record["v(vref)"].real
+    edges = modelfit.supply_edges(time, vdda, vref, record["v(vok)"].real, float(record["v(dvdd)"].real[0]), turn)
+    params.update(modelfit.supply_thresholds(edges, time, vdda,
+                                             params["trelease"] + params["tsettle"] * math.log(2), params["tvok"]))
+
+    # dropout knee from the record's fall down to the collapse, then the line terms through
+    # the three supplies less the knee
+    bottom = params["vmonitor"] + KNEE_MARGIN_V
+    knots = np.linspace(bottom, params["vdropout"] + KNEE_REACH, KNEE_KNOTS + 1)[1:]
+    width = float(knots[1] - knots[0]) / 3
+    falling = (time < edges["off"][0]) & (vdda > bottom)
+    slopes, knee_error = modelfit.fit_knee(vdda[falling], vref[falling] - vref[0], knots, width)
+    params["kneew"] = width
+    for index, (knot, slope) in enumerate(zip(knots, slopes)):
+        params[f"vk{index}"], params[f"kk{index}"] = float(knot), slope
+    line = results["line"]
+    knee = modelfit.knee_value(LINE_SUPPLIES, knots, slopes, width)
+    params["line1"], params["line2"] = modelfit.line_law(LINE_SUPPLIES, np.asarray(line) - knee, supply)
+
     figures = {"ladder_law_err_ohm": law_error, "nf": nf[0], "nq": nq[0], "nv": nv, "xti": params["xti"],
                "leak_125c_na": float(modelfit.leakage_at((lk0, lk1, lkx, tlk), 125.0, TNOM)) * 1e9,
-               "vg0_v": params["vg0"], "wake_settle_us": settle * 1e6}
+               "vg0_v": params["vg0"], "wake_settle_us": settle * 1e6, "knee_fit_err_mv": knee_error * 1e3,
+               "edges": edges}
     return params, figures
 
 
@@ -410,11 +514,11 @@ rsup vsrc vdda 10
 
 
 def model_deck(title, cards, instances, supply, dvdd, control, pd="vpd pd 0 0", code=MID_CODE,
-               options="reltol=1e-9 vntol=1e-12 abstol=1e-15"):
+               options="reltol=1e-9 vntol=1e-12 abstol=1e-15", source=None):
     if not OSDI.exists():
         raise SpiceError(f"{OSDI.relative_to(ROOT)} is missing: run `make model`")
     lines = [title] + cards + instances
-    lines += [f"vsup vsrc 0 dc {supply:g} ac 1", pd, CODE_SOURCES.format(code=code, dvdd=dvdd),
+    lines += [f"vsup vsrc 0 {source or f'dc {supply:g} ac 1'}", pd, CODE_SOURCES.format(code=code, dvdd=dvdd),
               f".options {options}", ".control", f"pre_osdi {OSDI}",
               "set strict_errorhandling", "set wr_singlescale", "set wr_vecnames"]
     return "\n".join(lines + control + [".endc", ".end", ""])
@@ -427,11 +531,12 @@ def run_model(folder, tag, text):
 
 
 def model_over_temperature(folder, params, supply, dvdd, codes, tag="model_temp", extra=None):
-    """The model's vref at each code over the compare grid."""
+    """The model's vref at each code over the macro's temperature grid: {code: {temp: V}}."""
     card = model_card("part", dict(params, **(extra or {})))
     control = []
     for code in codes:
-        control += [f"alter vcode dc = {code}", f"dc temp {COMPARE_TEMPS[0]:g} {COMPARE_TEMPS[-1]:g} 15",
+        control += [f"alter vcode dc = {code}",
+                    f"dc temp {MACRO_TEMPS[0]:g} {MACRO_TEMPS[-1]:g} {MACRO_STEP:g}",
                     f"wrdata {tag}_{code}.txt v(vref)"]
     run_model(folder, tag, model_deck("rigor-vref model over temperature", [card],
                                       [f"n1 {MODEL_PINS} vref vok part", "cload vref 0 5p"],
@@ -440,9 +545,11 @@ def model_over_temperature(folder, params, supply, dvdd, codes, tag="model_temp"
     for code in codes:
         data = read_wrdata(folder / f"{tag}_{code}.txt")
         values = data["v(vref)"].real
-        if values.size != len(COMPARE_TEMPS):
-            raise SpiceError(f"the model's temperature sweep gave {values.size} points")
-        result[code] = values
+        if values.size != len(MACRO_TEMPS):
+            raise SpiceError(f"the model's temperature sweep gave {values.size} points for {len(MACRO_TEMPS)}")
+        if "temp-sweep" not in data or np.max(np.abs(data["temp-sweep"].real - MACRO_TEMPS)) > 1e-6:
+            raise SpiceError("the model's temperature sweep ran on another grid")
+        result[code] = dict(zip(MACRO_TEMPS, values))
     return result
 
 
@@ -470,35 +577,86 @@ def model_wake(folder, params, supply, dvdd, release):
     return settle
 
 
+def model_supply_record(folder, params, dvdd):
+    """The model through the transistors' slow supply record: its edges, as supply_edges gives them."""
+    points, turn = record_points()
+    control = [f"tran 100n {points[-1][0]:.9g} 0 100n", "wrdata model_record.txt v(vref) v(vok) v(vdda)"]
+    run_model(folder, "model_record", model_deck("rigor-vref model supply record", [model_card("part", params)],
+                                                 [f"n1 {MODEL_PINS} vref vok part", "cload vref 0 5p"],
+                                                 RECORD_TOP, dvdd, control, options="reltol=1e-5",
+                                                 source=pwl(points)))
+    data = read_wrdata(folder / "model_record.txt")
+    return modelfit.supply_edges(data["time"].real, data["v(vdda)"].real, data["v(vref)"].real,
+                                 data["v(vok)"].real, dvdd, turn)
+
+
+def model_line(folder, params, dvdd):
+    """The model's vref at mid code and 27 C at each of the line law's supplies, from one dc sweep."""
+    step = 0.1
+    control = [f"option temp = {TNOM:g}", f"dc vsup {LINE_SUPPLIES[0]:g} {LINE_SUPPLIES[-1]:g} {step:g}",
+               "wrdata model_line.txt v(vref)"]
+    run_model(folder, "model_line", model_deck("rigor-vref model line", [model_card("part", params)],
+                                               [f"n1 {MODEL_PINS} vref vok part", "cload vref 0 5p"],
+                                               TRIM_SUPPLY, dvdd, control))
+    data = read_wrdata(folder / "model_line.txt")
+    sweep, vref = data["v-sweep"].real, data["v(vref)"].real
+    found = []
+    for level in LINE_SUPPLIES:
+        index = np.nonzero(np.abs(sweep - level) < 1e-6)[0]
+        if index.size != 1:
+            raise SpiceError(f"the model's line sweep has no point at {level:g} V")
+        found.append(float(vref[index[0]]))
+    return found
+
+
 def rejection_at(frequency, gain, target):
     return -20 * math.log10(abs(np.interp(math.log10(target), np.log10(frequency), np.abs(gain))))
 
 
-def spreads(samples, params):
-    """Standard deviations of the parameters that mismatch moves, from the mismatch copies."""
+DRAW_KEYS = ["vos0", "veb0", "dvbe", "gain", "kdiv0", "rzero"] + [f"seg{bit}" for bit in range(6)]
+
+
+def deviations(samples):
+    """Each mismatch sample as the model parameters that mismatch moves; gain is relative to the mean."""
     # the macro's nb - ne2 is R1's drop, the pair's dveb less the offset; R2's drop over R1's
     # is the resistor ratio
     gain = [(sample["vtop"] - sample["veb1"] + sample["vos"]) / sample["dveb"] for sample in samples]
-    result = {"vos0": modelfit.spread([sample["vos"] for sample in samples]),
-              "veb0": modelfit.spread([sample["veb1"] for sample in samples]),
-              "dvbe": modelfit.spread([sample["dveb"] + sample["vos"] for sample in samples]),
-              "gain": modelfit.spread(gain) / float(np.mean(gain)),
-              "kdiv0": modelfit.spread([sample["vref"] / sample["vtop"] for sample in samples]),
-              "rzero": modelfit.spread([sample["rzero"] for sample in samples])}
-    for bit in range(6):
-        result[f"seg{bit}"] = modelfit.spread([sample["segments"][bit] for sample in samples])
+    mean = float(np.mean(gain))
+    result = []
+    for sample, ratio in zip(samples, gain):
+        row = {"vos0": sample["vos"], "veb0": sample["veb1"], "dvbe": sample["dveb"] + sample["vos"],
+               "gain": ratio / mean - 1, "kdiv0": sample["vref"] / sample["vtop"], "rzero": sample["rzero"]}
+        row.update({f"seg{bit}": sample["segments"][bit] for bit in range(6)})
+        result.append(row)
     return result
 
 
-def draw_parts(params, sigma, count, seed):
-    """Model parts with independent normal draws of each spread; correlations are not kept."""
+def draw_model(samples):
+    """The covariance of the mismatch samples' parameters, which the yield draws from."""
+    matrix = modelfit.covariance(deviations(samples), DRAW_KEYS)
+    return {"keys": DRAW_KEYS, "covariance": matrix.tolist()}
+
+
+def draw_parts(params, draw, count, seed):
+    """Model parts drawn from a multivariate normal with the mismatch samples' covariance."""
+    keys = draw["keys"]
+    matrix = np.asarray(draw["covariance"], dtype=float)
+    if matrix.shape != (len(keys), len(keys)) or not np.all(np.isfinite(matrix)):
+        raise FitError(f"the draw's covariance is not a finite {len(keys)} x {len(keys)} matrix")
+    if np.max(np.abs(matrix - matrix.T)) > 1e-12 * max(np.max(np.abs(matrix)), 1e-300):
+        raise FitError("the draw's covariance is not symmetric")
+    if np.min(np.linalg.eigvalsh(matrix)) < -1e-9 * np.max(np.abs(np.diag(matrix))):
+        raise FitError("the draw's covariance is not positive semidefinite")
     generator = np.random.default_rng(seed)
+    offsets = generator.multivariate_normal(np.zeros(len(keys)), matrix, size=count, method="eigh")
     parts = []
-    for _ in range(count):
+    for row in offsets:
         part = dict(params)
-        for key in ("vos0", "veb0", "dvbe", "kdiv0", "rzero") + tuple(f"seg{bit}" for bit in range(6)):
-            part[key] = params.get(key, 0.0) + sigma[key] * generator.standard_normal()
-        part["r1"] = params["r1"] / (1 + sigma["gain"] * generator.standard_normal())
+        for key, offset in zip(keys, row):
+            if key == "gain":
+                part["r1"] = params["r1"] / (1 + offset)
+            else:
+                part[key] = params.get(key, 0.0) + offset
         parts.append(part)
     return parts
 
@@ -536,7 +694,7 @@ def trimmed(table):
 
 
 def trim_yield(tables, limit_mv=YIELD_LIMIT_MV):
-    """Share of parts that the production trim accepts and that sit within the limit at every supply."""
+    """Parts that the production trim accepts and that sit within the limit at every supply, and all parts."""
     count = tables[TRIM_SUPPLY].shape[0]
     good = 0
     for index in range(count):
@@ -546,7 +704,7 @@ def trim_yield(tables, limit_mv=YIELD_LIMIT_MV):
             continue
         if all(abs(table[index][code] - TARGET_V) * 1e3 <= limit_mv for table in tables.values()):
             good += 1
-    return 100.0 * good / count
+    return good, count
 
 
 def kit_coefficients(tnom=TNOM):
@@ -554,6 +712,40 @@ def kit_coefficients(tnom=TNOM):
     shift = tnom - XHIGH_PO_TNOM_C
     scale = 1 + XHIGH_PO_TC1 * shift + XHIGH_PO_TC2 * shift * shift
     return (XHIGH_PO_TC1 + 2 * XHIGH_PO_TC2 * shift) / scale, XHIGH_PO_TC2 / scale
+
+
+def submit_fit_runs(pool, folder, header, netlist, supply):
+    """The transistor runs that the model's card is fitted from, the longest first."""
+    return {"record": pool.submit(run_supply_record, subfolder(folder, "record"), header, netlist),
+            "macro": {code: pool.submit(run_macro, subfolder(folder, f"macro{code}"), header, netlist, supply, code)
+                      for code in PLOT_CODES},
+            "wake": pool.submit(run_wake, folder, header, netlist, supply),
+            "blocks": pool.submit(run_blocks, folder, header, netlist),
+            "psrr": pool.submit(run_psrr, folder, header, netlist),
+            "line": pool.submit(run_line, subfolder(folder, "line"), header, netlist)}
+
+
+def collect(jobs):
+    return {name: {key: job.result() for key, job in job.items()} if isinstance(job, dict) else job.result()
+            for name, job in jobs.items()}
+
+
+def fitted_card(folder, header, netlist, supply):
+    """The model's parameters and the fit's figures, from the corner's transistor runs alone."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = collect(submit_fit_runs(pool, folder, header, netlist, supply))
+    return fit(results, supply)
+
+
+def agreement(model, transistors, temps):
+    """Worst difference in mV between the model's vref and the transistors' over temps, for each code."""
+    result = {}
+    for code, values in model.items():
+        missing = [temp for temp in temps if temp not in values or temp not in transistors.get(code, {})]
+        if missing:
+            raise FitError(f"code {code} has no vref at {', '.join(f'{temp:g}' for temp in missing)} C")
+        result[code] = max(abs(values[temp] - transistors[code][temp]["vref"]) for temp in temps) * 1e3
+    return result
 
 
 def main():
@@ -566,38 +758,43 @@ def main():
         if os.environ.get("SIGNOFF_SEED"):
             raise SpiceError("the model bench runs its own mismatch copies: run it without samples")
 
-        # the transistor runs are independent: a few single-threaded ngspice runs at a time,
-        # the longest first
+        # the transistor runs are independent: a few single-threaded ngspice runs at a time
         with ThreadPoolExecutor(WORKERS) as pool:
-            wake_job = pool.submit(run_wake, folder, header, netlist, supply)
-            blocks_job = pool.submit(run_blocks, folder, header, netlist)
-            macro_job = pool.submit(run_macro, subfolder(folder, "macro"), header, netlist, supply)
-            psrr_job = pool.submit(run_psrr, folder, header, netlist)
+            jobs = submit_fit_runs(pool, folder, header, netlist, supply)
             sample_jobs = [pool.submit(run_mismatch, subfolder(folder, f"mismatch{seed}"), header, netlist,
                                        TRIM_SUPPLY, seed) for seed in range(1, MISMATCH_SAMPLES + 1)]
-            rows, macro, psrr = blocks_job.result(), macro_job.result(), psrr_job.result()
-            wake, release = wake_job.result()
+            results = collect(jobs)
             samples = [job.result() for job in sample_jobs]
 
-        params, figures = fit(rows, macro, psrr, wake, release, supply)
-        sigma = spreads(samples, params)
-        (folder / "model_params.json").write_text(json.dumps({"params": params, "sigma": sigma}, indent=1))
+        params, figures = fit(results, supply)
+        draw = draw_model(samples)
+        sigma = dict(zip(draw["keys"], np.sqrt(np.diag(draw["covariance"])).tolist()))
+        (folder / "model_params.json").write_text(json.dumps({"params": params, "sigma": sigma, "draw": draw},
+                                                             indent=1))
 
-        # model against the transistors over temperature
+        # model against the transistors over temperature, between the fit's points and at its ends
+        macro = results["macro"]
         model = model_over_temperature(folder, params, supply, dvdd, PLOT_CODES)
-        transistors = {code: np.array([macro[f"c{code}t{index}vref"] for index in range(len(COMPARE_TEMPS))])
-                       for code in PLOT_CODES}
         with open(folder / "vref_temperature.csv", "w") as table:
-            table.write("temp_c,code,transistor_v,model_v\n")
+            table.write("temp_c,code,transistor_v,model_v,fitted\n")
             for code in PLOT_CODES:
-                for temp, real, modelled in zip(COMPARE_TEMPS, transistors[code], model[code]):
-                    table.write(f"{temp:g},{code},{real:.9f},{modelled:.9f}\n")
-        error = {code: float(np.max(np.abs(model[code] - transistors[code]))) * 1e3 for code in PLOT_CODES}
+                for temp in MACRO_TEMPS:
+                    table.write(f"{temp:g},{code},{macro[code][temp]['vref']:.9f},{model[code][temp]:.9f},"
+                                f"{int(temp in FIT_GRID)}\n")
+        error = agreement(model, macro, COMPARE_TEMPS)
+        error_fit = agreement(model, macro, FIT_GRID)
 
-        # supply rejection and wake of the model against the transistors'
+        # supply law, edges, rejection and wake of the model against the transistors'
+        line = results["line"]
+        model_line_values = model_line(folder, params, dvdd)
+        line_error = max(abs((modelled - model_line_values[1]) - (real - line[1]))
+                         for modelled, real in zip(model_line_values, line))
+        edges = figures["edges"]
+        model_edges = model_supply_record(folder, params, dvdd)
+        edge_error = max(abs(model_edges[name][1] - edges[name][1]) for name in edges)
         model_rejection = model_psrr(folder, params, dvdd)
         rejection = {}
-        for point, data in psrr.items():
+        for point, data in results["psrr"].items():
             frequency = data["frequency"].real
             for target, name in ((100.0, "100hz"), (1e6, "1mhz")):
                 real = rejection_at(frequency, data["v(vref)"] / data["v(vsrc)"], target)
@@ -605,7 +802,7 @@ def main():
                                         model_rejection[point]["v(vref)"], target)
                 place = f"{point[0]:g}v_{point[1]:g}c".replace("-", "m").replace(".", "p")
                 rejection[f"psrr_{name}_{place}_err_db"] = modelled - real
-        model_settle = model_wake(folder, params, supply, dvdd, release)
+        model_settle = model_wake(folder, params, supply, dvdd, results["wake"][1])
 
         # trimmed typical part, then the yield over drawn parts
         nominal = code_tables(folder, [params], [TRIM_SUPPLY], dvdd, "nominal_table")[TRIM_SUPPLY][0]
@@ -614,15 +811,16 @@ def main():
         tc1, tc2 = kit_coefficients()
         kit = model_over_temperature(folder, params, TRIM_SUPPLY, dvdd, [code], tag="model_kit_tc",
                                      extra={"tc1": tc1, "tc2": tc2})[code]
-        at_trim = float(np.interp(TNOM, COMPARE_TEMPS, sweep))
-        drift = box_drift_ppm(COMPARE_TEMPS, list(sweep), nominal=at_trim, refine=True)
-        drift_kit = box_drift_ppm(COMPARE_TEMPS, list(kit), nominal=at_trim, refine=True)
-        parts = draw_parts(params, sigma, YIELD_PARTS, YIELD_SEED)
+        at_trim = float(np.interp(TNOM, MACRO_TEMPS, [sweep[temp] for temp in MACRO_TEMPS]))
+        drift = box_drift_ppm(FIT_GRID, [sweep[temp] for temp in FIT_GRID], nominal=at_trim, refine=True)
+        drift_kit = box_drift_ppm(FIT_GRID, [kit[temp] for temp in FIT_GRID], nominal=at_trim, refine=True)
+        parts = draw_parts(params, draw, YIELD_PARTS, YIELD_SEED)
         with ThreadPoolExecutor(WORKERS) as pool:
             jobs = {level: pool.submit(code_tables, folder, parts, [level], dvdd, f"yield_{level:g}")
                     for level in (TRIM_SUPPLY, 2.7, 5.5)}
             tables = {level: job.result()[level] for level, job in jobs.items()}
-        share = trim_yield(tables)
+        good, count = trim_yield(tables)
+        bound = modelfit.yield_lower_bound(good, count)
     except (SpiceError, FitError, MeasureError, TrimError, TrimReject, OSError, ValueError, KeyError) as error:
         print(f"model bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
@@ -630,11 +828,27 @@ def main():
     print(f"vref_err_mv = {error[MID_CODE]:.4f}")
     print(f"vref_err_code0_mv = {error[0]:.4f}")
     print(f"vref_err_code63_mv = {error[CODES - 1]:.4f}")
-    print(f"trim_yield_pct = {share:.2f}")
-    print(f"yield_parts = {YIELD_PARTS}")
+    print(f"vref_err_fit_grid_mv = {max(error_fit.values()):.4f}")
+    print(f"trim_yield_pct = {100.0 * good / count:.2f}")
+    print(f"trim_yield_lcb_pct = {100.0 * bound:.2f}")
+    print(f"yield_parts = {count}")
+    print(f"mismatch_samples = {len(samples)}")
     print(f"code = {code}")
     print(f"drift_ppm = {drift:.3f}")
     print(f"drift_kit_tc_ppm = {drift_kit:.3f}")
+    for level, value in zip(LINE_SUPPLIES, line):
+        place = f"{level:g}".replace(".", "p")
+        print(f"line_{place}v_uv = {(value - line[1]) * 1e6:.2f}")
+    print(f"line_err_uv = {line_error * 1e6:.3f}")
+    print(f"monitor_fall_v = {params['vmonitor']:.4f}")
+    print(f"monitor_rise_v = {params['vmonitor'] + params['vmonhys']:.4f}")
+    print(f"dropout_fall_v = {params['vdropout']:.4f}")
+    print(f"dropout_rise_v = {params['vdropout'] + params['vdrophys']:.4f}")
+    for name, (_, level) in edges.items():
+        print(f"edge_{name}_v = {level:.4f}")
+        print(f"edge_{name}_err_mv = {(model_edges[name][1] - level) * 1e3:.2f}")
+    print(f"edge_err_mv = {edge_error * 1e3:.2f}")
+    print(f"knee_fit_err_mv = {figures['knee_fit_err_mv']:.4f}")
     for name, value in rejection.items():
         print(f"{name} = {value:.3f}")
     print(f"wake_settle_us = {figures['wake_settle_us']:.3f}")

@@ -291,3 +291,142 @@ def spread(values):
     if values.size < 3 or not np.all(np.isfinite(values)):
         raise FitError("a spread needs three or more finite samples")
     return float(np.std(values, ddof=1))
+
+
+def hinge(x, width):
+    """Zero for x <= 0, x^2 / (2 width) up to width, then x - width / 2: a bend with no slope left of it."""
+    x = np.asarray(x, dtype=float)
+    return np.minimum(np.maximum(x, 0.0), width) ** 2 / (2 * width) + np.maximum(x - width, 0.0)
+
+
+def knee_value(vdda, knots, slopes, width):
+    """The model's dropout knee: a sum of smoothed hinges that rise below their knots."""
+    vdda = np.asarray(vdda, dtype=float)
+    return sum(slope * hinge(knot - vdda, width) for knot, slope in zip(knots, slopes))
+
+
+def fit_knee(vdda, shift, knots, width):
+    """Slopes of the knee's hinges, least squares on vref's shift against vdda, and the worst error."""
+    vdda, shift = _points(vdda, shift, least=len(knots) + 1)
+    if width <= 0:
+        raise FitError("the knee's width must be positive")
+    matrix = np.column_stack([hinge(knot - vdda, width) for knot in knots])
+    if np.linalg.matrix_rank(matrix) < len(knots):
+        raise FitError("the supply record does not span the knee's knots")
+    slopes = np.linalg.lstsq(matrix, shift, rcond=None)[0]
+    return [float(slope) for slope in slopes], float(np.max(np.abs(matrix @ slopes - shift)))
+
+
+def line_law(supplies, vref, nominal):
+    """line1 and line2 of vref = v0 + line1 (V - nominal) + line2 (V - nominal)^2 through three supplies."""
+    supplies, vref = _points(supplies, vref, least=3)
+    if np.min(np.diff(np.sort(supplies))) < 0.1:
+        raise FitError("the line law needs three supplies at least 0.1 V apart")
+    coefficients = np.polyfit(supplies - nominal, vref, 2)
+    return float(coefficients[1]), float(coefficients[0])
+
+
+def _crossing(time, values, level, rising, start, stop):
+    """First instant in [start, stop) at which values pass level, by linear interpolation."""
+    above = values >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    index = index[(time[index] >= start) & (time[index] < stop)]
+    if index.size == 0:
+        return None
+    first = index[0]
+    share = (level - values[first]) / (values[first + 1] - values[first])
+    return float(time[first] + share * (time[first + 1] - time[first]))
+
+
+def supply_edges(time, vdda, vref, vok, logic, turn):
+    """Instants and supplies of vok's fall, vref's collapse, vref's return and vok's rise.
+
+    The record is a slow fall of vdda that turns at turn and rises again; vref's edges are
+    read where it passes half its value at the start, vok's at half the logic supply.
+    """
+    time, vdda, vref, vok = _points(time, vdda, vref, vok, least=10)
+    if np.any(np.diff(time) < 0):
+        raise FitError("the supply record's time runs backwards")
+    if not time[0] < turn < time[-1]:
+        raise FitError("the supply record does not turn inside its span")
+    start = float(vref[0])
+    if start < 1.0 or vok[0] < 0.5 * logic:
+        raise FitError(f"the supply record starts with vref at {start:.4g} V and vok at {vok[0]:.3g} V, "
+                       "not a settled macro")
+    found = {"vok_fall": _crossing(time, vok, 0.5 * logic, False, time[0], turn),
+             "off": _crossing(time, vref, 0.5 * start, False, time[0], turn),
+             "on": _crossing(time, vref, 0.5 * start, True, turn, time[-1])}
+    if found["on"] is not None:
+        found["vok_rise"] = _crossing(time, vok, 0.5 * logic, True, found["on"], time[-1])
+    missing = [name for name in ("vok_fall", "off", "on", "vok_rise") if found.get(name) is None]
+    if missing:
+        raise FitError(f"the supply record has no {', '.join(missing)} edge")
+    if found["vok_fall"] > found["off"]:
+        raise FitError("vok falls after vref has collapsed, which the model cannot follow")
+    return {name: (moment, float(np.interp(moment, time, vdda))) for name, moment in found.items()}
+
+
+# a threshold that comes out below its falling twin by less than this is read as no hysteresis
+HYSTERESIS_SLACK_V = 0.01
+
+
+def supply_thresholds(edges, time, vdda, on_delay, vok_delay):
+    """Falling thresholds and hysteresis of the monitor and the dropout detector.
+
+    The falling thresholds are where vref collapses and where vok falls. The rising ones are
+    the supply at which the model must let go, on_delay before vref passes half its value
+    and vok_delay before vok rises, so that the model's own delays land on the edges.
+    """
+    time, vdda = _points(time, vdda, least=2)
+    result = {}
+    for name, falling, rising, delay in (("mon", "off", "on", on_delay), ("drop", "vok_fall", "vok_rise", vok_delay)):
+        moment = edges[rising][0] - delay
+        if moment < time[0]:
+            raise FitError(f"{rising} edge comes sooner after the record's start than the model's delay")
+        low = edges[falling][1]
+        high = float(np.interp(moment, time, vdda))
+        if high < low - HYSTERESIS_SLACK_V:
+            raise FitError(f"the {name} threshold rises at {high:.4f} V, below its fall at {low:.4f} V")
+        result[name] = (low, max(high - low, 0.0))
+    return {"vmonitor": result["mon"][0], "vmonhys": result["mon"][1],
+            "vdropout": result["drop"][0], "vdrophys": result["drop"][1]}
+
+
+def yield_lower_bound(good, count, confidence=0.95):
+    """One-sided Clopper-Pearson lower bound on a share of good parts, by bisection on the binomial tail."""
+    if not (isinstance(good, int) and isinstance(count, int)) or count < 1 or not 0 <= good <= count:
+        raise FitError(f"{good} good parts of {count} is not a count")
+    if good == 0:
+        return 0.0
+    alpha = 1 - confidence
+
+    def tail(share):
+        # P(X >= good) for X binomial(count, share), summed on the shorter side
+        def term(k):
+            return math.exp(math.lgamma(count + 1) - math.lgamma(k + 1) - math.lgamma(count - k + 1)
+                            + k * math.log(share) + (count - k) * math.log1p(-share))
+        if count - good < good:
+            return math.fsum(term(k) for k in range(good, count + 1))
+        return 1.0 - math.fsum(term(k) for k in range(0, good))
+
+    low, high = 0.0, good / count
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if middle <= 0.0 or tail(middle) < alpha:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def covariance(samples, keys):
+    """The keys' sample covariance over mismatch samples, each a dict of deviations."""
+    if len(samples) < 3:
+        raise FitError("a covariance needs three or more samples")
+    try:
+        matrix = np.array([[float(sample[key]) for key in keys] for sample in samples])
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"a mismatch sample lacks a number: {error}") from None
+    if not np.all(np.isfinite(matrix)):
+        raise FitError("a mismatch sample holds a value that is not finite")
+    return np.cov(matrix, rowvar=False, ddof=1)

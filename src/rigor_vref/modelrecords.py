@@ -5,7 +5,8 @@ usage:
     python3 -m rigor_vref.modelrecords psrr RUN_FOLDER OUT.rst LABEL
 
 RUN_FOLDER is the model bench's run folder (it holds model_params.json, the parameters
-and spreads that the bench fitted); LABEL names the run in the record. Each record is
+that the bench fitted and the covariance of its mismatch samples); LABEL names the run
+in the record. Each record is
 written as a generated reStructuredText page; a failure is written into the record too,
 and the command then exits non-zero. The page is written only once the record is whole.
 """
@@ -20,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import modelbench
+from . import modelbench, modelfit
 from .modelbench import (TRIM_SUPPLY, WORKERS, YIELD_LIMIT_MV, code_tables, draw_parts, model_psrr,
                          rejection_at)
 from .spice import ROOT, SpiceError
@@ -42,13 +43,16 @@ def read_params(folder):
     path = Path(folder) / "model_params.json"
     try:
         data = json.loads(path.read_text())
-        params, sigma = data["params"], data["sigma"]
+        params, draw = data["params"], data["draw"]
+        keys, matrix = list(draw["keys"]), np.asarray(draw["covariance"], dtype=float)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RecordError(f"{path}: no model parameters ({type(error).__name__}: {error})") from None
-    for name, value in list(params.items()) + list(sigma.items()):
+    for name, value in params.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise RecordError(f"{path}: parameter {name} is not a finite number")
-    return params, sigma
+    if matrix.shape != (len(keys), len(keys)) or not np.all(np.isfinite(matrix)) or not keys:
+        raise RecordError(f"{path}: the covariance is not a finite {len(keys)} x {len(keys)} matrix")
+    return params, {"keys": keys, "covariance": matrix.tolist()}
 
 
 def limits(names):
@@ -84,6 +88,7 @@ def yield_summary(graded, limit_mv=YIELD_LIMIT_MV):
     good = sum(1 for value in worst if value <= limit_mv)
     codes = [code for code, _ in kept]
     return {"parts": count, "refused": count - len(kept), "good": good, "yield_pct": 100.0 * good / count,
+            "lcb_pct": 100.0 * modelfit.yield_lower_bound(good, count),
             "worst_mv": max(worst) if worst else float("nan"),
             "p99_mv": float(np.percentile(worst, 99)) if worst else float("nan"),
             "code_low": min(codes) if codes else -1, "code_high": max(codes) if codes else -1,
@@ -91,8 +96,8 @@ def yield_summary(graded, limit_mv=YIELD_LIMIT_MV):
 
 
 def yield_record(folder, parts):
-    params, sigma = read_params(folder)
-    drawn = draw_parts(params, sigma, parts, YIELD_SEED)
+    params, draw = read_params(folder)
+    drawn = draw_parts(params, draw, parts, YIELD_SEED)
     graded = []
     with tempfile.TemporaryDirectory(prefix="yield_") as scratch, ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(code_tables, Path(scratch), drawn[start:start + CHUNK], YIELD_SUPPLIES, 1.8,
@@ -143,11 +148,13 @@ def main(argv=None):
             summary = yield_record(folder, parts)
             met = summary["yield_pct"] >= limits(["trim_yield"])["trim_yield"]
             lines = header(kind, folder, label) + [
-                f"{summary['parts']} model parts, drawn with seed {YIELD_SEED} from the spreads of the bench's"
-                " mismatch samples (independent normal draws), each trimmed by the production trim at"
+                f"{summary['parts']} model parts, drawn with seed {YIELD_SEED} from a multivariate normal with the"
+                " covariance of the bench's mismatch samples, each trimmed by the production trim at"
                 f" {TRIM_SUPPLY:g} V and 27 C, then read at {', '.join(f'{s:g}' for s in YIELD_SUPPLIES)} V.", "",
                 f"- within {YIELD_LIMIT_MV:g} mV at every supply: {summary['good']} parts,"
-                f" {summary['yield_pct']:.3f} % ({'meets' if met else 'misses'} the trim_yield row)",
+                f" {summary['yield_pct']:.3f} % ({'meets' if met else 'misses'} the trim_yield row);"
+                f" one-sided 95 % Clopper-Pearson lower bound {summary['lcb_pct']:.3f} %, on the count of model"
+                " parts alone",
                 f"- refused by the production trim: {summary['refused']}",
                 f"- worst error of a trimmed part: {summary['worst_mv']:.3f} mV; 99th percentile"
                 f" {summary['p99_mv']:.3f} mV",
@@ -179,7 +186,7 @@ def main(argv=None):
         write_page(out, "Supply rejection over supply and temperature, from the model", lines)
         print("; ".join(f"{name} worst {worst[name]:.1f} dB" for _, name in RECORD_TONES))
         return 1 if misses else 0
-    except (RecordError, SpiceError, OSError, ValueError, KeyError) as error:
+    except (RecordError, SpiceError, modelfit.FitError, OSError, ValueError, KeyError) as error:
         print(f"model record: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 

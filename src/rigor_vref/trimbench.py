@@ -59,7 +59,15 @@ class Session:
         self.lines = []
         self.points = []
 
-    def op(self, code=None, supply=None, temp=None):
+    def op(self, code=None, supply=None, temp=None, fresh=True):
+        """One operating point; with fresh False the circuit is not parsed again, so the sources
+        that an alter set and the mismatch draws stay, and code, supply and temp cannot change."""
+        if not fresh:
+            if (code, supply, temp) != (None, None, None):
+                raise SpiceError("an operating point without a reset cannot change code, supply or temperature")
+            self.points.append(None)
+            self.lines += ["op", f"write op_{len(self.points)}.raw"]
+            return
         if code is not None:
             self.lines.append(f"alterparam code = {code}")
         if supply is not None:
