@@ -78,3 +78,11 @@ def test_slacks_read():
 def test_bad_slacks_fail(text):
     with pytest.raises(run.FlowError):
         run.read_slacks(text)
+
+
+def test_both_slow_liberty_files_and_the_fast_one_are_repaired_and_timed():
+    assert run.CORNERS == ("slow", "slow_cold", "fast")
+    config = (ROOT / "flow" / "config.mk").read_text()
+    assert "export CORNERS = slow slow_cold fast" in config
+    for corner, name in (("SLOW", "ss_100C_1v60"), ("SLOW_COLD", "ss_n40C_1v60"), ("FAST", "ff_n40C_1v95")):
+        assert f"export {corner}_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__{name}.lib" in config

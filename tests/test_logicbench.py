@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rigor_vref.logicbench import (BenchError, Checker, Record, crossings, judge, parse_reset, read_schedule,
-                                   reset_test)
+from rigor_vref.logicbench import (BenchError, Checker, Record, card_text, crossings, deck_params, judge,
+                                   parse_reset, read_schedule, reset_test)
 
 ROOT = Path(__file__).resolve().parents[1]
 DVDD = 1.8
@@ -205,3 +205,35 @@ def test_reset_test_refuses_rtl_that_does_not_compile(tmp_path):
     (copy / "rtl" / "vref_ctrl.sv").write_text("module vref_ctrl(\n")
     with pytest.raises(BenchError, match="iverilog failed"):
         reset_test(copy, tmp_path)
+
+
+CARD = {"vmonitor": 1.97, "vmonhys": 0.08, "vdropout": 2.48, "vdrophys": 0.06, "tvok": 64e-6}
+DECK = ".param supply=2.7\n.param brownout_low=1.5\n.param dip=185u\n.param edge={2*dip}\n"
+
+
+def test_deck_params_reads_plain_numbers_only():
+    assert deck_params(DECK) == {"supply": 2.7, "brownout_low": 1.5}
+    real = deck_params((ROOT / "benches" / "logic" / "logic.sp").read_text())
+    assert real["supply"] == 2.7 and real["brownout_low"] == 1.5
+
+
+def test_card_sets_the_model_and_a_dip_below_where_vok_falls():
+    text = card_text(CARD, DECK)
+    assert text.startswith(".model vref_model vref ")
+    assert "vdropout=2.48 " in text and "tvok=6.4e-05" in text
+    assert ".param dip_low=2.38" in text
+    # the higher of the two falling thresholds sets the dip, whichever it is
+    assert ".param dip_low=2.1" in card_text(dict(CARD, vmonitor=2.2, vdropout=2.0, vdrophys=0.1), DECK)
+    assert ".include model_card.spice" in (ROOT / "benches" / "logic" / "logic.sp").read_text()
+
+
+@pytest.mark.parametrize("card, deck, message", [
+    (dict(CARD, vdrophys=0.2), DECK, "supply 2.7 V is too close"),
+    (dict(CARD, vmonitor=2.6, vmonhys=0.08), DECK, "supply 2.7 V is too close"),
+    (dict(CARD, vmonitor=1.52), DECK, "brown-out"),
+    ({name: value for name, value in CARD.items() if name != "vdropout"}, DECK, "no 'vdropout'"),
+    (CARD, ".param supply={vdd}\n.param brownout_low=1.5\n", "no plain supply"),
+])
+def test_card_refuses_thresholds_the_stimulus_cannot_cross(card, deck, message):
+    with pytest.raises(BenchError, match=message):
+        card_text(card, deck)

@@ -174,3 +174,107 @@ def test_balance_curved_reads_a_curved_crossing_from_coarse_steps():
     assert value == pytest.approx(3.0 * exact ** 2, abs=1e-9)
     # the sides swapped give the same crossing
     assert modelfit.balance_curved(sweep, right, left, [other])[0] == pytest.approx(exact, abs=1e-9)
+
+
+def test_hinge_is_zero_above_its_knot_and_straight_far_below():
+    width = 0.02
+    values = modelfit.hinge([-0.1, 0.0, 0.01, 0.02, 0.05], width)
+    assert values == pytest.approx([0.0, 0.0, 0.0025, 0.01, 0.04])
+    # no step in value or slope where the parabola meets the line
+    left, right = modelfit.hinge([width - 1e-7, width + 1e-7], width)
+    assert (right - left) / 2e-7 == pytest.approx(1.0, rel=1e-4)
+
+
+def test_fit_knee_recovers_its_slopes_and_needs_points_below_each_knot():
+    knots, width = [2.1, 2.3, 2.5], 0.03
+    vdda = np.linspace(2.0, 2.7, 200)
+    shift = modelfit.knee_value(vdda, knots, [4e-3, -1e-3, 2e-3], width)
+    slopes, worst = modelfit.fit_knee(vdda, shift, knots, width)
+    assert slopes == pytest.approx([4e-3, -1e-3, 2e-3], rel=1e-6)
+    assert worst < 1e-12
+    with pytest.raises(FitError, match="span"):
+        modelfit.fit_knee(vdda[vdda > 2.2], shift[vdda > 2.2], knots, width)
+    shift[5] = math.nan
+    with pytest.raises(FitError):
+        modelfit.fit_knee(vdda, shift, knots, width)
+
+
+def test_line_law_reads_slope_and_curvature_about_the_nominal_supply():
+    supplies = [2.7, 5.0, 5.5]
+    vref = [1.2 + 3e-6 * (level - 5.0) - 2e-6 * (level - 5.0) ** 2 for level in supplies]
+    line1, line2 = modelfit.line_law(supplies, vref, 5.0)
+    assert line1 == pytest.approx(3e-6, rel=1e-6) and line2 == pytest.approx(-2e-6, rel=1e-6)
+    with pytest.raises(FitError, match="apart"):
+        modelfit.line_law([2.7, 5.0, 5.05], vref, 5.0)
+
+
+def supply_record(vok_fall=2.48, off=1.97, on=2.08, vok_rise=2.66, rate=2e3):
+    """A macro whose vok and vref switch at the given supplies on a fall from 2.7 V to 1.6 V and back."""
+    time = np.arange(0.0, 1.3e-3, 50e-9)
+    span = 1.1 / rate
+    vdda = np.interp(time, [0, 20e-6, 20e-6 + span, 40e-6 + span, 40e-6 + 2 * span, 1.3e-3],
+                     [2.7, 2.7, 1.6, 1.6, 2.7, 2.7])
+    falling = time < 30e-6 + span
+    vref = np.where(falling, np.where(vdda > off, 1.2, 0.0), np.where(vdda > on, 1.2, 0.0))
+    vok = np.where(falling, np.where(vdda > vok_fall, 1.8, 0.0), np.where(vdda > vok_rise, 1.8, 0.0))
+    return time, vdda, vref, vok, 30e-6 + span
+
+
+def test_supply_edges_read_each_edge_where_it_happens():
+    time, vdda, vref, vok, turn = supply_record()
+    edges = modelfit.supply_edges(time, vdda, vref, vok, 1.8, turn)
+    for name, level in (("vok_fall", 2.48), ("off", 1.97), ("on", 2.08), ("vok_rise", 2.66)):
+        assert edges[name][1] == pytest.approx(level, abs=2e-4), name
+    assert edges["vok_fall"][0] < edges["off"][0] < turn < edges["on"][0] < edges["vok_rise"][0]
+
+
+def test_supply_edges_refuse_a_swapped_or_missing_edge():
+    time, vdda, vref, vok, turn = supply_record(vok_fall=1.9)
+    with pytest.raises(FitError, match="after vref"):
+        modelfit.supply_edges(time, vdda, vref, vok, 1.8, turn)
+    time, vdda, vref, vok, turn = supply_record(vok_rise=2.8)
+    with pytest.raises(FitError, match="vok_rise"):
+        modelfit.supply_edges(time, vdda, vref, vok, 1.8, turn)
+    time, vdda, vref, vok, turn = supply_record()
+    with pytest.raises(FitError, match="settled"):
+        modelfit.supply_edges(time, vdda, vref * 0.5, vok, 1.8, turn)
+    with pytest.raises(FitError, match="turn"):
+        modelfit.supply_edges(time, vdda, vref, vok, 1.8, 2e-3)
+
+
+def test_supply_thresholds_take_the_model_delays_off_the_rising_edges():
+    time, vdda, vref, vok, turn = supply_record()
+    edges = modelfit.supply_edges(time, vdda, vref, vok, 1.8, turn)
+    # at 2 V/ms, 10 us before an edge is 20 mV below it, 64 us is 128 mV
+    found = modelfit.supply_thresholds(edges, time, vdda, 10e-6, 64e-6)
+    assert found["vmonitor"] == pytest.approx(1.97, abs=2e-4)
+    assert found["vmonhys"] == pytest.approx(2.08 - 0.02 - 1.97, abs=3e-4)
+    assert found["vdropout"] == pytest.approx(2.48, abs=2e-4)
+    assert found["vdrophys"] == pytest.approx(2.66 - 0.128 - 2.48, abs=3e-4)
+    # a rise a little below the fall is no hysteresis, far below it is a fault of the fit
+    assert modelfit.supply_thresholds(edges, time, vdda, 10e-6, 92e-6)["vdrophys"] == 0.0
+    with pytest.raises(FitError, match="below its fall"):
+        modelfit.supply_thresholds(edges, time, vdda, 10e-6, 150e-6)
+
+
+def test_yield_lower_bound_is_clopper_pearson():
+    assert modelfit.yield_lower_bound(2000, 2000) == pytest.approx(0.05 ** (1 / 2000), rel=1e-9)
+    assert modelfit.yield_lower_bound(1, 10) == pytest.approx(1 - 0.95 ** 0.1, rel=1e-6)
+    assert modelfit.yield_lower_bound(5, 10) == pytest.approx(0.2224, abs=1e-4)
+    assert modelfit.yield_lower_bound(0, 10) == 0.0
+    assert modelfit.yield_lower_bound(1990, 2000) < modelfit.yield_lower_bound(1995, 2000) < 0.9975
+    for good, count in ((11, 10), (-1, 10), (5, 0), (5.0, 10)):
+        with pytest.raises(FitError):
+            modelfit.yield_lower_bound(good, count)
+
+
+def test_covariance_of_mismatch_samples():
+    samples = [{"a": 1.0, "b": 2.0}, {"a": 2.0, "b": 4.0}, {"a": 3.0, "b": 6.0}]
+    matrix = modelfit.covariance(samples, ["a", "b"])
+    assert matrix == pytest.approx(np.array([[1.0, 2.0], [2.0, 4.0]]))
+    with pytest.raises(FitError, match="lacks"):
+        modelfit.covariance(samples + [{"a": 1.0}], ["a", "b"])
+    with pytest.raises(FitError, match="finite"):
+        modelfit.covariance(samples + [{"a": 1.0, "b": math.inf}], ["a", "b"])
+    with pytest.raises(FitError, match="three"):
+        modelfit.covariance(samples[:2], ["a", "b"])

@@ -46,7 +46,8 @@ def test_an_empty_grading_fails():
         modelrecords.yield_summary([])
 
 
-@pytest.mark.parametrize("name", ["garbled_params.json", "truncated_params.json", "absent.json"])
+@pytest.mark.parametrize("name", ["garbled_params.json", "truncated_params.json", "bad_covariance.json",
+                                  "absent.json"])
 def test_bad_parameters_fail_with_the_file_named(tmp_path, name):
     source = CASES / name
     if source.exists():
@@ -66,3 +67,10 @@ def test_limits_reads_the_specification_and_refuses_an_unknown_row():
     assert modelrecords.limits(["psrr_1mhz"]) == {"psrr_1mhz": 20}
     with pytest.raises(RecordError):
         modelrecords.limits(["no_such_row"])
+
+
+def test_parameters_and_covariance_are_read(tmp_path):
+    text = '{"params": {"vg0": 1.11}, "draw": {"keys": ["vos0"], "covariance": [[4e-8]]}}'
+    (tmp_path / "model_params.json").write_text(text)
+    params, draw = modelrecords.read_params(tmp_path)
+    assert params == {"vg0": 1.11} and draw == {"keys": ["vos0"], "covariance": [[4e-8]]}

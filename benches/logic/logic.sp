@@ -8,7 +8,12 @@ rigor-vref controller with the macro's model
 .param period={1/4.8e6}
 .param edge=2n
 
-* schedule: the model's vok rises some 64 us after pd falls at tt, and ready 40 us after that
+* the model's card, fitted by the bench from the transistors, and dip_low, 0.1 V below the
+* supply at which the card's vok falls
+.include model_card.spice
+
+* schedule: the model's vok rises some 64 us after pd falls at tt, or after vdda leaves dropout,
+* and ready 40 us after that
 .param release=2u
 .param write_idle=10u
 .param wake=30u
@@ -16,16 +21,15 @@ rigor-vref controller with the macro's model
 * the model's vref follows a change in supply slope by about 0.16 mV per mV/us while vok is still
 * high, so the dip's edges are slow enough to keep vref inside the band that ready promises
 .param dip=185u
-.param dip_low=2.35
 .param dip_edge=120u
 .param dip_hold=5u
-.param sleep=475u
-.param brownout=480u
+.param sleep=560u
+.param brownout=565u
 .param brownout_low=1.5
-.param late_wake=485u
-.param late_supply=530u
+.param late_wake=570u
+.param late_supply=615u
 .param late_ramp=20u
-.param stop=720u
+.param stop=805u
 
 * supplies: vdda comes up once reset holds pd high, so the operating point has the macro off
 vsup vsrc 0 pwl(0 0 200n 0 1.2u {supply}
@@ -37,7 +41,6 @@ vdvdd dvdd 0 {dvdd_level}
 
 * macro
 ndut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_model
-.model vref_model vref
 cload vref 0 5p
 
 * clock and host, with real edges

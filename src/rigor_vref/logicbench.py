@@ -1,7 +1,10 @@
 """Logic bench: the controller's reset test in Icarus, then the controller around the macro's model in ngspice.
 
-Run by signoff as a command bench from the project's root. Prints 'name = value'
-lines and exits non-zero when a simulation fails or the record cannot be judged.
+Run by signoff as a command bench from the project's root at the typical corner. The
+model's card comes from the model bench's own fit of the transistors, run here again
+with the same code, netlists and corner, since benches share no results. Prints
+'name = value' lines and exits non-zero when a simulation fails or the record cannot
+be judged.
 """
 
 import argparse
@@ -14,13 +17,20 @@ from pathlib import Path
 
 import numpy as np
 
+from . import modelbench
 from .measure import MeasureError, read_wrdata
+from .modelfit import FitError
 from .spice import SpiceError, run_ngspice
 
 RTL = Path("rtl/vref_ctrl.sv")
 RESET_BENCH = Path("benches/logic/reset_tb.sv")
 DECK = Path("benches/logic/logic.sp")
 MODEL = Path("build/model/vref.osdi")
+CARD = "model_card.spice"
+# the stimulus must clear each supply threshold of the card by this much
+THRESHOLD_ROOM_V = 0.05
+# the dip goes this far below the supply at which vok falls
+DIP_DEPTH_V = 0.1
 
 WAIT_S = 40e-6
 SETTLE_BAND_V = 1.2e-3
@@ -303,6 +313,42 @@ def judge(folder):
     return failures, figures
 
 
+def deck_params(text):
+    """Plain numeric .param values of a deck; expressions are left out."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(\w*)\s*", line.strip())
+        if match and not match.group(3):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed parameter line '{line.strip()}'") from None
+    return found
+
+
+def card_text(params, deck):
+    """The include that gives the deck its model card and the dip's depth, after checking that the
+    deck's supply levels clear the card's monitor and dropout thresholds."""
+    levels = deck_params(deck)
+    missing = [name for name in ("supply", "brownout_low") if name not in levels]
+    if missing:
+        raise BenchError(f"the logic deck sets no plain {', '.join(missing)}")
+    try:
+        falling = max(params["vmonitor"], params["vdropout"])
+        rising = max(params["vmonitor"] + params["vmonhys"], params["vdropout"] + params["vdrophys"])
+        lowest = params["vmonitor"]
+    except KeyError as error:
+        raise BenchError(f"the model's card has no {error}") from None
+    if levels["supply"] < rising + THRESHOLD_ROOM_V:
+        raise BenchError(f"the deck's supply {levels['supply']:g} V is too close to the card's rising "
+                         f"threshold {rising:.4f} V for vok to rise")
+    if levels["brownout_low"] > lowest - THRESHOLD_ROOM_V:
+        raise BenchError(f"the brown-out to {levels['brownout_low']:g} V does not reach below the card's "
+                         f"monitor at {lowest:.4f} V")
+    return "\n".join([modelbench.model_card("vref_model", params),
+                      f".param dip_low={falling - DIP_DEPTH_V:.6g}", ""])
+
+
 def run(command, folder, log):
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     Path(log).write_text(result.stdout + result.stderr)
@@ -319,11 +365,13 @@ def reset_test(root, folder):
     return parse_reset(output)
 
 
-def mixed_signal(root, folder, model):
+def mixed_signal(root, folder, model, params):
     run(["iverilog", "-g2012", "-o", str(folder / "vref_ctrl.vvp"), str(root / RTL)], folder,
         folder / "controller_build.log")
     shutil.copyfile(model, folder / "vref.osdi")
-    shutil.copyfile(root / DECK, folder / "logic.sp")
+    deck = (root / DECK).read_text()
+    (folder / CARD).write_text(card_text(params, deck))
+    (folder / "logic.sp").write_text(deck)
     for stale in ("logic.txt", "schedule.txt"):
         (folder / stale).unlink(missing_ok=True)
     try:
@@ -345,6 +393,12 @@ def main(argv=None):
     root = Path.cwd()
     folder = args.out or Path(os.environ.get("SIGNOFF_DIR") or "build/logic")
     try:
+        try:
+            header = Path(modelbench.environment("SIGNOFF_HEADER")).read_text()
+            netlist = modelbench.environment("SIGNOFF_NETLIST")
+            supply = float(modelbench.environment("SIGNOFF_VDD"))
+        except (SpiceError, OSError, ValueError) as error:
+            raise BenchError(f"no transistors to fit the model's card to: {error}") from None
         for needed in (RTL, RESET_BENCH, DECK):
             if not (root / needed).is_file():
                 raise BenchError(f"{root / needed} is missing: run from the project's root")
@@ -357,7 +411,13 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
 
         checks, reset_failures = reset_test(root, folder)
-        failures, figures = mixed_signal(root, folder, args.model.resolve())
+        try:
+            fit_folder = folder / "fit"
+            fit_folder.mkdir(exist_ok=True)
+            params, _ = modelbench.fitted_card(fit_folder, header, netlist, supply)
+        except (SpiceError, FitError, MeasureError, OSError, ValueError, KeyError) as error:
+            raise BenchError(f"the model's fit failed: {type(error).__name__}: {error}") from None
+        failures, figures = mixed_signal(root, folder, args.model.resolve(), params)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -370,6 +430,8 @@ def main(argv=None):
     print(f"bench_failures = {len(failures)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"monitor_fall_v = {params['vmonitor']:.4f}")
+    print(f"dropout_fall_v = {params['vdropout']:.4f}")
     print(f"failures = {reset_failures + len(failures)}")
     return 0
 
