@@ -512,7 +512,14 @@ Ladder gates of the mismatch samples
    The first mismatch samples set the ladder's gates with `alter` before
    the `reset` of each operating point, which undoes an `alter`: every code
    read the code-0 resistance, so the segments' spreads came out as zero.
-   The gates are now parameters set with `alterparam`.
+   The gates then became parameters set with `alterparam`, and every code
+   paid a `reset`, which parses the kit's files again: one sample of seven
+   operating points took 21.3 s, against 7.5 s for the same deck with one
+   `reset` at code 0 (the deck's own gates) and the other codes set by
+   `alter` on the gate sources, with every read the same to the digits
+   ngspice prints (mismatch seed 1 at tt, both decks run side by side). The
+   samples now run that way, which pays for thirty samples in place of
+   twelve.
 
 Trim gates in the block runs
    The trim's level shifters invert, so a switch gate is high for a code bit
@@ -532,6 +539,56 @@ Supply rejection of the model
    The floors follow supply and temperature from fits at 5.0 and 2.7 V and at
    -40, 27 and 125 C, on the supply's departure from its own level, so the
    law adds no false gain at a supply away from 5 V.
+
+Model without a supply law
+   The model's vref did not move with a DC sweep of vdda, and its supply
+   monitor cut vref and vok together at a typed-in 2.45 V. On a slow fall
+   and rise of the transistors' supply at tt (2.7 to 1.7 V and back at
+   1 V/ms, 500 ns step, development deck) vok fell at 2.489 V as the
+   pre-regulator entered dropout, vref stayed up to 1.976 V and then
+   collapsed, came back at 2.061 V on the rise, and vok rose again at
+   2.582 V. The model now has a monitor and a dropout detector, each with a
+   falling threshold and a hysteresis fitted from such a record, and a
+   static supply law. The same record shows vref in dropout 1 mV lower on
+   the rise than on the fall at 2.45 V (1.19885 V against 1.19981 V), so
+   the fitted knee follows the fall. The rising dropout threshold depends on
+   the record's pace: vok rose at 2.582 V at 1 V/ms and at 2.665 V at 2 V/ms
+   (model bench), which puts the transistors' exit from dropout near 2.499 V
+   and their vok timer after it near 83 us, against the 64 us that the wake
+   gives tvok. The model's vdrophys is fitted at the bench's 2 V/ms, close
+   to the 2.7 V/ms of the logic bench's dip.
+
+Dropout knee in the rejection at 2.7 V
+   The first knee was a sum of softplus hinges. Their tails still had slope
+   at 2.7 V, about 3e-5, against the transistors' 126.7 dB of rejection at
+   100 Hz there, and psrr_100hz_2p7v_27c_err_db read -42.3 dB (model bench,
+   replayed on the transistor runs of one bench run). Each hinge is now zero
+   above its knot, a parabola for one width below it and straight beyond,
+   and the error read +0.34 dB. The earlier -0.66 dB at that point came
+   partly from the old monitor: its 20 mV tanh, 0.25 V below 2.7 V, still
+   fed 2e-7 per volt into the settle state, which is 1 dB there.
+
+Hysteresis that switched early
+   The monitor's and the dropout detector's states feed their own
+   threshold. With a 1 mV edge and 30 to 80 mV of hysteresis, that feedback
+   made each detector snap about 2.5 edge widths before its threshold: the
+   model's four edges on the supply record fell 1.9 to 2.7 mV from the
+   transistors' at 2 V/ms. The threshold now moves only once the state has
+   passed half way, and the edges agree within 1.1 mV.
+
+Knee knots below the fitted record
+   The knee's lowest knot sat on the monitor's fall, below the part of the
+   record that is fitted (20 mV above the collapse), so its hinge was zero
+   on every point and the fit stopped on a rank-deficient matrix. The knots
+   now start one spacing above the fitted range's bottom.
+
+Logic bench on the fitted card
+   With the card's dropout thresholds (2.479 V falling, 2.537 V rising at
+   tt) the dip's vok came back at 433.1 us and ready at 473.7 us (logic
+   bench at tt), 1.3 us before the old schedule's power-down at 475 us,
+   which the events before it do not move. The schedule from the power-down
+   on moved 85 us later, and the dip now goes 0.1 V below the supply at
+   which the card's vok falls.
 
 Wake of the model at tight tolerance
    The model's wake at reltol=1e-9, the tolerance of its operating points,

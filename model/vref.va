@@ -9,9 +9,9 @@
 //   released after trelease once the supply monitor lets go, settling with tsettle,
 //   vok after tvok inside vband while the pre-regulator is out of dropout.
 //
-// The model bench fits every parameter from block runs of the transistors at its corner
+// The model bench fits the parameters from block runs of the transistors at its corner
 // and passes them as a card; the defaults below are a typical part rounded from such a fit
-// at tt, for the logic bench and for an integrator without a card.
+// at tt, for an integrator without a card; vdetect, vlogic, vedge, tfall and vband are not fitted.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -93,25 +93,25 @@ module vref(vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref
 
     // static supply law: line terms about vnom on the held supply, and the dropout knee as
     // eight smoothed hinges below their knots
-    parameter real line1 = 0.0;
-    parameter real line2 = 0.0;
-    parameter real kneew = 0.03 from (0:inf);
-    parameter real vk0 = 2.0;
-    parameter real vk1 = 2.1;
-    parameter real vk2 = 2.2;
-    parameter real vk3 = 2.3;
-    parameter real vk4 = 2.4;
-    parameter real vk5 = 2.5;
-    parameter real vk6 = 2.6;
-    parameter real vk7 = 2.7;
-    parameter real kk0 = 0.0;
-    parameter real kk1 = 0.0;
-    parameter real kk2 = 0.0;
-    parameter real kk3 = 0.0;
-    parameter real kk4 = 0.0;
-    parameter real kk5 = 0.0;
-    parameter real kk6 = 0.0;
-    parameter real kk7 = 0.0;
+    parameter real line1 = -6.914e-08;
+    parameter real line2 = -4.972e-08;
+    parameter real kneew = 0.02453 from (0:inf);
+    parameter real vk0 = 2.064;
+    parameter real vk1 = 2.138;
+    parameter real vk2 = 2.211;
+    parameter real vk3 = 2.285;
+    parameter real vk4 = 2.358;
+    parameter real vk5 = 2.432;
+    parameter real vk6 = 2.505;
+    parameter real vk7 = 2.579;
+    parameter real kk0 = 0.002191;
+    parameter real kk1 = 0.00124;
+    parameter real kk2 = 0.0009311;
+    parameter real kk3 = -0.0001643;
+    parameter real kk4 = 0.002525;
+    parameter real kk5 = -0.009587;
+    parameter real kk6 = 0.001585;
+    parameter real kk7 = 0.006808;
 
     // wake, vok and lockouts
     parameter real trelease = 3.042e-06 from (0:inf);
@@ -121,9 +121,9 @@ module vref(vdda, vssa, dvdd, pd, trim0, trim1, trim2, trim3, trim4, trim5, vref
     parameter real vband = 1.0e-3 from (0:inf);
     // supply monitor and dropout detector: falling thresholds, hysteresis above them
     parameter real vmonitor = 1.97;
-    parameter real vmonhys = 0.08 from [0:inf);
-    parameter real vdropout = 2.49;
-    parameter real vdrophys = 0.03 from [0:inf);
+    parameter real vmonhys = 0.09787 from [0:inf);
+    parameter real vdropout = 2.479;
+    parameter real vdrophys = 0.05787 from [0:inf);
     parameter real vedge = 1e-3 from (0:inf);
     parameter real vdetect = 0.9;
     parameter real vlogic = 0.02 from (0:inf);

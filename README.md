@@ -252,24 +252,85 @@ ports and reads like the core's equations: VEB of Q1 over temperature with
 its curvature (vg0, xti), the PTAT term from the PNP pair's area ratio and
 current ratio (nf, nq), the ladder's code step and its temperature law, the
 leakage of the trim switches to the substrate above 100 C, the core OTA's
-offset, the output divider behind its resistance, the supply rejection as RC
-sections (the pre-regulator's shelf, the filter's pole, the core's shelf and
-its roll-off) and the wake as a settle behind the release, with vok behind
-its timer and the supply monitor, power-down and missing-dvdd lockouts.
+offset, the output divider behind its resistance, the supply's static law
+(line terms and the dropout knee), the supply rejection as RC sections (the
+pre-regulator's shelf, the filter's pole, the core's shelf and its roll-off)
+and the wake as a settle behind the release. vok follows its timer once the
+supply monitor has let go and the pre-regulator is out of dropout, and the
+power-down, supply monitor and missing-dvdd lockouts turn the model off.
 
 The model bench (`signoff sim signoff/vref.toml model --corner tt --samples 0`,
-about 3 minutes) fits every parameter in the same run from block simulations
-of the transistors at that corner: the core balanced without its amplifier at
-codes 0, 32 and 63 and seven temperatures, the ladder alone, resistor units,
-the whole macro over temperature at three codes, the psrr deck at 5.0 and
-2.7 V and at -40 and 125 C, the wake, and twelve mismatch samples of the
-macro and the ladder for the spreads. It then compares the model's vref with
-the transistors' from -40 to 125 C (row model_agreement, at mid code; codes 0
-and 63 are printed), and prints the trim yield: 2000 model parts drawn with
-those spreads (seed 20261222), each trimmed by the production trim's own code
-at 5.0 V, counted within 3 mV at 2.7, 5.0 and 5.5 V (row trim_yield). The
-fitted emission of the pair's area term must stay that of the kit's pnp_05v5
-(row model_emission), so a pair drawn with the wrong count is caught.
+about 2.5 minutes) fits every parameter in the same run from simulations of
+the transistors at that corner, each operating point by Newton:
+
+| Run | Parameters |
+|---|---|
+| core balanced without its amplifier, codes 0, 32 and 63, seven temperatures | pair law, VEB curve, resistor law |
+| ladder alone, resistor units | ladder segments and their law, leakage |
+| whole macro at codes 0, 32 and 63 on a 15 C grid from -40 C | offset and divider laws |
+| whole macro at mid code and 27 C at 2.7, 5.0 and 5.5 V | line terms |
+| slow fall of vdda from 2.7 to 1.6 V and back at 2 V/ms (27 C, mid code) | monitor and dropout thresholds, dropout knee |
+| psrr deck at 5.0 and 2.7 V and at -40 and 125 C | rejection sections |
+| wake | release delay, settle, vok timer |
+| thirty mismatch samples of the macro and the ladder | covariance for the trim yield |
+
+On the slow supply record the thresholds are read where the transistors'
+edges are, and the rising ones are set back by the model's own delay, so
+that the model's edges land where the transistors' do:
+
+| Parameter | Read from the record |
+|---|---|
+| vmonitor | vdda where vref falls through half its value |
+| vmonhys | vdda at vref's return through half its value less trelease + tsettle ln 2, above vmonitor |
+| vdropout | vdda where vok falls |
+| vdrophys | vdda at vok's rise less tvok, above vdropout |
+
+The knee is a sum of eight hinges spaced from 20 mV above vmonitor to 0.1 V
+above vdropout, each zero above its knot, fitted to vref's shift along the
+fall. It acts on vdda at once, so a dropout in a transient moves vref. The
+line terms, a slope and a curvature about the trim supply, pass through the
+three Newton points less the knee. They act on the supply as held below
+0.1 Hz, so the rejection sections alone carry its ripple. In dropout the
+transistors' vref depends on the way there (at tt and 2.45 V it sits about
+1 mV lower on the rise than on the fall); the knee follows the fall, where
+vok is last high. The bench prints the thresholds, each of the four edges
+that the model gives on the same record against the transistors'
+(edge_*_err_mv), and the knee's worst error.
+
+The offset and divider laws come from the 15 C grid alone, and the model is
+compared with the transistors at the grid's eleven midpoints and at -40 and
+125 C (row model_agreement, at mid code; codes 0 and 63 and the worst on the
+fit grid are printed). It then prints the trim yield: 2000 model parts drawn
+(seed 20261222) from a multivariate normal with the covariance of the thirty
+samples' parameters (the offset, VEB, dVBE, the resistor ratio, the
+divider, the ladder's code-0 resistance and its six segments), each trimmed
+by the production trim's own code at 5.0 V, counted within 3 mV at 2.7, 5.0
+and 5.5 V (row trim_yield). Beside it, trim_yield_lcb_pct is the one-sided
+95% Clopper-Pearson lower bound on that count of model parts. It bounds only
+the sampling of the 2000 parts, not the covariance estimated from thirty
+samples. The fitted emission of the pair's area term must stay that of the
+kit's pnp_05v5 (row model_emission), so a pair drawn with the wrong count is
+caught.
+
+A few parameters are not fitted. tnom, area and the knee's shape are set in
+the bench's code, the hold's corner in `model/vref.va`, and the rest stand
+as the model's defaults, which the card leaves alone:
+
+| Parameter | Value | Reason |
+|---|---|---|
+| tnom | 27 C | reference temperature of every law |
+| area | 8 | the pair's drawn ratio; nf takes up any departure (row model_emission) |
+| vdetect | 0.9 V | the dvdd detector's threshold; no bench moves dvdd slowly through it, and the nodvdd bench only holds it at 0 V |
+| vlogic | 20 mV | width of the thresholds on pd, the trim pins and dvdd, for Newton's sake |
+| vedge | 1 mV | width of the monitor's and the dropout detector's thresholds, far below their hysteresis |
+| tfall | 50 ns | how fast the lockouts and vok act; the record's edges agree within about 1 mV at 2 V/ms |
+| vband | 1 mV | keeps the model's vok low while its own settle is still under way; vok's time comes from tvok |
+| knee shape | 8 knots, width a third of their spacing | form of the dropout knee |
+| hold corner | 0.1 Hz | splits the static supply law from the rejection sections |
+
+The other defaults in `model/vref.va` are a typical part rounded from a fit
+at tt, for an integrator without a card. No bench uses them: the model bench
+and the logic bench pass the card that the fit gives.
 
 Records too long for CI run on the model with the parameters of a model bench
 run, and write their page in `doc/records/`, a miss too:
@@ -287,12 +348,17 @@ a clock 20% above its CLOCK_HZ parameter (192 cycles at 4 MHz). A fall of vok
 clears ready at once and restarts the count, as pd does.
 
 The logic bench (`signoff sim signoff/vref.toml logic --corner tt --samples 0`,
-about 8 s) first runs a reset test in Icarus that fails on any unknown output,
-then runs the controller through ngspice's d_cosim around the macro's model,
-at 2.7 V with a 10 ohm source: a wake, a trim write in power-down and one
-attempted while active, a slow supply dip below the monitor, a brown-out and a
-late vok. It checks that ready is never high while the model's vref is outside
-1.2 mV of its final value and prints the failures (row logic_bench).
+about 2 minutes) first runs a reset test in Icarus that fails on any unknown
+output. Benches share no results, so it then runs the model bench's own fit
+of the transistors at tt (the same code, netlists and corner, so the same
+card) and runs the controller through ngspice's d_cosim around the model
+with that card, at 2.7 V with a 10 ohm source: a wake, a trim write in
+power-down and one attempted while active, a slow supply dip to 0.1 V below
+the supply at which the card's vok falls, a brown-out to 1.5 V below the
+card's monitor and a late vok. The bench refuses a card whose thresholds the
+2.7 V supply or the brown-out do not clear by 50 mV. It checks that ready is
+never high while the model's vref is outside 1.2 mV of its final value and
+prints the failures (row logic_bench) with the card's falling thresholds.
 
 `flow/run.py` (`make flow`, about 2 minutes) runs the kit's stock OpenROAD
 flow from `$FLOW_HOME` on vref_ctrl (platform sky130hd, `flow/config.mk`,
