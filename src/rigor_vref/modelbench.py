@@ -68,7 +68,7 @@ RECORD_HOLD = 20e-6
 RECORD_TAIL = 100e-6
 RECORD_STEP = 200e-9
 KNEE_KNOTS = 8
-# the knots span from the monitor's fall to this far above vok's fall
+# the knee's knots reach this far above the supply at which vok falls
 KNEE_REACH = 0.1
 # the knee is fitted above the collapse by this much, clear of its edge
 KNEE_MARGIN_V = 0.02
