@@ -260,8 +260,9 @@ supply monitor has let go and the pre-regulator is out of dropout, and the
 power-down, supply monitor and missing-dvdd lockouts turn the model off.
 
 The model bench (`signoff sim signoff/vref.toml model --corner tt --samples 0`,
-about 3 minutes) fits every parameter in the same run from simulations of
-the transistors at that corner, each operating point by Newton:
+about 3 minutes) fits every parameter but the few listed below, in the same
+run, from simulations of the transistors at that corner, each operating
+point by Newton:
 
 | Run | Parameters |
 |---|---|
