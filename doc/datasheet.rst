@@ -193,7 +193,7 @@ vok is the macro's own monitor. It rises only once vref is within the error
 that the wake_vok_error and ramp_vok_error rows allow, and it falls at once on
 a restart, in dropout or when vdda falls below the monitor's threshold, before
 vref leaves its band (fall_vok_error row). A supply step across the whole
-range does not make it fall (step_vok row).
+range restarts nothing (step_restarts row).
 
 In the wake bench of the clean-clone run of commit 27eb744, vok rose 33.0 us
 (ff_hot, 5.5 V) to 98.7 us (ss_cold, 2.7 V) after pd fell, 62.4 us at tt and

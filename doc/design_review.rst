@@ -279,7 +279,7 @@ stand in the pending list.
        vref, 1.095 V at ss_cold against the project's 1.1 V row, stays
        pending.
      - step bench (step_up_time, step_down_time, step_peak, step_low,
-       step_vok)
+       step_restarts, step_vok_error)
    * - V6
      - Broken at vsense, the pre-regulator loop still holds the positive path
        through the core, so its Nyquist plot turns twice counter-clockwise and

@@ -15,7 +15,10 @@ TAU_FAST = 2e-6
 TAU_SLOW = 6e-6
 
 
-def step_record(first_tau, second_tau, dip_first=-0.05, dip_second=0.08, vok_gap=False):
+KICK = "v(xdut.xmacro.xstartup.kick)"
+
+
+def step_record(first_tau, second_tau, dip_first=-0.05, dip_second=0.08, vok_gap=False, kicks=()):
     time = np.linspace(0, STOP, 18201)
     vref = np.full_like(time, 1.2)
     after = time >= FIRST
@@ -25,8 +28,11 @@ def step_record(first_tau, second_tau, dip_first=-0.05, dip_second=0.08, vok_gap
     vok = np.full_like(time, 1.8)
     if vok_gap:
         vok[(time > 30e-6) & (time < 35e-6)] = 0.0
+    kick = np.zeros_like(time)
+    for start, stop in kicks:
+        kick[(time >= start) & (time < stop)] = 2.7
     return {"time": time, "v(vref)": vref, "v(vok)": vok, "v(vdda)": np.full_like(time, 2.7),
-            "v(dvdd)": np.full_like(time, 1.8), "v(xdut.vpre)": np.full_like(time, 2.5)}
+            "v(dvdd)": np.full_like(time, 1.8), "v(xdut.vpre)": np.full_like(time, 2.5), KICK: kick}
 
 
 def write_steps(folder, up, down):
@@ -45,12 +51,67 @@ def test_settling_of_each_step_in_either_order(tmp_path, up, down):
     assert figures["peak_v"] == pytest.approx(1.28, abs=1e-4)
     assert figures["low_v"] == pytest.approx(1.15, abs=1e-4)
     assert figures["vok_falls"] == 0
+    assert figures["restarts"] == 0
+    assert figures["excursion_up_mv" if up == FIRST else "excursion_down_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["excursion_down_mv" if up == FIRST else "excursion_up_mv"] == pytest.approx(80.0, abs=0.01)
+    # vok never falls, so the larger step's whole excursion is the error while it is high
+    assert figures["vok_err_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second, larger", [(-0.05, 0.02, 50.0), (-0.02, 0.05, 50.0)])
+def test_the_error_while_vok_is_high_takes_the_worse_step_in_either_order(tmp_path, first, second, larger):
+    write_record(tmp_path / "step.txt", step_record(TAU_FAST, TAU_SLOW, dip_first=first, dip_second=second))
+    write_steps(tmp_path, FIRST, SECOND)
+    assert post.step(tmp_path)["vok_err_mv"] == pytest.approx(larger, abs=0.01)
+
+
+def test_the_error_counts_only_while_vok_is_high(tmp_path):
+    data = step_record(TAU_FAST, TAU_SLOW, dip_second=0.0)
+    # vok low over the first 5 us of the dip: the error is read where vok is back, 5 us into the decay
+    data["v(vok)"][(data["time"] >= FIRST) & (data["time"] < FIRST + 5e-6)] = 0.0
+    write_record(tmp_path / "step.txt", data)
+    write_steps(tmp_path, FIRST, SECOND)
+    figures = post.step(tmp_path)
+    assert figures["vok_err_mv"] == pytest.approx(50.0 * math.exp(-5e-6 / TAU_FAST), rel=2e-3)
+    assert figures["excursion_up_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["vok_falls"] == 1
 
 
 def test_a_fall_of_vok_is_counted(tmp_path):
     write_record(tmp_path / "step.txt", step_record(TAU_FAST, TAU_SLOW, vok_gap=True))
     write_steps(tmp_path, FIRST, SECOND)
     assert post.step(tmp_path)["vok_falls"] == 1
+
+
+def test_each_pull_of_the_kick_is_a_restart(tmp_path):
+    kicks = ((25e-6, 27e-6), (104e-6, 104.5e-6), (110e-6, 112e-6))
+    write_record(tmp_path / "step.txt", step_record(TAU_FAST, TAU_SLOW, kicks=kicks))
+    write_steps(tmp_path, FIRST, SECOND)
+    assert post.step(tmp_path)["restarts"] == 3
+
+
+def test_a_kick_below_half_the_supply_is_no_restart(tmp_path):
+    data = step_record(TAU_FAST, TAU_SLOW)
+    data[KICK][(data["time"] > 25e-6) & (data["time"] < 27e-6)] = 1.3
+    write_record(tmp_path / "step.txt", data)
+    write_steps(tmp_path, FIRST, SECOND)
+    assert post.step(tmp_path)["restarts"] == 0
+
+
+def test_a_kick_that_pulls_from_the_start_gives_no_figure(tmp_path):
+    write_record(tmp_path / "step.txt", step_record(TAU_FAST, TAU_SLOW, kicks=((0.0, 5e-6),)))
+    write_steps(tmp_path, FIRST, SECOND)
+    with pytest.raises(MeasureError, match="kick pulls at the start"):
+        post.step(tmp_path)
+
+
+def test_a_record_without_the_kick_gives_no_figure(tmp_path):
+    data = step_record(TAU_FAST, TAU_SLOW)
+    del data[KICK]
+    write_record(tmp_path / "step.txt", data)
+    write_steps(tmp_path, FIRST, SECOND)
+    with pytest.raises(MeasureError, match="no v\\(xdut.xmacro.xstartup.kick\\)"):
+        post.step(tmp_path)
 
 
 def test_a_record_that_leaves_the_rails_gives_no_figure(tmp_path):

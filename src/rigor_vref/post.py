@@ -226,26 +226,63 @@ def read_steps(path):
     return steps
 
 
+KICK = "v(xdut.xmacro.xstartup.kick)"
+
+
+def rising_edges(high):
+    """Count of low-to-high changes of a sampled logic state."""
+    high = np.asarray(high, dtype=bool)
+    return int(np.count_nonzero(~high[:-1] & high[1:]))
+
+
+def kick_restarts(data):
+    """Pulls of the start-up's kick in a record that starts with the macro running."""
+    pulling = column(data, KICK) > 0.5 * column(data, "v(vdda)")
+    if pulling[0]:
+        raise MeasureError("the start-up's kick pulls at the start of the record, so the macro was not running")
+    return rising_edges(pulling)
+
+
+def vok_high(data):
+    return column(data, "v(vok)") > 0.5 * column(data, "v(dvdd)")
+
+
+def error_while_high(error, high):
+    """Largest error at the samples where vok is high, zero if it never is."""
+    error = np.abs(np.asarray(error, dtype=float))
+    high = np.asarray(high, dtype=bool)
+    return float(error[high].max()) if np.any(high) else 0.0
+
+
 def step(folder):
     data = read_wrdata(folder / "step.txt")
     check_record(data)
     steps = read_steps(folder / "steps.txt")
     time, vref = column(data, "time"), column(data, "v(vref)")
-    vok, dvdd = column(data, "v(vok)"), column(data, "v(dvdd)")
+    high = vok_high(data)
     starts = sorted(steps.values())
+    if not high[time < starts[0]].all():
+        raise MeasureError("vok is low before the first step")
+
+    # each stretch of the record is judged against the level it settles to
+    final = np.empty_like(vref)
+    before = time < starts[0]
+    final[before] = final_value(time[before], vref[before], SETTLE_BAND_V / 4, time[0])
     figures = {}
     for name, start in steps.items():
         stop = next((later for later in starts if later > start), time[-1])
         kept = time < stop if stop < time[-1] else time <= stop
-        final = final_value(time[kept], vref[kept], SETTLE_BAND_V / 4, start)
-        figures[f"settle_{name}_us"] = settle_time(time[kept], vref[kept], start, SETTLE_BAND_V, final=final) * 1e6
+        level = final_value(time[kept], vref[kept], SETTLE_BAND_V / 4, start)
+        figures[f"settle_{name}_us"] = settle_time(time[kept], vref[kept], start, SETTLE_BAND_V, final=level) * 1e6
+        stretch = kept & (time >= start)
+        final[stretch] = level
+        figures[f"excursion_{name}_mv"] = float(np.abs(vref[stretch] - level).max()) * 1e3
     after = time >= starts[0]
     figures["peak_v"] = float(vref[after].max())
     figures["low_v"] = float(vref[after].min())
-    high = vok[after] > 0.5 * dvdd[after]
-    if not high[0]:
-        raise MeasureError("vok is low before the first step")
-    figures["vok_falls"] = float(np.count_nonzero(high[:-1] & ~high[1:]))
+    figures["vok_err_mv"] = error_while_high(vref - final, high) * 1e3
+    figures["vok_falls"] = float(rising_edges(~high))
+    figures["restarts"] = float(kick_restarts(data))
     return figures
 
 
