@@ -26,25 +26,33 @@ write op_start.raw
 * floor: no ripple, the 100 hz window and step
 alterparam amplitude = 0
 reset
-save v(vsrc) v(vdda) v(vref)
+save v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
 op
 tran 100u 20m 0 100u
-wrdata tran_floor.txt v(vsrc) v(vdda) v(vref)
+wrdata tran_floor.txt v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
 
 * 100 hz: one period to settle, one measured
 alterparam amplitude = 0.05
 reset
-save v(vsrc) v(vdda) v(vref)
+save v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
 op
 tran 100u 20m 0 100u
-wrdata tran_100hz.txt v(vsrc) v(vdda) v(vref)
+wrdata tran_100hz.txt v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
 
 * 1 mhz: twenty periods to settle, since the loops ring for about 15 us
 alterparam tone = 1e6
 reset
-save v(vsrc) v(vdda) v(vref)
+save v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
 op
 tran 10n 21u 0 10n
-wrdata tran_1mhz.txt v(vsrc) v(vdda) v(vref)
+wrdata tran_1mhz.txt v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
+
+* 200 khz, inside the band that the pre-regulator passes: twelve periods, 125 steps each
+alterparam tone = 2e5
+reset
+save v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
+op
+tran 40n 60u 0 40n
+wrdata tran_200khz.txt v(vsrc) v(vdda) v(vref) v(vok) v(dvdd)
 .endc
 .end

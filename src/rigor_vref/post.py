@@ -63,7 +63,9 @@ FLOOR_MARGIN_DB = 20.0
 FLOOR_RESOLUTION_V = 1e-10
 # the last two periods agree within this share of their ripple, beyond the floor
 SETTLED_SHARE = 0.005
-RIPPLE_TONES = (("100hz", 100.0), ("1mhz", 1e6))
+RIPPLE_TONES = (("100hz", 100.0), ("1mhz", 1e6), ("200khz", 2e5))
+# the tones of the specification, whose falls of vok make the row
+VOK_TONES = ("100hz", "1mhz")
 
 
 def last_periods(time, tone, count):
@@ -76,19 +78,49 @@ def last_periods(time, tone, count):
     return [(first + index * period, first + (index + 1) * period) for index in range(count)]
 
 
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of a waveform between two instants, interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    slack = 1e-6 * (stop - start)
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the record")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"fewer than 8 samples between {start:g} and {stop:g} s")
+    edges = np.interp([start, stop], time, values)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    wave = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+    return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def vok_falls(data, file):
+    """Falls of vok below half of dvdd in a record that must start with vok high."""
+    high = vok_high(data)
+    if not high[0]:
+        raise MeasureError(f"{file}: vok is low at the start of the record")
+    return rising_edges(~high)
+
+
 def ripple(folder):
     check_folder(folder)
 
     floor = read_wrdata(folder / "tran_floor.txt")
     time = column(floor, "time")
     window, = last_periods(time, 100.0, 1)
-    floor_pp = peak_to_peak(time, column(floor, "v(vref)"), *window)
+    floor_vref = column(floor, "v(vref)")
+    floor_pp = peak_to_peak(time, floor_vref, *window)
     margin = 20 * np.log10(RIPPLE_ALLOWED_100HZ_V / max(floor_pp, FLOOR_RESOLUTION_V))
     if margin < FLOOR_MARGIN_DB:
         raise MeasureError(f"tran_floor.txt: vref moves {floor_pp * 1e6:.3f} uVpp with no ripple, only "
                            f"{margin:.1f} dB under the {RIPPLE_ALLOWED_100HZ_V * 1e6:g} uVpp that the row allows")
+    if vok_falls(floor, "tran_floor.txt") or not vok_high(floor).all():
+        raise MeasureError("tran_floor.txt: vok falls with no ripple")
+    floor_mean = window_mean(time, floor_vref, *window)
 
     figures = {}
+    falls = 0
     for label, tone in RIPPLE_TONES:
         file = f"tran_{label}.txt"
         data = read_wrdata(folder / file)
@@ -105,7 +137,15 @@ def ripple(folder):
                                f"over the last two periods, not settled")
         figures[f"rej_{label}_db"] = rejection_db(source_pp, output_pp)
         figures[f"out_{label}_uvpp"] = output_pp * 1e6
+        mean = window_mean(time, vref, *last)
+        figures[f"mean_shift_{label}_mv"] = (mean - floor_mean) * 1e3
+        figures[f"mean_drift_{label}_mv"] = (mean - window_mean(time, vref, *before)) * 1e3
+        count = vok_falls(data, file)
+        figures[f"vok_falls_{label}"] = float(count)
+        if label in VOK_TONES:
+            falls += count
 
+    figures["vok_falls"] = float(falls)
     figures["floor_uvpp"] = floor_pp * 1e6
     figures["floor_margin_db"] = margin
     return figures
