@@ -43,7 +43,7 @@ echo "trim_code = $&trial"
 echo "vref_trimmed_v = $&trimmed"
 set wr_singlescale
 set wr_vecnames
-ac dec 20 10 100meg
+ac dec 40 10 100meg
 wrdata psrr.txt v(vsrc) v(vdda) v(xdut.vpre) v(xdut.xmacro.vcore) v(xdut.vtop) v(vref)
 .endc
 .end

@@ -38,6 +38,42 @@ def final_value(time, values, band, start):
     return float(values[tail].mean())
 
 
+# the band over which the lowest rejection is read
+PSRR_BAND_HZ = (10.0, 10e6)
+
+
+def band_minimum(frequency, rejection, low, high):
+    """Lowest rejection between two frequencies of a sweep and the frequency where it falls.
+
+    A minimum between the ends is taken from the parabola, on a log frequency axis, through
+    the lowest point and its two neighbours.
+    """
+    frequency = np.asarray(frequency, dtype=float).real
+    rejection = np.asarray(rejection, dtype=float)
+    if frequency.size != rejection.size or frequency.size < 3:
+        raise MeasureError("the band minimum needs a sweep of at least three points")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the band minimum needs a rising, positive frequency axis")
+    if not np.all(np.isfinite(rejection)):
+        raise MeasureError("the rejection is not finite")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"the band {low:g} to {high:g} Hz is not inside the sweep")
+    inside = np.nonzero((frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9)))[0]
+    if inside.size < 3:
+        raise MeasureError(f"fewer than three sweep points between {low:g} and {high:g} Hz")
+    index = inside[np.argmin(rejection[inside])]
+    lowest, at = float(rejection[index]), float(frequency[index])
+    if inside[0] < index < inside[-1]:
+        axis = np.log10(frequency[index - 1:index + 2])
+        curve = np.polyfit(axis, rejection[index - 1:index + 2], 2)
+        if curve[0] > 0:
+            vertex = -curve[1] / (2 * curve[0])
+            if axis[0] <= vertex <= axis[2]:
+                lowest = min(lowest, float(np.polyval(curve, vertex)))
+                at = float(10 ** vertex)
+    return lowest, at
+
+
 def psrr(folder):
     check_folder(folder)
     data = read_wrdata(folder / "psrr.txt")
@@ -47,6 +83,12 @@ def psrr(folder):
     for label, target in (("100hz", 100.0), ("1mhz", 1e6)):
         gain = magnitude_at(frequency, data["v(vref)"] / source, target)
         figures[f"psrr_{label}_db"] = rejection_db(1.0, gain)
+    gain = np.abs(data["v(vref)"] / source)
+    if np.any(gain <= 0):
+        raise MeasureError("psrr.txt: vref's response is zero at some frequency")
+    lowest, at = band_minimum(frequency, -20 * np.log10(gain), *PSRR_BAND_HZ)
+    figures["psrr_min_db"] = lowest
+    figures["psrr_min_hz"] = at
     # each stage's own ratio at 1 MHz, input over output
     chain = ["v(vdda)", "v(xdut.vpre)", "v(xdut.xmacro.vcore)", "v(xdut.vtop)", "v(vref)"]
     names = ["pre", "filter", "core", "output"]
