@@ -394,8 +394,39 @@ def fall(folder):
             "vok_fall_vdda_v": float(vdda[index])}
 
 
+def brownout(folder):
+    """Return from a collapse of vdda below the supply monitor's threshold, and vok's honesty over it."""
+    data = read_wrdata(folder / "brownout.txt")
+    check_record(data)
+    times = read_times(folder / "collapse.txt")
+    missing = {"fall", "rise"} - set(times)
+    if missing:
+        raise MeasureError(f"collapse.txt: no {', '.join(sorted(missing))} time")
+    time, vref = column(data, "time"), column(data, "v(vref)")
+    high = vok_high(data)
+    if not high[time <= times["fall"]].all():
+        raise MeasureError("vok is not high before the supply collapses")
+    if not high[-1]:
+        raise MeasureError("vok is low at the end of the record")
+
+    release = times["release"]
+    final = final_value(time, vref, SETTLE_BAND_V / 4, release)
+    figures = {"settle_us": settle_time(time, vref, release, SETTLE_BAND_V, final=final) * 1e6,
+               "vref_v": final,
+               "peak_v": float(vref[time >= times["rise"]].max()),
+               "vok_err_mv": error_while_high(vref - final, high) * 1e3}
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    figures["vok_falls"] = float(falls.size)
+    if falls.size:
+        figures["vok_fall_vdda_v"] = float(column(data, "v(vdda)")[falls[0] + 1])
+        last_rise = np.nonzero(~high[:-1] & high[1:])[0][-1] + 1
+        figures["vok_rise_us"] = (time[last_rise] - release) * 1e6
+    figures["restarts"] = float(kick_restarts(data))
+    return figures
+
+
 BENCHES = {"psrr": psrr, "ripple": ripple, "loop": loop, "wake": wake, "ramp": ramp, "step": step,
-           "nodvdd": nodvdd, "fall": fall}
+           "nodvdd": nodvdd, "fall": fall, "brownout": brownout}
 
 
 def main(argv=None):

@@ -213,7 +213,7 @@ Two commands cover a fresh machine:
     make typical    # builds the netlists and runs every bench at the typical corner, nominal
     make check      # what CI runs: the pytest suite, then signoff run on each configuration in signoff/
 
-`make typical` runs all seventeen benches (the noise bench, which no row
+`make typical` runs all eighteen benches (the noise bench, which no row
 uses, included), even after a miss, and lists the benches with a missed row or
 a failed run at the end. `make check` is the test command that `.ci/run`
 calls. Both set up a virtual environment in `build/venv` with the project's
