@@ -7,10 +7,15 @@ xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param record=200u
 .param window=50u
 .param step=100n
+.param split=2u
 vsup vsrc 0 {vdd}
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
 .option method=gear trtol=1
+
+* every device's current, for the split by block; BSIM4 serves only the drain current in a transient
+.options savecurrents
 .csparam window_start={release+record-window}
+.csparam split_start={release+record-split}
 .csparam stop_time={release+record}
 .csparam max_step={step}
 .save v(vdda) v(vref) v(vok) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore) i(vsup) i(vdvdd)
@@ -42,5 +47,14 @@ meas tran ianalog avg i(vsup) from=$&window_start to=$&stop_time
 meas tran ilogic avg i(vdvdd) from=$&window_start to=$&stop_time
 let active_ua = -1e6*(ianalog+ilogic)
 echo "active_ua = $&active_ua"
+
+* the last microseconds of the window with every device's current, and the flat netlist that
+* names each device's nodes, for the split by block
+let cut-tstart = $&split_start
+let cut-tstop = $&stop_time
+cutout
+remzerovec
+write currents.raw
+listing e > listing.txt
 .endc
 .end

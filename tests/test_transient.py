@@ -315,9 +315,14 @@ def test_slow_ramp_deck_holds_the_step_short_at_the_start_up(tmp_path, cases):
 
 
 def test_iq_deck_reads_the_active_current(tmp_path, cases):
-    _, done = run_deck(tmp_path, cases, "iq")
+    folder, done = run_deck(tmp_path, cases, "iq")
     assert done.returncode == 0, done.stdout[-2000:]
     assert printed(done.stdout, "active_ua") == pytest.approx(50.0 + 1.8 / 1.8, rel=1e-3)
+    # the stand-in's loads sit at its top level, outside every block of the macro
+    figures = post.iq(folder)
+    assert figures["iq_split_total_ua"] == pytest.approx(51.0, rel=1e-3)
+    assert figures["iq_other_ua"] == pytest.approx(51.0, rel=1e-3)
+    assert figures["iq_core_ua"] == 0.0
 
 
 def test_iq_deck_gives_no_figure_before_vref_settles(tmp_path, cases):

@@ -425,8 +425,162 @@ def brownout(folder):
     return figures
 
 
+# the rails that feed the macro's blocks; current that a device passes from one to another (the
+# pass device, the filter, the core's driver) is counted where it is spent
+SUPPLY_NETS = ("vdda", "dvdd", "xdut.vpre", "xdut.vtop", "xdut.xmacro.vcore")
+# blocks by instance path inside the macro; the first that matches takes the device
+BLOCKS = (("divider", ("xprereg.xr3_", "xprereg.xr4_")),
+          ("core", ("xcore.", "xtrim.")),
+          ("ota", ("xota.",)),
+          ("prereg", ("xprereg.",)),
+          ("startup", ("xstartup.",)),
+          ("shifters", ("xls",)),
+          ("filter", ("xfilter.",)))
+MACRO_PATH = "xdut.xmacro."
+# the currents that a transient does not serve (MOS gate and body) may leave this much unexplained
+SPLIT_TOLERANCE_UA = 0.05
+SPLIT_TOLERANCE_SHARE = 0.002
+
+
+def read_listing(path):
+    """Devices of the macro in ngspice's expanded listing: name and nodes, keyed by name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    devices = {}
+    for line in lines:
+        number, colon, card = line.partition(" : ")
+        if not colon or not number.strip().isdigit():
+            continue
+        fields = card.lower().split()
+        if not fields or not fields[0][1:].startswith(".xdut."):
+            continue
+        name = fields[0]
+        kind = name[0]
+        if kind in "mq":
+            count = 4
+        elif kind in "rcbd":
+            count = 2
+        else:
+            raise MeasureError(f"{path}: device {name} of a kind that the split does not read")
+        nodes = fields[1:1 + count]
+        if len(nodes) < count:
+            raise MeasureError(f"{path}: device {name} has fewer than {count} nodes")
+        if kind == "q" and ":" in nodes[3]:
+            nodes = nodes[:3]
+        devices[name] = nodes
+    if not devices:
+        raise MeasureError(f"{path}: names no device of the macro")
+    return devices
+
+
+def terminal_currents(name, nodes, current):
+    """Current into each node of a device, from the vectors that savecurrents writes."""
+    kind = name[0]
+    if kind == "m":
+        if "pfet" in name:
+            # ngspice reports a PMOS drain current positive out of the drain
+            into_drain = -current("id")
+        elif "nfet" in name:
+            into_drain = current("id")
+        else:
+            raise MeasureError(f"{name}: neither an nfet nor a pfet of the kit")
+        return {nodes[0]: into_drain, nodes[2]: -into_drain}
+    if kind == "q":
+        flows = {}
+        for node, terminal in zip(nodes, ("ic", "ib", "ie", "is")):
+            flows[node] = flows.get(node, 0.0) + current(terminal)
+        return flows
+    key = "id" if kind == "d" else "i"
+    flow = current(key)
+    return {nodes[0]: flow, nodes[1]: -flow} if nodes[0] != nodes[1] else {}
+
+
+def block_of(name):
+    path = name[2:]
+    if not path.startswith(MACRO_PATH):
+        return "other"
+    inner = path[len(MACRO_PATH):]
+    for block, prefixes in BLOCKS:
+        if inner.startswith(prefixes):
+            return block
+    return "other"
+
+
+def current_split(devices, raw, total):
+    """Current that each block draws from the supply rails, and the share of the total left over."""
+    def mean_of(name):
+        def current(terminal):
+            vector = f"i(@{name}[{terminal}])"
+            if vector not in raw:
+                raise MeasureError(f"currents.raw: no {vector}")
+            return float(np.mean(raw[vector]))
+        return current
+
+    split = {block: 0.0 for block, _ in BLOCKS}
+    split["other"] = 0.0
+    for name, nodes in devices.items():
+        if not any(node in SUPPLY_NETS for node in nodes):
+            continue
+        flows = terminal_currents(name, nodes, mean_of(name))
+        split[block_of(name)] += sum(flow for node, flow in flows.items() if node in SUPPLY_NETS)
+    explained = sum(split.values())
+    if abs(explained - total) > max(SPLIT_TOLERANCE_UA * 1e-6, SPLIT_TOLERANCE_SHARE * abs(total)):
+        raise MeasureError(f"the blocks draw {explained * 1e6:.4f} uA, the supplies give {total * 1e6:.4f} uA")
+    return split
+
+
+def read_raw_vectors(path):
+    """Every vector of an ASCII raw file of real values, keyed by name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file of ngspice") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise MeasureError(f"{path}: unparsed variable line '{line.strip()}'")
+        names.append(fields[1])
+    values = [line.split()[-1] for line in lines[values_at:] if line.split()]
+    if points < 2 or len(values) != count * points:
+        raise MeasureError(f"{path}: {len(values)} values for {count} variables and {points} points")
+    try:
+        table = np.array(values, dtype=float).reshape(points, count)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def iq(folder):
+    """The active current by block, from the device currents at the end of the wake."""
+    check_folder(folder)
+    raw = read_raw_vectors(folder / "currents.raw")
+    for name in ("i(vsup)", "i(vdvdd)"):
+        if name not in raw:
+            raise MeasureError(f"currents.raw: no {name}")
+    total = -float(np.mean(raw["i(vsup)"] + raw["i(vdvdd)"]))
+    split = current_split(read_listing(folder / "listing.txt"), raw, total)
+    figures = {f"iq_{block}_ua": value * 1e6 for block, value in split.items()}
+    figures["iq_split_total_ua"] = total * 1e6
+    return figures
+
+
 BENCHES = {"psrr": psrr, "ripple": ripple, "loop": loop, "wake": wake, "ramp": ramp, "step": step,
-           "nodvdd": nodvdd, "fall": fall, "brownout": brownout}
+           "nodvdd": nodvdd, "fall": fall, "brownout": brownout,
+           "iq": iq}
 
 
 def main(argv=None):

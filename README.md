@@ -122,6 +122,22 @@ part is 37.2 ppm/C against 27.9 ppm/C as simulated (33.6 and 42.0 ppm/C at
 ss_cold and ff_hot); the model bench's own estimate, with the coefficient put
 into every xhigh_po resistor of the model, is 39.7 ppm/C at tt.
 
+The iq bench also splits the active current by block, from the current of
+every device at the end of its wake (ngspice's savecurrents), with each rail
+that one block passes to another (vpre, vcore, vtop) charged to the devices
+that draw from it. The run fails when the blocks and the supplies differ by
+more than 0.05 uA or 0.2 %. At tt, on the circuit of commit ea1e743:
+
+| Block | Current |
+|---|---|
+| core branches and R5/R6 (vref_core, vref_trim) | 12.22 uA |
+| core OTA, its bias and Mrep (vref_ota) | 6.35 uA |
+| pre-regulator, bias and OTA2 (vref_prereg without R3/R4) | 21.58 uA |
+| R3/R4 divider | 2.00 uA |
+| start-up, supply monitor and vok (vref_startup) | 2.28 uA |
+| level shifters | 0.13 nA |
+| total | 44.43 uA |
+
 Wall time of each bench in that run, summed over its corners, supplies and
 samples, from the times of the files in each run folder (the runs share the
 cores, and the model bench runs three ngspice runs at a time):
