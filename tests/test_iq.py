@@ -90,6 +90,13 @@ def test_a_device_left_out_of_the_listing_breaks_the_sum(folder):
         post.iq(folder)
 
 
+def test_a_device_with_drain_and_source_on_one_rail_draws_nothing(folder):
+    dummy = (f"m.xdut.xmacro.xota.xmdummy.{PFET}", "vdda vdda vdda vdda", {"id": 1e-6})
+    (folder / "listing.txt").write_text(listing_text(DEVICES + [dummy]))
+    (folder / "currents.raw").write_text(raw_text(DEVICES + [dummy]))
+    assert post.iq(folder)["iq_ota_ua"] == pytest.approx(3.0, abs=1e-9)
+
+
 def test_a_device_without_its_current_fails(folder):
     (folder / "currents.raw").write_text(raw_text(DEVICES[1:]))
     with pytest.raises(MeasureError, match=r"no i\(@m.xdut.xmacro.xprereg.xmpass"):

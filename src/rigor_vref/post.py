@@ -487,15 +487,16 @@ def terminal_currents(name, nodes, current):
             into_drain = current("id")
         else:
             raise MeasureError(f"{name}: neither an nfet nor a pfet of the kit")
-        return {nodes[0]: into_drain, nodes[2]: -into_drain}
-    if kind == "q":
-        flows = {}
-        for node, terminal in zip(nodes, ("ic", "ib", "ie", "is")):
-            flows[node] = flows.get(node, 0.0) + current(terminal)
-        return flows
-    key = "id" if kind == "d" else "i"
-    flow = current(key)
-    return {nodes[0]: flow, nodes[1]: -flow} if nodes[0] != nodes[1] else {}
+        pairs = ((nodes[0], into_drain), (nodes[2], -into_drain))
+    elif kind == "q":
+        pairs = tuple((node, current(terminal)) for node, terminal in zip(nodes, ("ic", "ib", "ie", "is")))
+    else:
+        flow = current("id" if kind == "d" else "i")
+        pairs = ((nodes[0], flow), (nodes[1], -flow))
+    flows = {}
+    for node, flow in pairs:
+        flows[node] = flows.get(node, 0.0) + flow
+    return flows
 
 
 def block_of(name):
