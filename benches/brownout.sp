@@ -8,8 +8,8 @@ xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 .param edge=5u
 .param low=20u
 .param record=200u
-* 50 ns as in the wake, which the return resembles; the 1 ms edges take 100 ns, which the ramp
-* bench's start-up steps showed to be safe, to keep that run near three minutes
+* 50 ns as in the wake, which the return resembles; the 1 ms edges take 100 ns, so that run stays
+* near four minutes: at ss_cold 50 ns moved its peak by 0.05 mV and its error while vok is high by 4 nV
 .param step={edge > 100u ? 100n : 50n}
 vsup vsrc 0 pwl(0 {vdd} {hold} {vdd} {hold+edge} {bottom} {hold+edge+low} {bottom} {hold+2*edge+low} {vdd})
 vpd pd_src 0 0
