@@ -462,6 +462,16 @@ Code table from a stepped transient
    had not settled, and the production trim rejected the part. The table is
    now read from operating points.
 
+Device currents in a transient
+   The iq bench splits the active current by block from ngspice's
+   savecurrents vectors. In a transient the kit's BSIM4 devices serve only
+   the drain current (the source, gate and body vectors come back empty),
+   and a PMOS drain current reads positive out of the drain. The split
+   therefore counts each MOS by its channel current alone and refuses the
+   run when the blocks and the supplies disagree by more than 0.05 uA or
+   0.2 %, which the missing gate and junction currents stay well under
+   (3 nA at tt).
+
 Model and controller
 --------------------
 
@@ -566,3 +576,49 @@ Lowest vref after a step up of the supply
    1.095 V against the project's 1.1 V row and is back within 1.2 mV in
    20.0 us. vok stays high and the macro does not restart. The pass gate
    overshoots to vdda once x is held down, and vpre sags to 2.30 V.
+
+Open failures of the added rows
+-------------------------------
+
+These are met and not mended yet. The figures of this section come from
+single-bench runs (`signoff sim signoff/vref.toml BENCH --corner CORNER
+--samples 0`) on the circuit of commit ea1e743, not from the whole run
+named in the README.
+
+vok high through supply steps
+   In the step bench at tt, vok stays high while vref leaves its final value
+   by 90.2 mV after the 1 us step up and 43.2 mV after the step down, so
+   step_vok_error reads 90.2 mV at both supplies against 1.2 mV. With 10 us
+   edges the error is 18.1 mV (row step_slow_vok_error, stated). The kick
+   does not pull in either case (step_restarts 0). vok falls only on the
+   monitor, dropout and the kick, none of which a full-range step reaches.
+
+vok high through a fast brown-out
+   With vdda falling from 2.7 to 1.2 V in 5 us (brown-out bench), vref sags
+   by 5.2 mV at tt and 6.4 mV at ss_cold while vok is still high, and vok
+   falls 2.5 and 2.9 us into the edge, with vdda at 1.94 and 1.83 V. On the
+   1 ms edge vok falls with vdda at 2.48 V, when vref has moved 0.49 mV (tt)
+   and 0.52 mV (ss_cold).
+
+Overshoot on a slow return from a brown-out
+   As vdda returns from 1.2 to 2.7 V in 1 ms, the kick pulls while vdda
+   passes 2.40 to 2.43 V at ss_cold (2.05 to 2.07 V at tt) and vref peaks
+   at 1.782 V at ss_cold and 1.340 V at tt against 1.32 V, with vpre at the
+   supply and the core OTA without headroom, as in the wake and ramp peaks.
+   vok stays low until 157 us after the peak, so brownout_vok_error holds.
+   The 5 us return peaks at 1.207 V. The 1 ms run holds its step to 100 ns;
+   at ss_cold a 50 ns limit gave a peak of 1.78189 V against 1.78194 V.
+
+Rejection between 100 kHz and 1 MHz
+   The psrr bench's lowest rejection from 10 Hz to 10 MHz is 15.4 dB at
+   292 kHz at ss_cold and 2.7 V with no load, 16.7 dB at 304 kHz at tt and
+   2.7 V with no load, and 17.8 dB at 165 kHz at ss_cold and 2.7 V with
+   5 pF, against the project's 20 dB (psrr_min). The ripple bench at tt
+   reads 20.4 dB at 200 kHz and a shift of vref's mean of -0.105 mV there,
+   -0.121 mV at 1 MHz.
+
+Wake overshoot under mismatch
+   In the 30 fixed-seed mismatch samples of the wake bench at ss_cold and
+   2.7 V, vref peaks at 1.299 to 1.402 V (median 1.364 V), and 25 samples
+   exceed 1.32 V (wake_peak_mismatch), against 1.357 V without mismatch.
+   Every sample settles within 33.6 to 35.7 us (wake_time_mismatch met).
