@@ -23,7 +23,7 @@ vpd pd_src 0 0
 .csparam stop_time={hold+2*edge+low+record}
 .csparam max_step={step}
 .save v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore)
-.save v(xdut.xmacro.xstartup.kick)
+.save v(xdut.xmacro.kick)
 
 .control
 * newton only, from the fitted nodesets; a failed op stops the run
@@ -34,7 +34,7 @@ reset
 set wr_singlescale
 set wr_vecnames
 tran $&max_step $&stop_time 0 $&max_step
-wrdata brownout.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore) v(xdut.xmacro.xstartup.kick)
+wrdata brownout.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore) v(xdut.xmacro.kick)
 echo "fall = $&fall_start" > collapse.txt
 echo "rise = $&rise_start" >> collapse.txt
 echo "release = $&back" >> collapse.txt

@@ -22,7 +22,7 @@ vpd pd_src 0 0
 .csparam max_step={step}
 .csparam start_supply={vdd}
 .save v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore)
-.save v(xdut.xmacro.xstartup.kick)
+.save v(xdut.xmacro.kick)
 
 .control
 * newton only, from the fitted nodesets; a failed op stops the run
@@ -33,7 +33,7 @@ reset
 set wr_singlescale
 set wr_vecnames
 tran $&max_step $&stop_time 0 $&max_step
-wrdata step.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore) v(xdut.xmacro.xstartup.kick)
+wrdata step.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore) v(xdut.xmacro.kick)
 if $&start_supply < 4
   echo "up = $&first_step" > steps.txt
   echo "down = $&second_step" >> steps.txt

@@ -5,10 +5,10 @@
 
 xcore vtop_core na nb trh vref vhalf vssa vref_core
 xtrim trh nb s0 s1 s2 s3 s4 s5 vpre vssa vref_trim
-xota vcore vtop_drv na nb gb ipre pdi pdbi vssa vref_ota
+xota vcore vtop_drv na nb gb ipre pdi pdbi kick tnok vssa vref_ota
 xprereg vdda vpre vpre vhalf ga_drv ga_gate ipre pdi pdbi vssa vref_prereg
 xfilter vpre vcore vssa vref_filter
-xstartup vdda dvdd vcore vref vhalf ga_gate ipre gb pdv pdi pdbi vok vssa vref_startup
+xstartup vdda dvdd vcore vref vhalf ga_gate ipre gb pdv pdi pdbi vok kick tnok vssa vref_startup
 
 * input level shifters
 xlspd pd pdv pdvb vdda dvdd vssa vref_lshift
@@ -30,6 +30,8 @@ cw_pdi pdi vssa 50f
 cw_pdbi pdbi vssa 50f
 cw_pdv pdv vssa 20f
 cw_vok vok vssa 20f
+cw_kick kick vssa 20f
+cw_tnok tnok vssa 20f
 .ends vref_macro
 
 .subckt vref_top vdda vssa dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok

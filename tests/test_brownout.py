@@ -7,7 +7,7 @@ from rigor_vref import post
 from rigor_vref.measure import MeasureError
 from test_transient import write_record
 
-KICK = "v(xdut.xmacro.xstartup.kick)"
+KICK = "v(xdut.xmacro.kick)"
 FALL = 20e-6
 RISE = 45e-6
 BACK = 50e-6

@@ -15,7 +15,7 @@ TAU_FAST = 2e-6
 TAU_SLOW = 6e-6
 
 
-KICK = "v(xdut.xmacro.xstartup.kick)"
+KICK = "v(xdut.xmacro.kick)"
 
 
 def step_record(first_tau, second_tau, dip_first=-0.05, dip_second=0.08, vok_gap=False, kicks=()):
@@ -110,7 +110,7 @@ def test_a_record_without_the_kick_gives_no_figure(tmp_path):
     del data[KICK]
     write_record(tmp_path / "step.txt", data)
     write_steps(tmp_path, FIRST, SECOND)
-    with pytest.raises(MeasureError, match="no v\\(xdut.xmacro.xstartup.kick\\)"):
+    with pytest.raises(MeasureError, match="no v\\(xdut.xmacro.kick\\)"):
         post.step(tmp_path)
 
 

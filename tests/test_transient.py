@@ -35,6 +35,16 @@ def wake_record(stop=205e-6, points=20501, vdda=5.0, vok_level=1.1):
     }
 
 
+def with_kick(data):
+    """The start-up's kick pulls for 3 us after the release, while the tail rises to 1.9 V."""
+    time = data["time"]
+    data["v(xdut.xmacro.vcore)"] = np.where(time < RELEASE, 0.0, 2.4)
+    data["v(xdut.xmacro.kick)"] = np.where((time > RELEASE) & (time < RELEASE + 3e-6), data["v(vdda)"], 0.0)
+    data["v(xdut.xmacro.xota.tail)"] = np.where(time < RELEASE + 3e-6, 0.0, 1.9)
+    data[post.TAIL_VDSAT] = np.full_like(time, -0.15)
+    return data
+
+
 def write_record(path, data):
     names = list(data)
     rows = np.column_stack([data[name] for name in names])
@@ -178,10 +188,32 @@ def test_vok_without_supply_reads_its_highest_value():
 
 
 def test_wake_reads_its_files(tmp_path):
-    write_record(tmp_path / "wake.txt", wake_record())
+    write_record(tmp_path / "wake.txt", with_kick(wake_record()))
     (tmp_path / "release.txt").write_text("release = 5E-06\n")
     figures = post.wake(tmp_path)
     assert figures["settle_us"] == pytest.approx(SETTLE * 1e6, abs=0.02)
+    # read just after the kick lets go, with the tail already at 1.9 V
+    assert figures["kick_margin_v"] == pytest.approx(2.4 - 1.9 - 0.15, abs=1e-9)
+
+
+def test_kick_margin_reads_the_last_release(tmp_path):
+    data = with_kick(wake_record())
+    time = data["time"]
+    pulls = ((time > RELEASE) & (time < RELEASE + 2e-6)) | ((time > 50e-6) & (time < 60e-6))
+    data["v(xdut.xmacro.kick)"] = np.where(pulls, 5.0, 0.0)
+    data["v(xdut.xmacro.xota.tail)"] = np.where(time < 55e-6, 1.9, 2.2)
+    assert post.kick_margin(data, RELEASE) == pytest.approx(2.4 - 2.2 - 0.15, abs=1e-9)
+
+
+def test_kick_margin_needs_a_release(tmp_path):
+    data = with_kick(wake_record())
+    data["v(xdut.xmacro.kick)"] = np.where(data["time"] > RELEASE, 5.0, 0.0)
+    with pytest.raises(MeasureError, match="never lets go"):
+        post.kick_margin(data, RELEASE)
+    data = with_kick(wake_record())
+    del data["v(xdut.xmacro.xota.tail)"]
+    with pytest.raises(MeasureError, match="no v\\(xdut.xmacro.xota.tail\\)"):
+        post.kick_margin(data, RELEASE)
 
 
 def test_ramp_cuts_the_record_at_the_fall(tmp_path):
@@ -279,6 +311,7 @@ def test_wake_deck_on_the_stand_in(tmp_path, cases):
     assert figures["vref_v"] == pytest.approx(1.2, abs=1e-5)
     assert figures["vok_rise_us"] == pytest.approx(CROSS_1V1 * 1e6, abs=0.1)
     assert figures["vok_err_mv"] == pytest.approx(100.0, abs=1.0)
+    assert figures["kick_margin_v"] == pytest.approx(0.35, abs=1e-3)
 
 
 def test_wake_deck_on_a_runaway_gives_no_figure(tmp_path, cases):

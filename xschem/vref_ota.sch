@@ -12,6 +12,8 @@ C {devices/iopin.sym} -300 -480 0 0 {name=p5 lab=gb}
 C {devices/iopin.sym} -300 -450 0 0 {name=p6 lab=ipre}
 C {devices/iopin.sym} -300 -420 0 0 {name=p7 lab=pdi}
 C {devices/iopin.sym} -300 -390 0 0 {name=p8 lab=pdbi}
+C {devices/ipin.sym} -300 -330 0 0 {name=p10 lab=kick}
+C {devices/opin.sym} -300 -300 0 0 {name=p11 lab=tnok}
 C {devices/iopin.sym} -300 -360 0 0 {name=p9 lab=vssa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -500 0 0 {name=Mdrv
 L=2
@@ -80,27 +82,6 @@ C {devices/lab_pin.sym} 420 -470 0 0 {name=l20 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l22 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 420 -500 0 0 {name=l23 sig_type=std_logic lab=vcore}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 440 -420 0 0 {name=Rb
-L=150
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 440 -450 0 0 {name=l24 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 440 -390 0 0 {name=l25 sig_type=std_logic lab=rbn}
-C {devices/lab_pin.sym} 420 -420 0 0 {name=l26 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -300 0 0 {name=Mbsw
-L=0.5
-W=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l27 sig_type=std_logic lab=rbn}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l28 sig_type=std_logic lab=pdbi}
-C {devices/lab_pin.sym} 420 -270 0 0 {name=l29 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l30 sig_type=std_logic lab=vssa}
-T {tail bias from vcore through 1.2 mohm, not from mdrv, so gb cannot feed back} 360 -360 0 0 0.2 0.2 {}
-T {on its own tail; 1 uA at 2.42 V, 3.4 uA at 5.4 V speeds the start-up} 360 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -500 0 0 {name=Mtail
 L=4
 W=8
@@ -248,10 +229,10 @@ C {devices/lab_pin.sym} 1380 -500 0 0 {name=l80 sig_type=std_logic lab=ym}
 C {devices/lab_pin.sym} 1420 -530 0 0 {name=l81 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 1420 -500 0 0 {name=l82 sig_type=std_logic lab=vcore}
 T {10/20 mirror, source-gate near 1.4 V leaves the nmos mirror its headroom} 1160 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=Cc model=cap_mim_m3_1 W=90 L=90 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=Cc model=cap_mim_m3_1 W=135 L=135 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -430 0 0 {name=l83 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1600 -370 0 0 {name=l84 sig_type=std_logic lab=vcore}
-T {cc 16 pf to vcore sets the 100 khz crossover and holds mdrv source-gate voltage against vcore ripple} 1560 -460 0 0 0.25 0.25 {}
+T {cc 36 pF to vcore keeps 55 deg with the 4 uA tail and holds mdrv source-gate voltage against vcore ripple} 1560 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -100 0 0 {name=Mpdn
 L=0.5
 W=2
@@ -286,3 +267,145 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l94 sig_type=std_logic lab=pdbi}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l95 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l96 sig_type=std_logic lab=vcore}
 T {power-down clamps} 200 -20 0 0 0.25 0.25 {}
+T {tail reference} 0 920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 40 1000 0 0 {name=Rr
+L=680
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 40 970 0 0 {name=l97 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 40 1030 0 0 {name=l98 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l99 sig_type=std_logic lab=vssa}
+T {5 Meg, 0.2 uA, a veb that barely follows vcore} 0 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1000 0 0 {name=Mtd
+L=2
+W=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 970 0 1 {name=l100 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 240 1000 0 0 {name=l101 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 280 1030 0 1 {name=l102 sig_type=std_logic lab=qt}
+C {devices/lab_pin.sym} 280 1000 0 1 {name=l103 sig_type=std_logic lab=vssa}
+T {cancels the vgs of mts} 220 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 520 1000 0 0 {name=Qt
+model=pnp_05v5_W3p40L3p40
+spiceprefix=X
+m=1}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l104 sig_type=std_logic lab=qt}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l105 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 1030 0 1 {name=l106 sig_type=std_logic lab=vssa}
+T {veb reference} 480 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1000 0 0 {name=Mts
+L=2
+W=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 970 0 1 {name=l107 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 760 1000 0 0 {name=l108 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=l109 sig_type=std_logic lab=rt}
+C {devices/lab_pin.sym} 800 1000 0 1 {name=l110 sig_type=std_logic lab=vssa}
+T {veb across rt} 740 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1000 0 0 {name=Rt
+L=42
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 970 0 0 {name=l111 sig_type=std_logic lab=rt}
+C {devices/lab_pin.sym} 1040 1030 0 0 {name=l112 sig_type=std_logic lab=rts}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l113 sig_type=std_logic lab=vssa}
+T {310k, 2 uA in mpb, 4 uA tail at 27 C} 1000 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1000 0 0 {name=Mbsw
+L=0.5
+W=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 970 0 1 {name=l114 sig_type=std_logic lab=rts}
+C {devices/lab_pin.sym} 1240 1000 0 0 {name=l115 sig_type=std_logic lab=pdbi}
+C {devices/lab_pin.sym} 1280 1030 0 1 {name=l116 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1280 1000 0 1 {name=l117 sig_type=std_logic lab=vssa}
+T {open in power-down} 1220 1050 0 0 0.2 0.2 {}
+T {tail boost during the kick} 0 1220 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=Mkb
+L=2
+W=28
+nf=4
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l118 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l119 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l120 sig_type=std_logic lab=rkb}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l121 sig_type=std_logic lab=vssa}
+T {seven times mts} -40 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1300 0 0 {name=Rkb
+L=12
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 260 1270 0 0 {name=l122 sig_type=std_logic lab=rkb}
+C {devices/lab_pin.sym} 260 1330 0 0 {name=l123 sig_type=std_logic lab=rks}
+C {devices/lab_pin.sym} 240 1300 0 0 {name=l124 sig_type=std_logic lab=vssa}
+T {tail at 4.5x during the kick, so it follows na in well under 1 us} 220 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1300 0 0 {name=Mks
+L=0.5
+W=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1270 0 1 {name=l125 sig_type=std_logic lab=rks}
+C {devices/lab_pin.sym} 500 1300 0 0 {name=l126 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l127 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 1300 0 1 {name=l128 sig_type=std_logic lab=vssa}
+T {on while the kick pulls} 480 1350 0 0 0.2 0.2 {}
+T {tail detector} 0 1520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=Mtu
+L=4
+W=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l129 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l131 sig_type=std_logic lab=tnok}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l132 sig_type=std_logic lab=vcore}
+T {a quarter of mpb} -40 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1600 0 0 {name=Mtd1
+L=20
+W=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1570 0 1 {name=l133 sig_type=std_logic lab=tnok}
+C {devices/lab_pin.sym} 240 1600 0 0 {name=l134 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 280 1630 0 1 {name=l135 sig_type=std_logic lab=tm1}
+C {devices/lab_pin.sym} 280 1600 0 1 {name=l136 sig_type=std_logic lab=vssa}
+T {half of the xa load} 220 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1600 0 0 {name=Mtd2
+L=20
+W=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1570 0 1 {name=l137 sig_type=std_logic lab=tm1}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l138 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=l139 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 1600 0 1 {name=l140 sig_type=std_logic lab=vssa}
+T {tnok low once the pair carries half its tail} 480 1650 0 0 0.2 0.2 {}

@@ -35,5 +35,11 @@ L 7 -100 150 -80 150 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=pdbi dir=inout}
 T {pdbi} -75 144 0 0 0.2 0.2 {}
 L 7 -100 170 -80 170 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=kick dir=in}
+L 4 -100 190 -80 190 {}
+T {kick} -75 183 0 0 0.2 0.2 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=tnok dir=out}
+L 4 -100 210 -80 210 {}
+T {tnok} -75 203 0 0 0.2 0.2 {}
 B 5 -102.5 167.5 -97.5 172.5 {name=vssa dir=inout}
 T {vssa} -75 164 0 0 0.2 0.2 {}

@@ -44,6 +44,12 @@ T {pdbi} 95 23 0 1 0.2 0.2 {}
 B 5 117.5 47.5 122.5 52.5 {name=vok dir=out}
 L 4 120 50 100 50 {}
 T {vok} 95 43 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=kick dir=out}
+L 4 120 90 100 90 {}
+T {kick} 95 83 0 1 0.2 0.2 {}
+B 5 117.5 107.5 122.5 112.5 {name=tnok dir=in}
+L 4 120 110 100 110 {}
+T {tnok} 95 103 0 1 0.2 0.2 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=vssa dir=inout}
 L 4 -120 30 -100 30 {}
 T {vssa} -95 23 0 0 0.2 0.2 {}

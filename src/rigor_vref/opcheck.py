@@ -28,7 +28,8 @@ def check_record(data):
     vdda = np.maximum.accumulate(column(data, "v(vdda)"))
     dvdd = np.maximum.accumulate(column(data, "v(dvdd)")) if "v(dvdd)" in data else None
     for name in data:
-        if name == "time":
+        # a device's own quantity (@m...[vdsat]) is no node voltage
+        if name == "time" or name.startswith("@"):
             continue
         values = column(data, name)
         if name in LOGIC_NODES:

@@ -284,8 +284,29 @@ def transient_settling(data, times):
     return figures
 
 
+TAIL = "v(xdut.xmacro.xota.tail)"
+TAIL_VDSAT = "@m.xdut.xmacro.xota.xmtail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+
+
+def kick_margin(data, release):
+    """vcore above the core OTA's need (its tail plus the tail device's saturation voltage) as the kick lets go."""
+    time = column(data, "time")
+    pulling = column(data, KICK) > 0.5 * column(data, "v(vdda)")
+    after = time > release
+    ends = np.flatnonzero(pulling[:-1] & ~pulling[1:] & after[1:])
+    if ends.size == 0:
+        raise MeasureError("the kick never lets go after the release")
+    index = ends[-1] + 1
+    need = column(data, TAIL)[index] + abs(column(data, TAIL_VDSAT)[index])
+    return float(column(data, "v(xdut.xmacro.vcore)")[index] - need)
+
+
 def wake(folder):
-    return transient_settling(read_wrdata(folder / "wake.txt"), read_times(folder / "release.txt"))
+    data = read_wrdata(folder / "wake.txt")
+    times = read_times(folder / "release.txt")
+    figures = transient_settling(data, times)
+    figures["kick_margin_v"] = kick_margin(data, times["release"])
+    return figures
 
 
 def ramp(folder):
@@ -308,7 +329,7 @@ def read_steps(path):
     return steps
 
 
-KICK = "v(xdut.xmacro.xstartup.kick)"
+KICK = "v(xdut.xmacro.kick)"
 
 
 def rising_edges(high):
