@@ -16,7 +16,7 @@ vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release+10n} 0)
 .csparam stop_time={release+record}
 .csparam max_step={step}
 .save v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore)
-.save v(xdut.xmacro.kick) v(xdut.xmacro.xota.tail) @m.xdut.xmacro.xota.xmtail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+.save v(xdut.xmacro.kick) v(xdut.xmacro.na) v(xdut.xmacro.xota.tail) @m.xdut.xmacro.xota.xmtail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 
 .control
 set strict_errorhandling
@@ -28,7 +28,7 @@ alterparam nodeset_temp = $temp
 reset
 tran $&max_step $&stop_time 0 $&max_step
 wrdata wake.txt v(vref) v(vok) v(vdda) v(dvdd) v(xdut.vtop) v(xdut.vpre) v(xdut.xmacro.vcore) v(xdut.xmacro.kick)
-+ v(xdut.xmacro.xota.tail) @m.xdut.xmacro.xota.xmtail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
++ v(xdut.xmacro.na) v(xdut.xmacro.xota.tail) @m.xdut.xmacro.xota.xmtail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 echo "release = $&release_time" > release.txt
 .endc
 .end

@@ -40,6 +40,7 @@ def with_kick(data):
     time = data["time"]
     data["v(xdut.xmacro.vcore)"] = np.where(time < RELEASE, 0.0, 2.4)
     data["v(xdut.xmacro.kick)"] = np.where((time > RELEASE) & (time < RELEASE + 3e-6), data["v(vdda)"], 0.0)
+    data["v(xdut.xmacro.na)"] = np.where(time < RELEASE + 3e-6, 0.5, 0.8)
     data["v(xdut.xmacro.xota.tail)"] = np.where(time < RELEASE + 3e-6, 0.0, 1.9)
     data[post.TAIL_VDSAT] = np.full_like(time, -0.15)
     return data
@@ -192,8 +193,8 @@ def test_wake_reads_its_files(tmp_path):
     (tmp_path / "release.txt").write_text("release = 5E-06\n")
     figures = post.wake(tmp_path)
     assert figures["settle_us"] == pytest.approx(SETTLE * 1e6, abs=0.02)
-    # read just after the kick lets go, with the tail already at 1.9 V
-    assert figures["kick_margin_v"] == pytest.approx(2.4 - 1.9 - 0.15, abs=1e-9)
+    # na at the release, 0.8 V, plus the pair's final 1.1 V and the tail device's 0.15 V
+    assert figures["kick_margin_v"] == pytest.approx(2.4 - 0.8 - 1.1 - 0.15, abs=1e-9)
 
 
 def test_kick_margin_reads_the_last_release(tmp_path):
@@ -201,8 +202,10 @@ def test_kick_margin_reads_the_last_release(tmp_path):
     time = data["time"]
     pulls = ((time > RELEASE) & (time < RELEASE + 2e-6)) | ((time > 50e-6) & (time < 60e-6))
     data["v(xdut.xmacro.kick)"] = np.where(pulls, 5.0, 0.0)
+    # the second pull lets go at 60 us with na at 0.7 V; the pair ends at 2.2 - 0.8 V
+    data["v(xdut.xmacro.na)"] = np.where(time < 55e-6, 0.6, np.where(time < 61e-6, 0.7, 0.8))
     data["v(xdut.xmacro.xota.tail)"] = np.where(time < 55e-6, 1.9, 2.2)
-    assert post.kick_margin(data, RELEASE) == pytest.approx(2.4 - 2.2 - 0.15, abs=1e-9)
+    assert post.kick_margin(data, RELEASE) == pytest.approx(2.4 - 0.7 - 1.4 - 0.15, abs=1e-9)
 
 
 def test_kick_margin_needs_a_release(tmp_path):
@@ -311,7 +314,8 @@ def test_wake_deck_on_the_stand_in(tmp_path, cases):
     assert figures["vref_v"] == pytest.approx(1.2, abs=1e-5)
     assert figures["vok_rise_us"] == pytest.approx(CROSS_1V1 * 1e6, abs=0.1)
     assert figures["vok_err_mv"] == pytest.approx(100.0, abs=1.0)
-    assert figures["kick_margin_v"] == pytest.approx(0.35, abs=1e-3)
+    # vcore 2.25 V, na 0.675 V, the pair 1.1 V and the tail device 0.4 V
+    assert figures["kick_margin_v"] == pytest.approx(2.25 - 0.675 - 1.1 - 0.4, abs=1e-3)
 
 
 def test_wake_deck_on_a_runaway_gives_no_figure(tmp_path, cases):

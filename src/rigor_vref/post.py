@@ -284,12 +284,17 @@ def transient_settling(data, times):
     return figures
 
 
+NA = "v(xdut.xmacro.na)"
 TAIL = "v(xdut.xmacro.xota.tail)"
 TAIL_VDSAT = "@m.xdut.xmacro.xota.xmtail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 
 
 def kick_margin(data, release):
-    """vcore above the core OTA's need (its tail plus the tail device's saturation voltage) as the kick lets go."""
+    """vcore above the core OTA's need as the kick lets go.
+
+    The need is na at that moment plus the pair's source-gate voltage and the tail device's saturation
+    voltage at the end of the record, so the boost of the tail during the kick does not count in it.
+    """
     time = column(data, "time")
     pulling = column(data, KICK) > 0.5 * column(data, "v(vdda)")
     after = time > release
@@ -297,7 +302,8 @@ def kick_margin(data, release):
     if ends.size == 0:
         raise MeasureError("the kick never lets go after the release")
     index = ends[-1] + 1
-    need = column(data, TAIL)[index] + abs(column(data, TAIL_VDSAT)[index])
+    na, tail = column(data, NA), column(data, TAIL)
+    need = na[index] + (tail[-1] - na[-1]) + abs(column(data, TAIL_VDSAT)[-1])
     return float(column(data, "v(xdut.xmacro.vcore)")[index] - need)
 
 

@@ -3,14 +3,14 @@
 * vdda is above 2 V, and it moves by drift volts a second; from runaway_at on, vref reads 44.7 V
 .param tau=10u drift=0 runaway_at=1
 
-* the kick pulls from 5 to 8 us; the ota's tail sits 0.35 V under vcore less its saturation voltage
+* the kick pulls from 5 to 8 us; the ota's pair takes 1.1 V above na and the tail device 0.4 V
 .subckt stand_in_tail_device d g s b
 msky130_fd_pr__pfet_g5v0d10v5 d g s b stand_in_pmos w=10u l=1u
 .model stand_in_pmos pmos level=1 vto=-0.8 kp=50u
 .ends stand_in_tail_device
 
 .subckt stand_in_ota vcore vssa
-btail tail vssa v=max(v(vcore)-0.75, 0)
+btail tail vssa v=max(0.3*v(vcore)+1.1, 0)
 bgate gate vssa v=max(v(vcore)-1.2, 0)
 * drain on vcore, so the device reports its saturation voltage and draws nothing
 xmtail vcore gate vcore vcore stand_in_tail_device
@@ -19,6 +19,7 @@ xmtail vcore gate vcore vcore stand_in_tail_device
 .subckt stand_in_core vdda vssa
 bcore vcore vssa v=0.45*v(vdda)
 bkick kick vssa v=(time > 5u && time < 8u) ? v(vdda) : 0
+bna na vssa v=0.3*v(vcore)
 xota vcore vssa stand_in_ota
 .ends stand_in_core
 
