@@ -195,6 +195,14 @@ a restart, in dropout or when vdda falls below the monitor's threshold, before
 vref leaves its band (fall_vok_error row). A supply step across the whole
 range restarts nothing (step_restarts row).
 
+vok also falls while vdda moves faster than about 1 V/us, and stays low for
+the vok timer's span after each such edge. The threshold sits between the
+slope of the largest ripple the rejection rows allow (100 mVpp at 1 MHz,
+0.31 V/us) and that of the step bench's full-range step (2.8 V in 1 us,
+2.8 V/us). A full-range step with 10 us edges (0.28 V/us) does not reach the
+threshold, and vref's error while vok is high during it is stated by the
+step_slow_vok_error row.
+
 In the wake bench of the clean-clone run of commit 27eb744, vok rose 33.0 us
 (ff_hot, 5.5 V) to 98.7 us (ss_cold, 2.7 V) after pd fell, 62.4 us at tt and
 5.5 V, with vref within 0.18 mV of its final value by then.

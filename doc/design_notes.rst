@@ -617,6 +617,83 @@ Fast supply dips in the logic bench
    a clock late, and the model's vok does not dip for less than a clock
    while vref is out of its band.
 
+Release on the core OTA's state
+-------------------------------
+
+Figures in this section come from development decks: the wake, step and
+loop decks of `signoff sim` at 2.7 and 5.5 V, rerun with edited netlists and
+the nodesets of commit ea1e743 (new nodes start from 0 V), then from the
+sign-off benches once the nodesets were regenerated.
+
+Kick let go with the OTA off
+   In the wake at ss_cold and 2.7 V the kick and the floor let go together
+   at 22 us as vref crossed both detectors, with the OTA's tail at 1.70 V
+   against its 1.96 V operating point, and vref peaked at 1.337 V. The tail
+   is now fed from a VEB over a resistor (Qt, Mtd, Mts and Rt, biased from
+   vcore through 5 Meg, so it moves with the log of vcore only), the kick
+   boosts it 4.5 times so it follows na, and a detector (a quarter copy of
+   Mpb against half of the xa load) holds the kick until the pair carries
+   half its tail. The peak at ss_cold and 2.7 V fell to 1.215 V.
+
+Kick that re-armed on the tail detector
+   With the kick set by vref and the tail detector alone, a dip of the tail
+   after the boost ended pulled the kick again. At ss_cold and 5.5 V and at
+   ff_hot and 2.7 V the macro then cycled between kick and release for the
+   whole 200 us record. The release now holds until vref falls below the
+   kick detector (MNL11d and MPL11d on kickb), so the tail detector gates the
+   release only.
+
+Floor below the OTA's need at tt
+   To keep the pre-regulator out of dropout during the floor at ss_cold and
+   2.7 V (vhalf held at 0.73 V asks 3.0 V of vpre), the follower was made
+   weaker (MFL 1/4) and its diode wider (MVG 16/1). The floor then fell to
+   0.52 V at ss_cold and to 0.41 to 0.49 V at tt and ff_hot, vpre to 1.8 to
+   2.0 V at tt, below the OTA's need there, and the wake at tt and 2.7 V
+   stayed near vref 0.8 V with the floor switching on and off. The floor
+   keeps its first sizes. A bench of the floor alone showed why it cannot
+   sit in a window of 2.25 to 2.5 V at vpre at every corner: the VEB and
+   the follower's gate-source voltage fall about 2.2 mV/C together, which
+   R3/R4 turns into 0.37 V over the temperature range at vhalf x 4.17, and
+   the floor's bias from the monitor moves it by 0.1 to 0.3 V over the
+   supply range. The floor's level is listed as open (floor_window).
+
+Slow final approach
+   After the kick lets go the last 50 mV settle with a time constant of
+   about 5.5 us (ff_hot, 2.7 V). With vhalf replaced by a fixed 0.5975 V in
+   a development deck the same wake settled in 22.9 us against 33.4 us, so
+   the tail comes from the path vref, vhalf, vpre, vcore back into the
+   core, not from the core loop alone. Doubling the tail current (Rt 84 to
+   42 um) took 1 to 4 us off the settling; a stronger kick (RK 8 to 5.3 um)
+   and a 0.25 pF soft start (CVG 16 to 11 um) took 1 to 5 us more.
+
+Core loop margin and the tail current
+   The faster release needs margin to spare in the core loop. With the tail
+   at 2 uA and Cc at 24 pF the loop read 61.3 to 63.0 deg and 12.7 to
+   22.6 dB at every corner and supply; with the tail at 4 uA the same Cc
+   gave 45.4 deg at ss_cold and 2.7 V and 47.3 deg at tt. Cc is now 36 pF
+   (135 um square), which gave 56.1 deg at ss_cold and 60.5 deg at tt at
+   2.7 V and a wake of 35.7 to 37.2 us at 2.7 V, against 29.3 to 34.6 us
+   with 24 pF.
+
+g1 coupled to pd
+   A 0.2 pF capacitor from the bias line g1 to pd, meant to bring the bias
+   up faster on a wake (0.5 to 1.5 us earlier), held g1 while vdda fell in
+   the 1 us step from 5.5 to 2.7 V at ss_cold. The monitor locked, the
+   macro went through power-down and restarted (vref at -0.05 V, settling
+   in 34.5 us, step_restarts 1). Without the capacitor the same step gave a
+   lowest vref of 1.1035 V and no restart. It was removed.
+
+vok on fast supply edges
+   A slew detector on vdda (0.5 pF into 1.5 Meg with an NMOS for a rising
+   edge, 0.5 pF from 2 Meg with a PMOS for a falling one) discharges the vok
+   timer and pulls vok low while vdda moves faster than about 1 V/us, so
+   vok stays low for the timer's span after each edge. The specification's
+   ripple (100 mVpp at 1 MHz) moves vdda at 0.31 V/us and the step bench's
+   1 us edges at 2.8 V/us. In the step bench at ss_cold with the
+   capacitor above removed, vok still read high with vref 3.1 mV off its
+   final value; the vok timer restarted but vok rose again before vref had
+   settled after the step down.
+
 Open failures
 -------------
 
