@@ -6,20 +6,17 @@ S {}
 E {}
 T {diode for the ptat 12 uA from the core ota; at 3 uA a 1 us supply step up restarted the macro} 60 -70 0 0 0.2 0.2 {}
 T {tail, half the diode, 6 uA at 27 C} 760 -70 0 0 0.2 0.2 {}
-T {second stage load, 6 uA at 27 C} 1460 -70 0 0 0.2 0.2 {}
+T {diode that mpass mirrors at 20:1, so the pass gate follows vdda at every frequency and on a supply step} 1460 -70 0 0 0.2 0.2 {}
 T {pmos pair, body on tail for headroom at 2.7 V, 80 um2 for 2.3 mV offset sigma} 60 430 0 0 0.2 0.2 {}
 T {mirror load, w/l 1 and 36 um2 for matching} 60 930 0 0 0.2 0.2 {}
-T {twice mn3 at twice its current, so no systematic offset} 1460 930 0 0 0.2 0.2 {}
-T {nulling resistor 80 kohm, the loop is unstable without it} 2160 430.0 0 0 0.2 0.2 {}
-T {miller cap 4.4 pF in 2 units; broken at the pass gate, 2.5 pF and 110 kohm left 9 dB of gain margin at ss_cold, 5.5 V} 2510.0 430 0 0 0.2 0.2 {}
-T {stays saturated with 0.2 V across it at 2.7 V, dropout 9 mV at ss, 125 C and 27 uA} 3210.0 -70 0 0 0.2 0.2 {}
+T {carries the pass current over 20} 1460 930 0 0 0.2 0.2 {}
+T {95 kohm, a zero near 500 kHz for the phase margin at the pass gate} 2160 430.0 0 0 0.2 0.2 {}
+T {3.2 pF from x to n1 through rz, doubled by the mirror; it rises with n1 at a wake, so it needs little charge} 2510.0 430 0 0 0.2 0.2 {}
+T {stays saturated with 0.2 V across it at 2.7 V, dropout 24 mV at ff, 125 C} 3210.0 -70 0 0 0.2 0.2 {}
 T {r3, 19 units of 50 kohm, 2.85 um wide so each unit is long and sees little field} 4260.0 -70.0 0 0 0.2 0.2 {}
 T {r4, 6 units, 2 uA at 2.5 V, ratio exact in units} 4260.0 430 0 0 0.2 0.2 {}
 T {1.8 pF at the pass drain, slows the 5.5 V turn-on edge that the divider cannot follow} 3210.0 -570 0 0 0.2 0.2 {}
-T {replica of mpass at 1/40} 3210.0 430 0 0 0.2 0.2 {}
 T {the pass gate gp is its own port, so the loop bench can break the loop where both paths open} 3210.0 -620 0 0 0.2 0.2 {}
-T {sinks 1/20 of n1, so k falls once mpass carries under a few uA} 3210.0 930 0 0 0.2 0.2 {}
-T {lifts x while mpass is starved, which keeps ga from winding up to vdda} 3910.0 430 0 0 0.2 0.2 {}
 T {power-down switches} 60 -570 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -200 -370 0 0 {name=p2 lab=vpre}
@@ -55,15 +52,15 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l5 sig_type=std_logic lab=ipre}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MPL
-L=2
-W=20
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MPG
+L=0.5
+W=2
 nf=1
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l9 sig_type=std_logic lab=ipre}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l9 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l10 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=vdda}
@@ -128,19 +125,16 @@ C {devices/lab_pin.sym} 1420 970 0 0 {name=l30 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l31 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l32 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2100 500.0 0 0 {name=RZ1
-L=55
+L=64
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 470.0 0 0 {name=l33 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2100 530.0 0 0 {name=l34 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 2080 500.0 0 0 {name=l35 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450.0 500 0 0 {name=CC1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450.0 500 0 0 {name=CC1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2450.0 470 0 0 {name=l36 sig_type=std_logic lab=z1}
-C {devices/lab_pin.sym} 2450.0 530 0 0 {name=l37 sig_type=std_logic lab=ga}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2660.0 500 0 0 {name=CC2 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2660.0 470 0 0 {name=l38 sig_type=std_logic lab=z1}
-C {devices/lab_pin.sym} 2660.0 530 0 0 {name=l39 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 2450.0 530 0 0 {name=l37 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3150.0 0 0 0 {name=MPASS
 L=0.5
 W=40
@@ -356,54 +350,6 @@ C {devices/lab_pin.sym} 5230.0 500 0 0 {name=l118 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3150.0 -500 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3150.0 -530 0 0 {name=l119 sig_type=std_logic lab=vpre}
 C {devices/lab_pin.sym} 3150.0 -470 0 0 {name=l120 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3150.0 500 0 0 {name=MPR
-L=0.5
-W=1
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3130.0 500 0 0 {name=l121 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 3170.0 530 0 0 {name=l122 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 3170.0 470 0 0 {name=l123 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3170.0 500 0 0 {name=l124 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3150.0 1000 0 0 {name=MNK
-L=20
-W=1
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3130.0 1000 0 0 {name=l125 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 3170.0 970 0 0 {name=l126 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 3170.0 1030 0 0 {name=l127 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 3170.0 1000 0 0 {name=l128 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3850.0 500 0 0 {name=MPX
-L=8
-W=1
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3830.0 500 0 0 {name=l129 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 3870.0 530 0 0 {name=l130 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 3870.0 470 0 0 {name=l131 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3870.0 500 0 0 {name=l132 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -500 0 0 {name=MPD3
-L=0.5
-W=1
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 -500 0 0 {name=l133 sig_type=std_logic lab=pdbi}
-C {devices/lab_pin.sym} 1420 -470 0 0 {name=l134 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 1420 -530 0 0 {name=l135 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1420 -500 0 0 {name=l136 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -500 0 0 {name=MPD1
 L=0.5
 W=1
@@ -452,53 +398,3 @@ C {devices/lab_pin.sym} 680 1500 0 0 {name=l149 sig_type=std_logic lab=pdi}
 C {devices/lab_pin.sym} 720 1470 0 0 {name=l150 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 720 1530 0 0 {name=l151 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 720 1500 0 0 {name=l152 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -1000 0 0 {name=MBST
-L=0.5
-W=4
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3620 -1030 0 1 {name=l901 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3580 -1000 0 0 {name=l902 sig_type=std_logic lab=gbst}
-C {devices/lab_pin.sym} 3620 -970 0 1 {name=l903 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 3620 -1000 0 1 {name=l904 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3860 -1000 0 0 {name=RBST
-L=300
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3860 -1030 0 0 {name=l905 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3860 -970 0 0 {name=l906 sig_type=std_logic lab=gbst}
-C {devices/lab_pin.sym} 3840 -1000 0 0 {name=l907 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 -1000 0 0 {name=CBST model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4120 -1030 0 0 {name=l908 sig_type=std_logic lab=gbst}
-C {devices/lab_pin.sym} 4120 -970 0 0 {name=l909 sig_type=std_logic lab=vssa}
-T {pulls ga up while vdda rises faster than 2 mohm and 1 pf let gbst follow; off in steady state} 3560 -1080 0 0 0.2 0.2 {}
-T {at 6 uA of load current ga lagged a 1 us step of vdda from 2.7 to 5.5 v by 1.6 v, and the core restarted} 3560 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4380 -1000 0 0 {name=MXC
-L=0.5
-W=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4400 -1030 0 1 {name=l910 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 4360 -1000 0 0 {name=l911 sig_type=std_logic lab=gx}
-C {devices/lab_pin.sym} 4400 -970 0 1 {name=l912 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 4400 -1000 0 1 {name=l913 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4640 -1000 0 0 {name=CXC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4640 -1030 0 0 {name=l914 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 4640 -970 0 0 {name=l915 sig_type=std_logic lab=gx}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4900 -1000 0 0 {name=RXC
-L=150
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 4900 -1030 0 0 {name=l916 sig_type=std_logic lab=gx}
-C {devices/lab_pin.sym} 4900 -970 0 0 {name=l917 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 4880 -1000 0 0 {name=l918 sig_type=std_logic lab=vssa}
-T {holds x down while vdda rises fast, since ga's rise pushes x up through the miller cap} 4340 -1080 0 0 0.2 0.2 {}
-T {and the second stage would pull ga back down; 0.5 pf and 1.1 mohm, off in steady state} 4340 -1055 0 0 0.2 0.2 {}
