@@ -84,7 +84,8 @@ Undershoot when ga is released
    OTA2 bias) lifts the output node when Mpass carries only a few uA, so ga parks
    just under the pass device's threshold. The dip is now about 0.09 V. The
    clamp's PMOS needed L = 8 um, because at L = 1 um ga showed 0.4 V relaxation
-   swings.
+   swings. The clamp was removed with the gate diode (pass gate behind the
+   supply), because ga can no longer wind up to vdda.
 
 OTA2 offset under mismatch
    A 20/2 input pair with 4/2 mirror loads gave 4.5 mV of offset sigma, which
@@ -93,6 +94,61 @@ OTA2 offset under mismatch
    ff, 125 C; the second stage is back at twice the load's W/L. The larger pair
    cut the phase margin at ff hot to 42 deg, so Cc went to 2.5 pF and the nulling
    resistor to 110 kohm.
+
+Pass gate behind the supply
+   With the Miller capacitor from ga to x and a PMOS current source as the
+   second stage's load, ga sat about 1/gm of MN6 above vssa inside the local
+   loop's band, so neither a supply edge nor supply ripple reached the pass
+   gate. In the step bench at ss_cold the 1 us edge from 2.7 to 5.5 V left ga
+   behind vdda, vpre jumped to 3.97 V, the slew boost then cut the pass device
+   off (ga at 5.45 V), vcore fell at 0.3 V/us under the core's load and vref
+   dipped to 1.0946 V. Between 150 and 500 kHz vpre carried up to 4.8 dB more
+   ripple than vdda, and the rejection fell to 15.4 dB at 282 kHz at ss_cold,
+   2.7 V with no load (psrr bench, both on commit ea1e743). The attempts, each
+   run in the step and psrr benches at ss_cold and the loop bench at three
+   corners:
+
+   * Both ends of the Miller capacitor bootstrapped: 4.4 pF from vdda to ga,
+     and 4.4 pF in series with 80 kohm from vdda to n1, so that the mirror
+     takes the capacitor's current out of x. The slew boost and the x hold
+     were removed. The lowest vref was 0.809 V, the peak 1.349 V, and vok fell
+     twice. ga rose 1.6 V of the 2.8 V edge, because the current injected at
+     n1 pulled x to 0 V and the Miller capacitor then loaded ga like a
+     capacitor to vssa. The rejection minimum was 17.1 dB at 398 kHz (2.7 V,
+     no load), with vpre still 4.2 dB above vdda near 500 kHz. A capacitor
+     from vdda cannot move a node that the local loop holds at 1/gm.
+   * The second stage's load replaced by a PMOS diode (2/0.5) that Mpass
+     (40/0.5) mirrors at 20:1, with the Miller capacitor moved to run from x
+     through the nulling resistor to vssa. With 4.4 pF and 20 kohm the phase
+     margin was 27.2 to 29.0 deg at ss_cold. With 6.5 pF and 46 kohm it was
+     54.6 to 59.2 deg and the gain margin 13.1 to 19.2 dB at the three
+     corners, the lowest vref in the step 1.1945 V and the rejection minimum
+     38.7 dB at 251 kHz (2.7 V, no load). The wake bench at ss_cold and 2.7 V
+     then settled in 40.8 us against 34.4 us, because x had to charge 6.5 pF
+     from the start-up's small tail current after power-down.
+   * The same diode, with 3.2 pF and 95 kohm from x to n1 in place of vssa.
+     The mirror copies the capacitor's current into x, which doubles it, so
+     the margins matched the 6.5 pF version (54.1 to 58.8 deg, 13.1 to
+     19.2 dB), and x and n1 rise together at a wake, so the capacitor needs
+     little charge (35.7 us at ss_cold and 2.7 V). In the fall bench at
+     ff_hot, however, vok fell only at vdda = 1.97 V with vref 1.10 mV off,
+     against 2.48 V and 0.30 mV before. In dropout MN6 could not pull ga more
+     than a diode's source-gate voltage under vdda (ga 1.09 V at vdda 2.45 V),
+     so the start-up's regulation detector never saw the pass gate low.
+   * Kept: as the third, with the diode's source fed from vdda through MPL
+     (40/2 on ipre, which gives up to the bias diode's 10 uA). In regulation
+     the diode carries about 1.1 uA and MPL is a small resistance. In dropout
+     MN6 sinks more than MPL gives, and ga falls to vssa as it did before.
+     MPL's resistance raised the loop gain, so the nulling resistor is
+     83 kohm. A pdbi switch holds the diode's source at vdda in power-down,
+     where it would otherwise float between two off devices.
+
+   The pass gate now stays one diode's source-gate voltage under vdda on a
+   supply step and across the band. The slew boost (MBST), the x hold (MXC)
+   and the clamp for a starved pass device were removed, and the second stage
+   no longer has a 6 uA load of its own, since MN6 carries only the pass
+   current over 20. The loop's gain at 10 Hz fell from 96 to 103 dB to about
+   50 to 65 dB, because ga has no voltage gain.
 
 Start-up, monitor and level shifter
 -----------------------------------
@@ -309,7 +365,9 @@ Pre-regulator bias and supply steps
    circuit has none. In its wake at 5.5 V vtop fell to -0.57 V and vref to
    -0.46 V at the release, and in its dropout run at -40 C vpre read
    3.04 V. The cut was withdrawn, so the 12 uA diode stays and
-   the gap to the plan is open in the pending list.
+   the gap to the plan is open in the pending list. Both aids were removed
+   with the gate diode (pass gate behind the supply), which also removed the
+   second stage's own load.
 
 Pre-regulator margins at the pass gate
    Broken at the pass device's gate, where the divider path and the path
@@ -317,7 +375,9 @@ Pre-regulator margins at the pass gate
    margin of 51.8 to 56.0 deg and a gain margin of 9.0 to 13.2 dB (9.0 dB at
    ss_cold and 5.5 V). The Miller capacitor went from 2.5 to 4.4 pF and the
    nulling resistor from 110 to 80 kohm, which gave 52.3 to 59.2 deg and
-   12.6 to 17.3 dB in development runs of the loop bench.
+   12.6 to 17.3 dB in development runs of the loop bench. With the gate diode
+   the capacitor is 3.2 pF from x to n1 with 83 kohm (pass gate behind the
+   supply).
 
 vok pulse during a ramp
    In a 10 us ramp at ss_cold and 2.7 V vok pulsed to 1.56 V as the monitor
@@ -560,9 +620,3 @@ Overshoot after the floor is let go at 2.7 V
    The wake peaks at 1.357 V at ss_cold and 2.7 V, and the 10 ms ramp to
    2.7 V at 1.350 V at tt, against 1.32 V. The attempts so far are listed
    under overshoot of the new start-up at 2.7 V.
-
-Lowest vref after a step up of the supply
-   After vdda steps from 2.7 to 5.5 V in 1 us at ss_cold, vref dips to
-   1.095 V against the project's 1.1 V row and is back within 1.2 mV in
-   20.0 us. vok stays high and the macro does not restart. The pass gate
-   overshoots to vdda once x is held down, and vpre sags to 2.30 V.

@@ -10,7 +10,7 @@ T {diode that mpass mirrors at 20:1, so the pass gate follows vdda at every freq
 T {pmos pair, body on tail for headroom at 2.7 V, 80 um2 for 2.3 mV offset sigma} 60 430 0 0 0.2 0.2 {}
 T {mirror load, w/l 1 and 36 um2 for matching} 60 930 0 0 0.2 0.2 {}
 T {carries the pass current over 20} 1460 930 0 0 0.2 0.2 {}
-T {95 kohm, a zero near 500 kHz for the phase margin at the pass gate} 2160 430.0 0 0 0.2 0.2 {}
+T {83 kohm, a zero near 600 kHz for the phase margin at the pass gate} 2160 430.0 0 0 0.2 0.2 {}
 T {3.2 pF from x to n1 through rz, doubled by the mirror; it rises with n1 at a wake, so it needs little charge} 2510.0 430 0 0 0.2 0.2 {}
 T {stays saturated with 0.2 V across it at 2.7 V, dropout 24 mV at ff, 125 C} 3210.0 -70 0 0 0.2 0.2 {}
 T {r3, 19 units of 50 kohm, 2.85 um wide so each unit is long and sees little field} 4260.0 -70.0 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l9 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l10 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l11 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l11 sig_type=std_logic lab=gs}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 500 0 0 {name=MP1
 L=2
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1420 970 0 0 {name=l30 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l31 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l32 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2100 500.0 0 0 {name=RZ1
-L=64
+L=56
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -398,3 +398,28 @@ C {devices/lab_pin.sym} 680 1500 0 0 {name=l149 sig_type=std_logic lab=pdi}
 C {devices/lab_pin.sym} 720 1470 0 0 {name=l150 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 720 1530 0 0 {name=l151 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 720 1500 0 0 {name=l152 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -250 0 0 {name=MPL
+L=2
+W=40
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -250 0 0 {name=l160 sig_type=std_logic lab=ipre}
+C {devices/lab_pin.sym} 1420 -220 0 0 {name=l161 sig_type=std_logic lab=gs}
+C {devices/lab_pin.sym} 1420 -280 0 0 {name=l162 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1420 -250 0 0 {name=l163 sig_type=std_logic lab=vdda}
+T {limits the diode to the bias current, 10 uA at 27 C, so a dropout pulls ga to vssa and the start-up sees it} 1460 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -500 0 0 {name=MPD4
+L=0.5
+W=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -500 0 0 {name=l164 sig_type=std_logic lab=pdbi}
+C {devices/lab_pin.sym} 1420 -470 0 0 {name=l165 sig_type=std_logic lab=gs}
+C {devices/lab_pin.sym} 1420 -530 0 0 {name=l166 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1420 -500 0 0 {name=l167 sig_type=std_logic lab=vdda}
