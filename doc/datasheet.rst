@@ -141,9 +141,12 @@ temperature coefficient would give, because ngspice drops that coefficient.
 vref is taken from vtop through R5 and the R6 pair (ratio 0.98751), whose
 middle tap vhalf is the pre-regulator's reference.
 
-The pre-regulator is a two-stage Miller OTA with a nulling resistor. It
-compares vhalf with vpre R4/(R3+R4) and drives a PMOS pass device from vdda,
-so vpre = 2.08 vref = 2.5 V. Its bias is a copy of the core's PTAT current.
+The pre-regulator is a two-stage OTA. It compares vhalf with vpre
+R4/(R3+R4), and its second stage sinks a current from a PMOS diode that the
+pass device mirrors at about 20:1, so vpre = 2.08 vref = 2.5 V and the pass
+gate stays a diode's source-gate voltage under vdda on supply steps and
+ripple. The compensation capacitor runs from the first stage's output to its
+mirror's diode through a nulling resistor. Its bias is a copy of the core's PTAT current.
 The core runs from vpre through a 3.5 kohm and 46 pF filter (vcore). The
 compensation capacitor of the core OTA runs from the gate of the core's drive
 device to vcore, so ripple on vcore does not reach vtop through it.
@@ -255,13 +258,12 @@ from the GDS that ``make layout`` writes.
    10 ohm source and a 5 pF load (psrr bench).
 
 The rows state the rejection at 100 Hz and 1 MHz. Between them it has a
-minimum where the core loop's crossover meets the filter and the
-pre-regulator's rolled-off gain: in the clean-clone run of commit 27eb744 it
-is 20.5 dB at 178 kHz at tt and 5.5 V, 18.6 dB at 178 kHz at tt and 2.7 V and
-17.8 dB at 158 kHz at ss_cold and 2.7 V with the 5 pF load, and 15.4 dB at
-282 kHz at ss_cold and 2.7 V with no load on vref but its wiring (psrr bench
-runs of the psrr_1mhz and psrr_1mhz_unloaded rows). Supply ripple near 150 to
-500 kHz therefore reaches vref attenuated by some 15 to 20 dB only.
+minimum near the core loop's crossover, where the core alone rejects 15 to
+16 dB and the pre-regulator supplies most of the rest. In psrr bench
+runs on commit 2f719f4 at tt, ss_cold and ff_hot and at 2.7, 3.0 and 5.5 V
+the lowest rejection from 10 Hz to 10 MHz is 37.7 dB at 200 kHz (ff_hot,
+2.7 V) with the 5 pF load and 35.6 dB at 398 kHz (ff_hot, 2.7 V) with no load
+on vref but its wiring.
 
 Records made on the model outside CI, over many parts and over supply and
 temperature, are in the records folder beside this page (trim yield over

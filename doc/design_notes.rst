@@ -147,8 +147,108 @@ Pass gate behind the supply
    supply step and across the band. The slew boost (MBST), the x hold (MXC)
    and the clamp for a starved pass device were removed, and the second stage
    no longer has a 6 uA load of its own, since MN6 carries only the pass
-   current over 20. The loop's gain at 10 Hz fell from 96 to 103 dB to about
-   50 to 65 dB, because ga has no voltage gain.
+   current over 21. The loop's gain at 10 Hz fell from 96 to 103 dB to 50.5
+   to 64.6 dB, because ga has no voltage gain. At tt, 5.0 V and 27 C the
+   pre-regulator's bias is 17.25 uA (diode 10.45, tail 5.81, second stage
+   0.99) against 21.58 uA, with 20.59 uA in Mpass, in a development copy of
+   the dc bench with a 0 V source in each branch.
+
+   The table compares the clean-clone run of commit 27eb744 (the README's)
+   with the benches run on commit 2f719f4 at tt, ss_cold and ff_hot without
+   mismatch samples. The rejection minimum is read from the psrr bench's
+   sweep between 10 Hz and 10 MHz at 2.7, 3.0 and 5.5 V, with 5 pF and with
+   no load.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - Before
+        - After
+        - Where, after
+      * - step_low
+        - at least 1.1 V
+        - 1.0946 V
+        - 1.1883 V
+        - ff_hot
+      * - step_peak
+        - at most 1.32 V
+        - 1.2502 V
+        - 1.2054 V
+        - tt
+      * - step_up_time, step_down_time
+        - at most 40 us
+        - 20.03, 18.99 us
+        - 7.79, 8.21 us
+        - ss_cold
+      * - rejection minimum, 10 Hz to 10 MHz
+        - 20 dB (goal)
+        - 15.4 dB
+        - 35.6 dB at 398 kHz
+        - ff_hot, 2.7 V, no load
+      * - psrr_1mhz, psrr_1mhz_unloaded
+        - at least 20 dB
+        - 30.39, 21.95 dB
+        - 50.08, 41.34 dB
+        - ff_hot, 2.7 V
+      * - psrr_100hz
+        - at least 60 dB
+        - 116.51 dB
+        - 120.29 dB
+        - ff_hot, 2.7 V
+      * - pre_pm
+        - at least 45 deg
+        - 52.21 deg
+        - 51.37 deg
+        - ff_hot, 5.5 V
+      * - pre_gm
+        - at least 10 dB
+        - 12.59 dB
+        - 12.83 dB
+        - ss_cold, 5.5 V
+      * - dropout
+        - at most 0.2 V
+        - 0.0104 V
+        - 0.0092 V
+        - ff_hot, 125 C
+      * - filter_drop
+        - at most 0.1 V
+        - 0.0910 V
+        - 0.0911 V
+        - ff_hot
+      * - vpre (trim bench, ss_cold and ff_hot)
+        - 2.45 to 2.55 V
+        - 2.4983 V
+        - 2.5036 V
+        - ff_hot
+      * - iq_active
+        - at most 70 uA
+        - 44.43 uA
+        - 40.12 uA
+        - tt
+      * - fall_vok_error
+        - at most 1.2 mV
+        - 0.416 mV
+        - 0.168 mV
+        - ss_cold
+      * - wake_time
+        - at most 40 us
+        - 34.44 us
+        - 35.68 us
+        - ss_cold, 2.7 V
+      * - wake_peak
+        - at most 1.32 V
+        - 1.3572 V
+        - 1.3748 V
+        - ss_cold, 2.7 V
+
+   The wake was run at ss_cold and tt only. Its peak at tt and 2.7 V fell
+   from 1.311 to 1.292 V, while at ss_cold and 2.7 V it rose by 18 mV: the
+   pre-regulator now follows the floor's rise about 1.5 us later, until x
+   has climbed to MN6's threshold, and then brings vpre up faster, and the
+   core overshoots more after the floor is let go. The ramp bench at tt
+   peaks at 1.342 V for the 10 ms ramp to 2.7 V (1.350 V before).
 
 Start-up, monitor and level shifter
 -----------------------------------

@@ -164,7 +164,7 @@ cores, and the model bench runs three ngspice runs at a time):
 | vref_core | Q1, Q2 x8 with dummies, R1, R2A, fixed part of R2B, R5, R6, Cvh | drawn, extracted |
 | vref_trim | six binary R2B segments, bypass and series switches, gate filters | drawn, extracted |
 | vref_ota | core OTA, Mdrv, Mrep, bias mirrors, power-down switches | schematic |
-| vref_prereg | OTA2, Mpass, R3, R4, Cc, Rz, power-down switches | schematic |
+| vref_prereg | OTA2, gate diode, Mpass, R3, R4, Cc, Rz, power-down switches | schematic |
 | vref_filter | Rf, Cf | schematic |
 | vref_startup | supply monitor, dvdd detector, vhalf floor, kick, internal power-down, vok | schematic |
 | vref_lshift | one static level shifter | schematic |
