@@ -99,14 +99,15 @@ Pass gate behind the supply
    With the Miller capacitor from ga to x and a PMOS current source as the
    second stage's load, ga sat about 1/gm of MN6 above vssa inside the local
    loop's band, so neither a supply edge nor supply ripple reached the pass
-   gate. In the step bench at ss_cold the 1 us edge from 2.7 to 5.5 V left ga
-   behind vdda, vpre jumped to 3.97 V, the slew boost then cut the pass device
-   off (ga at 5.45 V), vcore fell at 0.3 V/us under the core's load and vref
-   dipped to 1.0946 V. Between 150 and 500 kHz vpre carried up to 4.8 dB more
-   ripple than vdda, and the rejection fell to 15.4 dB at 282 kHz at ss_cold,
-   2.7 V with no load (psrr bench, both on commit ea1e743). The attempts, each
-   run in the step and psrr benches at ss_cold and the loop bench at three
-   corners:
+   gate. After the 1 us edge from 2.7 to 5.5 V vref dipped to 1.0946 V in
+   the step bench at ss_cold. Finding W3 of the review of the landed macro
+   reads that waveform: ga lags vdda, vpre jumps to 3.97 V, the slew boost
+   then cuts the pass device off (ga at 5.45 V) and vcore falls at 0.3 V/us
+   under the core's load. Between 150 and 500 kHz vpre carried up to 4.8 dB
+   more ripple than vdda, and the rejection fell to 15.4 dB at 282 kHz at
+   ss_cold, 2.7 V with no load (psrr bench; both benches on commit ea1e743).
+   Each attempt was run in the step and psrr benches at ss_cold, and from the
+   second on in the loop bench at three corners:
 
    * Both ends of the Miller capacitor bootstrapped: 4.4 pF from vdda to ga,
      and 4.4 pF in series with 80 kohm from vdda to n1, so that the mirror
