@@ -53,8 +53,11 @@ Ports
    * - vok
      - output
      - dvdd logic
-     - vref usable; low in power-down, with dvdd missing, below the supply
-       monitor's threshold, in dropout and during any restart
+     - vref settled; rises once the start-up has let go and the
+       pre-regulator has been out of dropout for the vok timer's span; low in
+       power-down, with dvdd missing, below the supply monitor's threshold,
+       in dropout, during any restart and for the timer's span after a fast
+       move of vdda
 
 The controller vref_ctrl runs in the dvdd domain. Its parameters are
 CLOCK_HZ (4 MHz by default) and WAIT_NS (40,000 ns).
@@ -154,13 +157,18 @@ device to vcore, so ripple on vcore does not reach vtop through it.
 A supply monitor holds the macro in power-down until vdda clears a replica of
 the core OTA's headroom (2.41 V at ss, -40 C; 1.52 V at ff, 125 C; about
 0.09 V of hysteresis), and a detector holds it there while dvdd is missing.
-Once released, the start-up raises vhalf to about a VEB through a source
-follower, so the pre-regulator brings vpre up to 2.5 to 3.4 V at once, and
-turns the core OTA's output into the diode of a copy of the drive device that
-sinks about 8 uA. vref releases this kick at about 0.8 V and the vhalf floor
-at about 0.95 V (tt), and the two loops settle on their own. vok rises on a
-timer that starts once the floor is released and the pre-regulator is out of
-dropout, and falls at once if either condition is lost.
+Once released, the start-up raises vhalf through a source follower to a
+floor near a VEB, so the pre-regulator brings vpre up to 2.2 to 2.5 V at
+2.7 V (more at a higher supply), and turns the core OTA's output into the
+diode of a copy of the drive device that sinks about 12 uA (the kick). The
+core OTA's tail comes from a VEB over a resistor, not from vcore, and is
+boosted 4.5 times while the kick pulls, so it follows the core's inputs as
+they rise. The kick lets go only once vref is above about 0.8 V and the OTA's
+input pair carries at least half its tail, and it stays released until vref
+falls again. The floor lets go at about 0.95 V of vref, and the two loops
+settle on their own. vok rises on a timer that starts once the floor is
+released and the pre-regulator is out of dropout, and falls at once if either
+condition is lost.
 
 Trim
 ----
@@ -198,13 +206,15 @@ a restart, in dropout or when vdda falls below the monitor's threshold, before
 vref leaves its band (fall_vok_error row). A supply step across the whole
 range restarts nothing (step_restarts row).
 
-vok also falls while vdda moves faster than about 1 V/us, and stays low for
-the vok timer's span after each such edge. The threshold sits between the
-slope of the largest ripple the rejection rows allow (100 mVpp at 1 MHz,
-0.31 V/us) and that of the step bench's full-range step (2.8 V in 1 us,
-2.8 V/us). A full-range step with 10 us edges (0.28 V/us) does not reach the
-threshold, and vref's error while vok is high during it is stated by the
-step_slow_vok_error row.
+vok also falls on any fast move of vdda, and stays low for the vok timer's
+span after it. An edge detector compares vdda, high-passed with a time
+constant of about 3 us, with thresholds near 0.1 V either way, so a supply
+step or a collapse trips it within a fraction of a microsecond while a
+100 mVpp tone (the largest ripple the rejection rows allow, 0.31 V/us at
+1 MHz) does not. vref's largest error while vok is high is given by the
+step_vok_error (1 us edges), step_slow_vok_error (10 us edges) and
+brownout_vok_error (5 us and 1 ms collapses) rows, and vok's falls under
+100 mVpp tones at 100 Hz and 1 MHz by the ripple_vok_falls row.
 
 In the wake bench of the clean-clone run of commit 27eb744, vok rose 33.0 us
 (ff_hot, 5.5 V) to 98.7 us (ss_cold, 2.7 V) after pd fell, 62.4 us at tt and

@@ -810,13 +810,13 @@ Floor below the OTA's need at tt
    weaker (MFL 1/4) and its diode wider (MVG 16/1). The floor then fell to
    0.52 V at ss_cold and to 0.41 to 0.49 V at tt and ff_hot, vpre to 1.8 to
    2.0 V at tt, below the OTA's need there, and the wake at tt and 2.7 V
-   stayed near vref 0.8 V with the floor switching on and off. The floor
-   keeps its first sizes. A bench of the floor alone showed why it cannot
-   sit in a window of 2.25 to 2.5 V at vpre at every corner: the VEB and
-   the follower's gate-source voltage fall about 2.2 mV/C together, which
-   R3/R4 turns into 0.37 V over the temperature range at vhalf x 4.17, and
-   the floor's bias from the monitor moves it by 0.1 to 0.3 V over the
-   supply range. The floor's level is listed as open (floor_window).
+   stayed near vref 0.8 V with the floor switching on and off. The follower
+   and its diode keep their first sizes. A bench of the floor alone showed
+   why a VEB floor is hard to hold in a window of 2.25 to 2.5 V of vpre at
+   every corner: the VEB and the follower's gate-source voltage fall about
+   2.2 mV/C together, which R3/R4 multiplies by 4.17, and the floor's bias
+   from the monitor moves it by 0.1 to 0.3 V over the supply range. The
+   floor that was kept is under floor in a window, below.
 
 Slow final approach
    After the kick lets go the last 50 mV settle with a time constant of
@@ -845,70 +845,118 @@ g1 coupled to pd
    lowest vref of 1.1035 V and no restart. It was removed.
 
 vok on fast supply edges
-   A slew detector on vdda (0.5 pF into 1.5 Meg with an NMOS for a rising
-   edge, 0.5 pF from 2 Meg with a PMOS for a falling one) discharges the vok
-   timer and pulls vok low while vdda moves faster than about 1 V/us, so
-   vok stays low for the timer's span after each edge. The specification's
-   ripple (100 mVpp at 1 MHz) moves vdda at 0.31 V/us and the step bench's
-   1 us edges at 2.8 V/us. In the step bench at ss_cold with the
-   capacitor above removed, vok still read high with vref 3.1 mV off its
-   final value; the vok timer restarted but vok rose again before vref had
-   settled after the step down.
+   A first slew detector on vdda (0.5 pF into 1.5 Meg with an NMOS for a
+   rising edge, 0.5 pF from 2 Meg with a PMOS for a falling one) restarted
+   the vok timer while vdda moved faster than about 1 V/us. Its own RC
+   (about 1 us) was as long as the step bench's edge, so it tripped half-way
+   into the edge: in the whole run of commit 1d53333 step_vok_error read
+   9.7 mV at ss_cold and 6.4 mV at tt. The detector now senses vdda through
+   a capacitor onto a node held by a resistor at the gate voltage of a
+   diode that carries 1.2 uA from the pre-regulator's bias, and two devices
+   of the diode's size compare that node with 10 times and a tenth of the
+   diode's current. A move of vdda of about 0.1 V either way within the RC
+   trips one of them. With 0.2 pF into 560k (0.1 us) the step bench read
+   0.08, 0.18 and 0.74 mV at ss_cold, tt and ff_hot, but a collapse of
+   0.3 V/us in the brown-out bench, slower than that RC, was caught only by
+   the dropout detector at vdda 1.93 to 1.98 V, with vref 3.7 to 6.8 mV off.
+   With 1 pF into 3 Meg (3 us) and the falling comparison at a nineteenth of
+   the diode's current, the collapse read 1.96 mV at ff_hot, where the
+   threshold is highest; at a sixth the collapse read 0.23 mV but the
+   200 kHz tone of the ripple bench dropped vok twice at ss_cold. A tenth
+   read 0.63 mV at ff_hot with no fall under any tone at the three corners
+   (development decks).
 
-Open failures
--------------
+Restart after a fast brown-out
+   With vdda collapsing to 1.2 V for 20 us and back in 5 us, vcore held about
+   1 V on Cf while the monitor held the macro in power-down, and the gate of
+   the core's drive device sank to 0 V because the power-down switch from
+   gb to vcore does not conduct with 1 V across it. On the return vcore rose
+   1.4 V in 2 us with gb behind it, and vref peaked at 1.564 V (brown-out
+   bench, ss_cold). An NMOS now empties Cf in power-down, so the return
+   starts from 0 V as a wake does, and the peak read 1.216 V.
 
-These are met and not mended yet. Each stands in the pending list, and the
-figures of this section come from the whole run named in the README.
+Floor in a window
+   Three floors were tried against the window of 2.25 to 2.5 V of vpre at
+   ss_cold and the OTA's need plus 0.1 V at the other corners, with the
+   floor read as vhalf x 4.17 while vref is still under 0.3 V in the wake
+   bench at 2.7 V (development decks):
 
-Overshoot after the floor is let go at 2.7 V
-   The wake peaks at 1.357 V at ss_cold and 2.7 V, and the 10 ms ramp to
-   2.7 V at 1.350 V at tt, against 1.32 V. The attempts so far are listed
-   under overshoot of the new start-up at 2.7 V.
+   * the follower weaker and its diode wider (MFL 1/4, MVG 16/1): 0.52 V of
+     vhalf at ss_cold, 0.41 to 0.49 V at tt, where the wake stayed near
+     vref 0.8 V (floor below the OTA's need at tt, above);
+   * a 100 or 60 um resistor under the follower's diode, whose
+     supply-derived current adds a term that rises with temperature: 2.73
+     and 2.77 V of vpre at ss_cold, 2.37 V at tt, 1.92 and 1.85 V at ff_hot,
+     with wakes of 35.6 to 38.8 us;
+   * the follower into the divider tap through a resistor: with 135k, 2.54,
+     2.25 and 1.67 V, and with 175k (kept), 2.46, 2.18 and 1.62 V, against
+     2.76, 2.49 and 1.81 V before. The wakes at 2.7 and 5.5 V took 28.2 to
+     35.7 us with peaks of 1.241 V at most.
 
+   A target taken from a replica of the OTA's need was worked through as
+   well: a PMOS diode, a VEB and an NMOS diode whose gate-source voltage
+   cancels the follower's come to 2.9 V at ss_cold, above a 2.7 V supply, so
+   the replica cannot drive the floor through a divider there.
 
-Open failures of the added rows
--------------------------------
+Rows added with the release on the OTA's state
+----------------------------------------------
 
-These are met and not mended yet. The figures of this section come from
-single-bench runs (`signoff sim signoff/vref.toml BENCH --corner CORNER
---samples 0`) on the circuit of commit ea1e743, not from the whole run
-named in the README.
+The brown-out, step, ripple and psrr rows below were first run on the circuit
+of commit ea1e743 (single-bench runs, `signoff sim signoff/vref.toml BENCH
+--corner CORNER --samples 0`), where each missed. The fixes are described
+above and under pass gate behind the supply; the figures after them come
+from the whole run of commit b2fcfad (`make check`, 20 min 50 s).
 
 vok high through supply steps
-   In the step bench at tt, vok stays high while vref leaves its final value
-   by 90.2 mV after the 1 us step up and 43.2 mV after the step down, so
-   step_vok_error reads 90.2 mV at both supplies against 1.2 mV. With 10 us
-   edges the error is 18.1 mV (row step_slow_vok_error, stated). The kick
-   does not pull in either case (step_restarts 0). vok falls only on the
-   monitor, dropout and the kick, none of which a full-range step reaches.
+   vok stayed high while vref left its final value by 90.2 mV after the 1 us
+   step up and 43.2 mV after the step down (tt), and by 18.1 mV with 10 us
+   edges. vok fell only on the monitor, dropout and the kick, none of which a
+   full-range step reaches. With the pass gate's diode the step moves vref by
+   3.3 to 5.9 mV, and with the edge detector step_vok_error reads 0.21 mV
+   and step_slow_vok_error 0.35 mV at worst (ff_hot, 2.7 V).
 
 vok high through a fast brown-out
-   With vdda falling from 2.7 to 1.2 V in 5 us (brown-out bench), vref sags
-   by 5.2 mV at tt and 6.4 mV at ss_cold while vok is still high, and vok
-   falls 2.5 and 2.9 us into the edge, with vdda at 1.94 and 1.83 V. On the
-   1 ms edge vok falls with vdda at 2.48 V, when vref has moved 0.49 mV (tt)
-   and 0.52 mV (ss_cold).
+   With vdda falling from 2.7 to 1.2 V in 5 us, vref sagged by 5.2 mV (tt)
+   and 6.4 mV (ss_cold) while vok was still high; vok fell with vdda at 1.94
+   and 1.83 V. brownout_vok_error now reads 0.63 mV at worst (ff_hot).
 
 Overshoot on a slow return from a brown-out
-   As vdda returns from 1.2 to 2.7 V in 1 ms, the kick pulls while vdda
-   passes 2.40 to 2.43 V at ss_cold (2.05 to 2.07 V at tt) and vref peaks
-   at 1.782 V at ss_cold and 1.340 V at tt against 1.32 V, with vpre at the
-   supply and the core OTA without headroom, as in the wake and ramp peaks.
-   vok stays low until 157 us after the peak, so brownout_vok_error holds.
-   The 5 us return peaks at 1.207 V. The 1 ms run holds its step to 100 ns;
-   at ss_cold a 50 ns limit gave a peak of 1.78189 V against 1.78194 V.
+   As vdda returned from 1.2 to 2.7 V in 1 ms, the kick pulled with vpre at
+   the supply and the core OTA without headroom, and vref peaked at 1.782 V
+   at ss_cold and 1.340 V at tt. With the release on the OTA's state the
+   peak reads 1.215 V at worst (ff_hot), and the 5 us return 1.216 V at
+   ss_cold once Cf is emptied in power-down (restart after a fast brown-out).
 
 Rejection between 100 kHz and 1 MHz
-   The psrr bench's lowest rejection from 10 Hz to 10 MHz is 15.4 dB at
-   292 kHz at ss_cold and 2.7 V with no load, 16.7 dB at 304 kHz at tt and
-   2.7 V with no load, and 17.8 dB at 165 kHz at ss_cold and 2.7 V with
-   5 pF, against the project's 20 dB (psrr_min). The ripple bench at tt
-   reads 20.4 dB at 200 kHz and a shift of vref's mean of -0.105 mV there,
-   -0.121 mV at 1 MHz.
+   The lowest rejection from 10 Hz to 10 MHz was 15.4 dB at 292 kHz (ss_cold,
+   2.7 V, no load). With the pass gate's diode psrr_min reads 38.5 dB at
+   worst (ff_hot, 2.7 V, no load), and the 200 kHz tone of the ripple bench
+   44.2 dB.
 
 Wake overshoot under mismatch
-   In the 30 fixed-seed mismatch samples of the wake bench at ss_cold and
-   2.7 V, vref peaks at 1.299 to 1.402 V (median 1.364 V), and 25 samples
-   exceed 1.32 V (wake_peak_mismatch), against 1.357 V without mismatch.
-   Every sample settles within 33.6 to 35.7 us (wake_time_mismatch met).
+   In the 30 fixed-seed samples at ss_cold and 2.7 V vref peaked at 1.299 to
+   1.402 V and 25 samples exceeded 1.32 V. The samples now peak at 1.219 V
+   and settle within 35.1 us at worst.
+
+Offset with the larger tail
+   With the OTA's tail at 4 uA the input pair moves further from weak
+   inversion, and ota_offset rose from 0.508 to 0.706 mV (sigma of 30
+   samples, ff_hot); a PTAT trim turns offset into drift, and drift_mismatch,
+   which is reported, reads 66.4 ppm/C at worst (ss_cold, sample 24) against
+   55.0 ppm/C before. The 2 uA tail kept the offset but slowed the wake to 36
+   to 39 us at 2.7 V (core loop margin and the tail current, above).
+
+Open items
+----------
+
+These stand in the pending list. The figures come from the whole run named
+in the README.
+
+Active current over the plan's budget
+   The macro draws 47.9 uA at tt, 5.0 V and 27 C against the plan's 33.5 uA
+   (iq_active, whose limit is 70 uA, is met). By the iq bench's split the
+   core OTA takes 10.9 uA (6.4 uA before; its tail went from 2 to 4 uA for
+   the wake) and the start-up 5.7 uA (2.3 uA before; the edge detector's
+   bias is 1.2 uA of it), while the pass gate's diode took the pre-regulator
+   from 21.6 to 17.0 uA. The three earlier cuts of the pre-regulator's bias
+   are under pre-regulator bias and supply steps.

@@ -343,3 +343,143 @@ stand in the pending list.
      - ``make typical`` runs every bench and lists the misses at the end. The
        trim bench now takes about 25 s at a nominal corner.
      - ``make typical``
+
+Review of the landed macro
+--------------------------
+
+The macro that first met every binding row was read and run again: a
+clean-clone run of CI, a new user's run of every bench at the typical corner,
+a designer's reading of the netlists with wakes and steps rerun at ss_cold, a
+reading of the model, logic, flow and datasheet, and transients that the
+benches did not run (other mismatch draws, brown-outs, faster edges, slower
+ramps, other ripple tones). The findings W1 to W9 concern the circuit and its
+benches, M1 to M5 the model, the controller's bench and the flow. X1 and X3
+come from a later reading of the plan's second version and concern the same
+start-up and vok.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Wake at ss_cold and 2.7 V: the kick let go while the core OTA's tail
+       sat at 1.44 V against its 1.96 V operating point, so the pair was off,
+       gb followed vcore through Cc and vref peaked at 1.371 V.
+     - design row (wake_peak)
+     - The tail is fed from a VEB over a resistor, boosted while the kick
+       pulls, and a detector holds the kick until the pair carries half its
+       tail. The release then holds until vref falls.
+     - wake bench (wake_peak, wake_kick_margin, and the 30 samples at ss_cold
+       in wake_peak_mismatch and wake_time_mismatch)
+   * - W2
+     - The floor held vhalf at 0.70 V at ss_cold, so the pre-regulator aimed
+       at 2.91 V from a 2.7 V supply, its pass gate fell to 0 V, and vref
+       dipped to 1.160 V on release.
+     - design row (wake_peak, wake_time)
+     - The follower drives the divider tap through 175k, so at 2.7 V the
+       floor asks 2.46 V of vpre at ss_cold, 2.18 V at tt and 1.62 V at
+       ff_hot, each above the OTA's need there. The floor is still a
+       VEB-referenced level set through vhalf; a target taken from the
+       monitor's replica was worked through and needs more than 2.7 V of
+       stack (design notes, floor below the OTA's need at tt).
+     - wake bench (wake_kick_margin at ss_cold and 2.7 V)
+   * - W3
+     - Supply step at ss_cold: the pass gate could not follow a 1 us rise,
+       vpre jumped to 3.97 V, the slew boost then cut the pass device off and
+       vref dipped to 1.095 V.
+     - project row (step_low)
+     - The second stage of the pre-regulator sinks from a PMOS diode that the
+       pass device mirrors, so the pass gate rides the supply. The slew boost,
+       the x hold and the starved-pass clamp are gone.
+     - step bench (step_low, step_peak, step_up_time, step_down_time)
+   * - W4
+     - vok stayed high through a 102 mV dip and a 49 mV overshoot of vref in
+       the supply step, and the step_vok row (no fall of vok) rewarded it.
+     - project row
+     - vok also falls on every fast move of vdda through an edge detector that
+       restarts the vok timer. step_vok gave way to step_restarts (kicks of
+       the start-up) and step_vok_error (vref's error while vok is high).
+     - step bench (step_restarts, step_vok_error, step_slow_vok_error),
+       brown-out bench
+   * - W5
+     - ipre kept a resistor-referenced start-up current for good (0.1 to
+       0.45 uA) and 4 to 11 uA during the kick.
+     - margin
+     - The trickle into ipre flows only while the floor is on, and the kick's
+       bias only while the kick pulls.
+     - iq bench (the active current by block)
+   * - W6
+     - Core loop 46.0 deg and 10.7 dB at ff_hot; a faster release rang.
+     - project rows
+     - Cc 36 pF with the 4 uA tail.
+     - loop bench (core_pm_spare at least 55 deg, core_gm_spare at least 12 dB)
+   * - W7
+     - The schematic cells' inner nets carry no wire load.
+     - margin
+     - Not mended here; each cell's layout replaces the estimates.
+     - the drawing of every cell, still to come
+   * - W8
+     - The lowest rejection from 10 Hz to 10 MHz was 15.4 dB at 282 kHz (ss_cold,
+       2.7 V, no load), and 150 to 250 kHz ripple passed to vpre unreduced.
+     - project row (psrr_min)
+     - The pass gate's diode (W3) and the compensation from the first stage's
+       output to its mirror's diode.
+     - psrr bench (psrr_min, loaded and unloaded), ripple bench (the 200 kHz
+       tone and the mean shift)
+   * - W9
+     - A pending reason named vpre's sag where the waveform showed the pass
+       gate's overshoot.
+     - documentation
+     - Each pending reason names the mechanism seen in the waveform.
+     - signoff/pending
+   * - M1
+     - The logic bench ran the model's typed-in defaults, and the monitor's
+       and dropout's thresholds were never fitted.
+     - model
+     - The logic bench runs the model bench's own fit at tt; both thresholds
+       come from the transistors' vok edges in a slow fall and rise of vdda.
+     - logic bench (logic_bench), model bench
+   * - M2
+     - The model had no DC supply dependence, so trim_yield's three supplies
+       were one.
+     - model
+     - Line terms from the macro at 2.7, 5.0 and 5.5 V and a dropout knee.
+     - model bench (trim_yield)
+   * - M3
+     - trim_yield drew from 12 samples independently.
+     - model
+     - 30 samples with their covariance, with a one-sided 95% Clopper-Pearson
+       bound on the count printed beside the yield.
+     - model bench (trim_yield, trim_yield_lcb_pct)
+   * - M4
+     - model_agreement compared at the temperatures the offset and divider
+       laws were fitted to.
+     - model
+     - Fitted every 15 C from -40 C and compared at the midpoints and the ends.
+     - model bench (model_agreement)
+   * - M5
+     - The flow timed only ss_100C_1v60, and the fast corner's voltage went
+       unstated.
+     - logic
+     - Both slow Liberty files are timed, and the README states the fast
+       corner's 1.95 V against dvdd's 1.98 V.
+     - flow bench (flow_setup_slow_cold, flow_hold_slow_cold)
+   * - X1
+     - A floor at vhalf 0.5 V leaves vcore below the OTA's need at ss_cold, so
+       a release on the OTA's state could never come.
+     - design row
+     - See W1 and W2; the kick's headroom over the OTA's need is a row.
+     - wake bench (wake_kick_margin)
+   * - X3
+     - vok low whenever vref is 1.2 mV off contradicts the ripple the
+       specification allows.
+     - project rows
+     - vok means settled since the release, supply in range, out of dropout,
+       no restart and no fast edge; the edge detector's threshold sits
+       between the ripple and the step.
+     - ripple bench (ripple_vok_falls), step bench, datasheet

@@ -211,7 +211,7 @@ mult=1}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l82 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l83 sig_type=std_logic lab=ne2}
 C {devices/lab_pin.sym} 100 -200 0 0 {name=l84 sig_type=std_logic lab=vssa}
-T {r1 one element (three units in parallel), 9.1 kohm for 6 uA at 27 C} 0 -280 0 0 0.25 0.25 {}
+T {r1 one element (three units in parallel), 9.1k for 6 uA at 27 C} 0 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 -200 0 0 {name=RD1
 L=18.5
 model=res_xhigh_po_1p41
@@ -445,7 +445,7 @@ mult=1}
 C {devices/lab_pin.sym} 1560 -80 0 0 {name=l163 sig_type=std_logic lab=r2a_8}
 C {devices/lab_pin.sym} 1560 -20 0 0 {name=l164 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1540 -50 0 0 {name=l165 sig_type=std_logic lab=vssa}
-T {r2a nine elements, 82 kohm, ratio 9 puts vtop near 1.215 V} 0 -130 0 0 0.25 0.25 {}
+T {r2a nine elements, 82k, ratio 9 puts vtop near 1.215 V} 0 -130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 100 0 0 {name=R2B_1
 L=18.5
 model=res_xhigh_po_1p41
@@ -655,7 +655,7 @@ mult=1}
 C {devices/lab_pin.sym} 60 220 0 0 {name=l241 sig_type=std_logic lab=r5_1}
 C {devices/lab_pin.sym} 60 280 0 0 {name=l242 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 40 250 0 0 {name=l243 sig_type=std_logic lab=vssa}
-T {r5 two units, 55 kohm with 5 pF gives the 580 kHz output pole} 0 170 0 0 0.25 0.25 {}
+T {r5 two units, 55k with 5 pF gives the 580 kHz output pole} 0 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 400 0 0 {name=R6A_1
 L=183
 model=res_xhigh_po_1p41
@@ -784,10 +784,10 @@ mult=1}
 C {devices/lab_pin.sym} 420 620 0 0 {name=l289 sig_type=std_logic lab=r6b_7}
 C {devices/lab_pin.sym} 420 680 0 0 {name=l290 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 400 650 0 0 {name=l291 sig_type=std_logic lab=vssa}
-T {r6 eight long units each side (2.16 mohm), the ratio sets vref = 1.200 V at mid code with 0.27 uA} 0 320 0 0 0.25 0.25 {}
+T {r6 eight long units each side (2.16 Meg), the ratio sets vref = 1.200 V at mid code with 0.27 uA} 0 320 0 0 0.25 0.25 {}
 T {long units keep the deck small; at 7 mV per short unit the voltage coefficient did not need them} 0 345 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 650 0 0 {name=Cvh model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 620 0 0 {name=l292 sig_type=std_logic lab=vhalf}
 C {devices/lab_pin.sym} -200 680 0 0 {name=l293 sig_type=std_logic lab=vssa}
-T {1 pf on vhalf, a 150 khz pole with r6, keeps the pre-regulator from closing a loop} -200 560 0 0 0.25 0.25 {}
+T {1 pF on vhalf, a 150 kHz pole with r6, keeps the pre-regulator from closing a loop} -200 560 0 0 0.25 0.25 {}
 T {through vpre and the trim gates near the core crossover; smaller, it follows vref within a few us at wake} -200 585 0 0 0.25 0.25 {}

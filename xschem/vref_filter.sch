@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {four 14 kohm in parallel make 3.5 kohm, drop under 0.1 V at 125 C and code 63} 0 -270 0 0 0.2 0.2 {}
+T {four 14k in parallel make 3.5k, drop under 0.1 V at 125 C and code 63} 0 -270 0 0 0.2 0.2 {}
 T {long units, a short xhigh_po turns negative in the model near 8 V per um} 0 -240 0 0 0.2 0.2 {}
 T {26 units of 29.6 um square give 46 pF and a corner near 1 MHz} 300 -330 0 0 0.2 0.2 {}
 T {the pdk draws a mim cap no wider than 30 um} 300 -300 0 0 0.2 0.2 {}

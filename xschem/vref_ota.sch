@@ -47,7 +47,7 @@ mult=1}
 C {devices/lab_pin.sym} 240 -450 0 0 {name=l9 sig_type=std_logic lab=nrep}
 C {devices/lab_pin.sym} 240 -390 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 -420 0 0 {name=l11 sig_type=std_logic lab=vssa}
-T {600 kohm caps ipre near 2.4x nominal while gb is pulled low} 260 -440 0 0 0.2 0.2 {}
+T {600k caps ipre near 2.4x nominal while gb is pulled low} 260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -300 0 0 {name=Mnb
 L=4
 W=4
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 620 -470 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l33 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l34 sig_type=std_logic lab=vcore}
-T {tail two units, 2 uA} 560 -560 0 0 0.25 0.25 {}
+T {tail two units, 4 uA} 560 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -400 0 0 {name=Mina
 L=6
 W=400

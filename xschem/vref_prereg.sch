@@ -10,10 +10,10 @@ T {diode that mpass mirrors at 20:1, so the pass gate follows vdda at every freq
 T {pmos pair, body on tail for headroom at 2.7 V, 80 um2 for 2.3 mV offset sigma} 60 430 0 0 0.2 0.2 {}
 T {mirror load, w/l 1 and 36 um2 for matching} 60 930 0 0 0.2 0.2 {}
 T {carries the pass current over 21, 1.0 uA at 27 C} 1460 930 0 0 0.2 0.2 {}
-T {83 kohm, a zero near 600 kHz for the phase margin at the pass gate} 2160 430.0 0 0 0.2 0.2 {}
+T {83k, a zero near 600 kHz for the phase margin at the pass gate} 2160 430.0 0 0 0.2 0.2 {}
 T {3.2 pF from x to n1 through rz, doubled by the mirror; it rises with n1 at a wake, so it needs little charge} 2510.0 430 0 0 0.2 0.2 {}
 T {stays saturated with 0.2 V across it at 2.7 V, dropout 9 mV at ff, 125 C} 3210.0 -70 0 0 0.2 0.2 {}
-T {r3, 19 units of 50 kohm, 2.85 um wide so each unit is long and sees little field} 4260.0 -70.0 0 0 0.2 0.2 {}
+T {r3, 19 units of 50k, 2.85 um wide so each unit is long and sees little field} 4260.0 -70.0 0 0 0.2 0.2 {}
 T {r4, 6 units, 2 uA at 2.5 V, ratio exact in units} 4260.0 430 0 0 0.2 0.2 {}
 T {1.8 pF at the pass drain, slows the 5.5 V turn-on edge that the divider cannot follow} 3210.0 -570 0 0 0.2 0.2 {}
 T {the pass gate gp is its own port, so the loop bench can break the loop where both paths open} 3210.0 -620 0 0 0.2 0.2 {}

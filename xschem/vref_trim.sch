@@ -386,9 +386,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CG5 model=cap_mim_m3_1 W=27
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l140 sig_type=std_logic lab=s5f}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l141 sig_type=std_logic lab=vssa}
 T {bit 5, 8 in series} 0 430 0 0 0.25 0.25 {}
-T {unit 1.05 kohm, lsb 262 ohm moves vref about 2.4 mV} 0 -660 0 0 0.25 0.25 {}
+T {unit 1.05k, lsb 262 ohm moves vref about 2.4 mV} 0 -660 0 0 0.25 0.25 {}
 T {series switch always on, so every code carries six switch resistances} 600 -660 0 0 0.25 0.25 {}
-T {w/l 500, 33 ohm at ss cold with 1.0 v on its source, under the 35 ohm allowed} 600 -630 0 0 0.25 0.25 {}
+T {w/l 500, 33 ohm at ss cold with 1.0 V on its source, under the 35 ohm allowed} 600 -630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -700 0 0 {name=RGON
 L=125
 model=res_xhigh_po_0p35
@@ -400,8 +400,8 @@ C {devices/lab_pin.sym} 980 -700 0 0 {name=l144 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -700 0 0 {name=CGON model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -730 0 0 {name=l145 sig_type=std_logic lab=vonf}
 C {devices/lab_pin.sym} 1100 -670 0 0 {name=l146 sig_type=std_logic lab=vssa}
-T {0.7 mohm and 1.5 pf on every gate net, since 0.35 pf of channel per switch would carry vpre ripple} 1000 -800 0 0 0.25 0.25 {}
-T {into nb and cost 25 dB of rejection at 1 mhz; the gates settle in about 3 us at wake} 1000 -775 0 0 0.25 0.25 {}
+T {0.7 Meg and 1.5 pF on every gate net, since 0.35 pF of channel per switch would carry vpre ripple} 1000 -800 0 0 0.25 0.25 {}
+T {into nb and cost 25 dB of rejection at 1 MHz; the gates settle in about 3 us at wake} 1000 -775 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} -300 -500 0 0 {name=RD1
 L=2.88
 model=res_xhigh_po_5p73

@@ -163,15 +163,8 @@ cores, and the model bench runs three ngspice runs at a time):
 
 ## Ports
 
-| Port | Direction | Range | Function |
-|---|---|---|---|
-| vdda | supply | 2.7 to 5.5 V | battery-derived rail |
-| vssa | ground | 0 V | analog ground and substrate |
-| dvdd | supply | 1.62 to 1.98 V | supply of the input level shifters and of vok |
-| pd | input | dvdd logic | power-down, active high |
-| trim[5:0] | input | dvdd logic | trim code, binary, mid code 32, a higher code raises vref |
-| vref | output | 1.200 V | reference, up to 5 pF, no DC load beyond 10 nA |
-| vok | output | dvdd logic | vref usable: rises once the start-up has let go and the pre-regulator is out of dropout for a timer's span; low in power-down, with dvdd missing, below the lockout threshold, in dropout and at any restart |
+The ports, their ranges and their functions are tabled once, in the
+datasheet (`doc/datasheet.rst`, section Ports).
 
 ## Cells
 
@@ -179,10 +172,10 @@ cores, and the model bench runs three ngspice runs at a time):
 |---|---|---|
 | vref_core | Q1, Q2 x8 with dummies, R1, R2A, fixed part of R2B, R5, R6, Cvh | drawn, extracted |
 | vref_trim | six binary R2B segments, bypass and series switches, gate filters | drawn, extracted |
-| vref_ota | core OTA, Mdrv, Mrep, bias mirrors, power-down switches | schematic |
+| vref_ota | core OTA, Mdrv, Mrep, tail reference and its boost, tail detector, power-down switches | schematic |
 | vref_prereg | OTA2, gate diode, Mpass, R3, R4, Cc, Rz, power-down switches | schematic |
 | vref_filter | Rf, Cf | schematic |
-| vref_startup | supply monitor, dvdd detector, vhalf floor, kick, internal power-down, vok | schematic |
+| vref_startup | supply monitor, dvdd detector, vhalf floor, kick and its release on the OTA, internal power-down, supply edge detector, vok | schematic |
 | vref_lshift | one static level shifter | schematic |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each
