@@ -873,7 +873,12 @@ Restart after a fast brown-out
    gb to vcore does not conduct with 1 V across it. On the return vcore rose
    1.4 V in 2 us with gb behind it, and vref peaked at 1.564 V (brown-out
    bench, ss_cold). An NMOS now empties Cf in power-down, so the return
-   starts from 0 V as a wake does, and the peak read 1.216 V.
+   starts from 0 V as a wake does, and the peak read 1.216 V. A 4/0.5 switch
+   stopped the dropout bench at the crossing of ss transistors with low
+   resistors at -40 C (a supply sweep from 5.0 to 2.35 V) with too small a
+   timestep as the monitor tripped near 2.37 V; a 1/2 switch passes that
+   sweep, and the 5 us brown-out then peaked at 1.204 V at ss_cold
+   (development decks).
 
 Floor in a window
    Three floors were tried against the window of 2.25 to 2.5 V of vpre at
