@@ -4,8 +4,8 @@ rigor-vref pre-regulator dropout
 .include $ROOT/benches/nodeset.spice
 xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top
 * the supply falls slowly enough for the loop to follow it at every instant,
-* and stops above the lockout of the supply monitor
-vsup vsrc 0 pwl(0 {vdd} 150u {vdd} 2.15m 2.35)
+* and stops above the lockout of the supply monitor, which reaches 2.41 V at ss and -40 C
+vsup vsrc 0 pwl(0 {vdd} 150u {vdd} 2.15m 2.45)
 vpd pd_src 0 0
 .options reltol=1e-5
 .save v(vdda) v(xdut.vpre) v(vref)

@@ -876,9 +876,16 @@ Restart after a fast brown-out
    starts from 0 V as a wake does, and the peak read 1.216 V. A 4/0.5 switch
    stopped the dropout bench at the crossing of ss transistors with low
    resistors at -40 C (a supply sweep from 5.0 to 2.35 V) with too small a
-   timestep as the monitor tripped near 2.37 V; a 1/2 switch passes that
-   sweep, and the 5 us brown-out then peaked at 1.204 V at ss_cold
-   (development decks).
+   timestep near 2.37 V; a 1/2 switch passed that sweep, and the 5 us
+   brown-out then peaked at 1.204 V at ss_cold (development decks). The
+   next crossings run stopped the same sweep at the crossing of ss with
+   2.7 V and low resistors at -40 C, again near 2.37 V, and with no discharge
+   switch at all it passed: the sweep ran to 2.35 V, below the monitor's
+   lockout at ss and -40 C (2.41 V), where the macro is about to go into
+   power-down, and the failure moved with any change of the netlist. The
+   dropout bench now stops at 2.45 V, above the lockout at every corner as
+   its comment meant; the dropout figures moved by under 5 uV (development
+   decks of both crossings).
 
 Floor in a window
    Three floors were tried against the window of 2.25 to 2.5 V of vpre at
@@ -965,3 +972,15 @@ Active current over the plan's budget
    bias is 1.2 uA of it), while the pass gate's diode took the pre-regulator
    from 21.6 to 17.0 uA. The three earlier cuts of the pre-regulator's bias
    are under pre-regulator bias and supply steps.
+
+Slow wake at ff transistors with high resistors
+   At the crossing of ff transistors with high resistors (27 C, 2.7 V) the
+   wake settles in 43.3 us against 40 us (crossings record). After the kick
+   and the floor let go, the last 30 mV take about 25 us: the trim ladder's
+   series switches take their gates from vpre, vpre follows vref through
+   vhalf, and with vpre near 2.1 to 2.4 V the switches are far from their
+   resistance at 2.5 V, so vref and vpre climb together. In development decks
+   of that crossing the same wake settled in 26.0 us with vhalf held at its
+   final value, in 29.0 us with the series switches' gate rail held at 2.5 V,
+   and in 43.3 us with the floor at its earlier level. Moving the switches'
+   gate rail or their size means redrawing the ladder, so the case is listed.

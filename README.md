@@ -3,7 +3,7 @@
 rigor-vref is a trimmed 1.200 V bandgap reference hard macro on SKY130 for an
 automotive sensor-interface chip, where it feeds the ADC and regulator
 references. It runs from a 2.7 to 5.5 V battery-derived rail over -40 to
-125 C, has a power-down pin and a 6-bit trim, and draws 44 uA at typical.
+125 C, has a power-down pin and a 6-bit trim, and draws 48 uA at typical.
 
 Every analog device is a g5v0d10v5 MOS, a pnp_05v5, a res_xhigh_po or a
 cap_mim_m3_1. A pre-regulator makes a 2.5 V rail from the supply, and the
