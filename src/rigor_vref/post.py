@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .opcheck import check_folder, check_record, column
-from .spice import SpiceError
+from .spice import SpiceError, read_raw_table
 from .measure import (MeasureError, encirclements, loop_margins, magnitude_at, peak_to_peak, read_wrdata,
                       rejection_db, settle_time, tian_loop_gain)
 
@@ -562,29 +562,14 @@ def current_split(devices, raw, total):
 
 def read_raw_vectors(path):
     """Every vector of an ASCII raw file of real values, keyed by name."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+        names, _, rows = read_raw_table(path)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} points, a record needs two or more")
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path}: not an ASCII raw file of ngspice") from None
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise MeasureError(f"{path}: unparsed variable line '{line.strip()}'")
-        names.append(fields[1])
-    values = [line.split()[-1] for line in lines[values_at:] if line.split()]
-    if points < 2 or len(values) != count * points:
-        raise MeasureError(f"{path}: {len(values)} values for {count} variables and {points} points")
-    try:
-        table = np.array(values, dtype=float).reshape(points, count)
+        table = np.array(rows, dtype=float)
     except ValueError:
         raise MeasureError(f"{path}: a value is not a number") from None
     if not np.all(np.isfinite(table)):

@@ -42,11 +42,8 @@ def run_ngspice(path, log):
     return result.stdout
 
 
-def read_raw(path, last_point=False):
-    """Node voltages of an operating point from an ASCII raw file, keyed by node name.
-
-    With last_point, a raw of several points (a transient) gives its last one.
-    """
+def read_raw_table(path):
+    """Names, kinds and every point's values, as text, of an ASCII raw file of real values."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -59,9 +56,6 @@ def read_raw(path, last_point=False):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise SpiceError(f"{path}: not an ASCII raw file of ngspice") from None
-    if points != 1 and not last_point:
-        raise SpiceError(f"{path}: holds {points} points, an operating point has one")
-
     names, kinds = [], []
     for line in lines[start:start + count]:
         fields = line.split()
@@ -69,17 +63,23 @@ def read_raw(path, last_point=False):
             raise SpiceError(f"{path}: unparsed variable line '{line.strip()}'")
         names.append(fields[1])
         kinds.append(fields[2])
-    values = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if fields:
-            values.append(fields[-1])
+    values = [line.split()[-1] for line in lines[values_at:] if line.split()]
     if len(values) != count * points or points < 1:
         raise SpiceError(f"{path}: {len(values)} values for {count} variables and {points} points")
-    values = values[len(values) - count:]
+    return names, kinds, [values[index:index + count] for index in range(0, len(values), count)]
+
+
+def read_raw(path, last_point=False):
+    """Node voltages of an operating point from an ASCII raw file, keyed by node name.
+
+    With last_point, a raw of several points (a transient) gives its last one.
+    """
+    names, kinds, rows = read_raw_table(path)
+    if len(rows) != 1 and not last_point:
+        raise SpiceError(f"{path}: holds {len(rows)} points, an operating point has one")
 
     voltages = {}
-    for name, kind, text in zip(names, kinds, values):
+    for name, kind, text in zip(names, kinds, rows[-1]):
         if kind != "voltage":
             continue
         try:
