@@ -885,7 +885,15 @@ Restart after a fast brown-out
    power-down, and the failure moved with any change of the netlist. The
    dropout bench now stops at 2.45 V, above the lockout at every corner as
    its comment meant; the dropout figures moved by under 5 uV (development
-   decks of both crossings).
+   decks of both crossings). The 1/2 switch in turn stopped the first,
+   long-step pass of the 10 ms ramp at tt and 5.5 V with too small a
+   timestep as the monitor flipped (clean-clone CI run of commit 1fd1a09),
+   where the 4/0.5 switch had passed every ramp (whole run of commit
+   b2fcfad). A probe that ended that pass as the monitor began to let go
+   mended tt but fired long before the release at ss_cold, where the
+   monitor's bias is not yet up at 1.3 V. The 4/0.5 switch is back, with the
+   dropout bench stopping above the lockout; the crossings record was made
+   with the 1/2 switch.
 
 Floor in a window
    Three floors were tried against the window of 2.25 to 2.5 V of vpre at
