@@ -35,131 +35,139 @@ settled, taken through the kit's stock OpenROAD flow, and a datasheet
 
 ## Results
 
-The figures below are signoff's own table (spec/table.md) from the whole
-sign-off run that `.ci/run` made in a clean clone of commit 27eb744 on
-2026-12-22 (11 min 17 s for all of `.ci/run` on 8 cores: 496 s in the spec
-check of `signoff/vref.toml` and 104 s in its three planted faults, the rest
-in the builds, the tests and the two drawn cells). Its last line for
-`signoff/vref.toml` was SIGNOFF OPEN: every row that is not met stands in
-`signoff/pending` with its reason. `signoff/vref_core.toml` and
-`signoff/vref_trim.toml` ended in SIGNOFF PASS. The macro's figures come from
-the whole macro with vref_core and vref_trim extracted from their layouts and
-the other cells as schematics with estimated wire loads; model_agreement,
-trim_yield and model_emission come from the model bench (the Verilog-A model
-against the transistors at tt), logic_bench from the controller's RTL around
-the model, and the flow rows from the routed controller. Mismatch rows use 30
-fixed-seed samples at each corner (10 at tt for the psrr row). The worst
-figure is given with the corner and condition where it occurs; a statistic
-names its sample count.
+The table below is signoff's own (spec/table.md) from the whole run that
+`make check` made in the work tree at commit b2fcfad on 2026-12-23 (20 min 50 s
+on 8 cores), whose last line for `signoff/vref.toml` was SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vref_typ | at least 1.185, at most 1.215 V | 1.1995 V | tt | met |
-| vref_spread | at least 1.125, at most 1.275 V | 1.1748 V | ff_hot, 3sigma of 30 samples | met |
-| ota_offset | at most 1.5 mV | 0.50827 mV | ss_cold, sigma of 30 samples | met |
-| filter_drop | at most 0.1 V | 0.090954 V | ff_hot | met |
-| dropout | at most 0.2 V | 0.01036 V | ff_hot temp=125 | met |
-| vpre | at least 2.45, at most 2.55 V | 2.4983 V | ss_cold | met |
-| trim_error | at most 3 mV | 0.4881 mV | tt | met |
-| trim_error_mismatch | at most 3 mV | 1.1865 mV | tt sample 29 | met |
-| drift | at most 50 ppm/C | 30.487 ppm/C | ss_cold | met |
-| drift_stretch | at most 25 ppm/C | 30.487 ppm/C | ss_cold | missed (stretch) |
-| drift_mismatch | at most 50 ppm/C | 55.013 ppm/C | ss_cold sample 8 | missed (stretch) |
-| trim_span | at least 70 mV | 75.951 mV | ss_cold | met |
-| trim_step_min | at least 0.5 mV | 2.3384 mV | ss_cold | met |
-| trim_step_max | at most 4 mV | 2.5043 mV | ff_hot | met |
-| psrr_100hz | at least 60 dB | 116.51 dB | ff_hot vdd=2.7 | met |
-| psrr_100hz_stretch | at least 80 dB | 116.51 dB | ff_hot vdd=2.7 | met (stretch) |
-| psrr_1mhz | at least 20 dB | 30.386 dB | ff_hot vdd=3.0 | met |
-| psrr_100hz_mismatch | at least 60 dB | 109.43 dB | tt vdd=2.7 sample 8 | met |
-| ripple_100hz | at least 60 dB | 125.92 dB | ss_cold | met |
-| ripple_1mhz | at least 20 dB | 30.628 dB | ff_hot | met |
-| core_pm | at least 45 deg | 45.995 deg | ff_hot vdd=2.7 | met |
-| core_gm | at least 10 dB | 10.734 dB | ff_hot vdd=3.0 | met |
-| core_gain | no limit dB | 54.802 dB | tt vdd=2.7 | measured (stretch) |
-| pre_pm | at least 45 deg | 52.209 deg | ff_hot vdd=3.0 | met |
-| pre_gm | at least 10 dB | 12.587 dB | ss_cold vdd=5.5 | met |
-| pre_gain | no limit dB | 96.198 dB | tt vdd=2.7 | measured (stretch) |
-| wake_time | at most 40 us | 34.441 us | ss_cold vdd=2.7 | met |
-| wake_final | at least 1.125, at most 1.275 V | 1.1949 V | ff_hot vdd=2.7 | met |
-| wake_peak | at most 1.32 V | 1.3572 V | ss_cold vdd=2.7 | missed |
-| ramp_time | at most 100 us | 29.861 us | tt tramp=1e-05 vdd=2.7 | met |
-| ramp_final | at least 1.125, at most 1.275 V | 1.1949 V | ff_hot tramp=1e-05 vdd=2.7 | met |
-| ramp_peak | at most 1.32 V | 1.3504 V | tt tramp=0.01 vdd=2.7 | missed |
-| iq_active | at most 70 uA | 44.433 uA | tt | met |
-| iq_pd | at most 2 uA | 0.31757 uA | ff_hot temp=125 vdd=5.5 | met |
-| model_agreement | at most 0.5 mV | 0.0327 mV | tt | met |
-| trim_yield | at least 99.73 % | 99.95 % | tt | met (stretch) |
+| vref_typ | at least 1.185, at most 1.215 V | 1.2001 V | tt | met |
+| vref_spread | at least 1.125, at most 1.275 V | 1.167 V | ff_hot, 3sigma of 30 samples | met |
+| ota_offset | at most 1.5 mV | 0.70579 mV | ff_hot, sigma of 30 samples | met |
+| filter_drop | at most 0.1 V | 0.093577 V | ff_hot | met |
+| dropout | at most 0.2 V | 0.0096412 V | ff_hot temp=125 | met |
+| vpre | at least 2.45, at most 2.55 V | 2.5044 V | ff_hot | met |
+| trim_error | at most 3 mV | 0.2125 mV | ff_hot | met |
+| trim_error_mismatch | at most 3 mV | 1.2446 mV | ff_hot sample 18 | met |
+| drift | at most 50 ppm/C | 32.708 ppm/C | ss_cold | met |
+| drift_stretch | at most 25 ppm/C | 32.708 ppm/C | ss_cold | missed (stretch) |
+| drift_mismatch | at most 50 ppm/C | 66.363 ppm/C | ss_cold sample 24 | missed (stretch) |
+| trim_span | at least 70 mV | 75.867 mV | ss_cold | met |
+| trim_step_min | at least 0.5 mV | 2.3344 mV | ss_cold | met |
+| trim_step_max | at most 4 mV | 2.5014 mV | ff_hot | met |
+| psrr_100hz | at least 60 dB | 115.78 dB | ff_hot vdd=5.5 | met |
+| psrr_100hz_stretch | at least 80 dB | 115.78 dB | ff_hot vdd=5.5 | met (stretch) |
+| psrr_1mhz | at least 20 dB | 50.517 dB | ff_hot vdd=2.7 | met |
+| psrr_100hz_mismatch | at least 60 dB | 106.41 dB | tt vdd=2.7 sample 9 | met |
+| ripple_100hz | at least 60 dB | 115.46 dB | ff_hot | met |
+| ripple_1mhz | at least 20 dB | 54.35 dB | ff_hot | met |
+| core_pm | at least 45 deg | 57.315 deg | ss_cold vdd=2.7 | met |
+| core_gm | at least 10 dB | 15.73 dB | ff_hot vdd=3.0 | met |
+| core_gain | no limit dB | 56.882 dB | tt vdd=2.7 | measured (stretch) |
+| pre_pm | at least 45 deg | 51.54 deg | ff_hot vdd=5.5 | met |
+| pre_gm | at least 10 dB | 10.552 dB | ss_cold vdd=5.5 | met |
+| pre_gain | no limit dB | 56.887 dB | tt vdd=2.7 | measured (stretch) |
+| wake_time | at most 40 us | 35.669 us | ff_hot vdd=2.7 | met |
+| wake_final | at least 1.125, at most 1.275 V | 1.195 V | ff_hot vdd=2.7 | met |
+| wake_peak | at most 1.32 V | 1.2411 V | ss_cold vdd=5.5 | met |
+| ramp_time | at most 100 us | 32.33 us | tt tramp=1e-05 vdd=2.7 | met |
+| ramp_final | at least 1.125, at most 1.275 V | 1.195 V | ff_hot tramp=1e-05 vdd=2.7 | met |
+| ramp_peak | at most 1.32 V | 1.2382 V | ss_cold tramp=1e-05 vdd=5.5 | met |
+| iq_active | at most 70 uA | 47.872 uA | tt | met |
+| iq_pd | at most 2 uA | 0.32043 uA | ff_hot temp=125 vdd=5.5 | met |
+| model_agreement | at most 0.5 mV | 0.0296 mV | tt | met |
+| trim_yield | at least 99.73 % | 99.85 % | tt | met (stretch) |
 | logic_bench | at most 0 count | 0 count | tt | met |
 | flow_violations | at most 0 count | 0 count | tt | met |
 | flow_setup_slow | at least 0 ns | 9.1706 ns | tt | met |
 | flow_hold_slow | at least 0 ns | 0.2333 ns | tt | met |
 | flow_setup_fast | at least 0 ns | 9.6655 ns | tt | met |
 | flow_hold_fast | at least 0 ns | 0.0946 ns | tt | met |
-| psrr_1mhz_unloaded | at least 20 dB | 21.949 dB | ff_hot cload=1f vdd=5.5 | met |
-| wake_vok_error | at most 1.2 mV | 0.17649 mV | ff_hot vdd=5.5 | met |
-| ramp_vok_error | at most 1.2 mV | 0.16287 mV | ff_hot tramp=1e-05 vdd=5.5 | met |
-| step_up_time | at most 40 us | 20.029 us | ss_cold vdd=2.7 | met |
-| step_down_time | at most 40 us | 18.988 us | ss_cold vdd=5.5 | met |
-| step_peak | at most 1.32 V | 1.2502 V | ss_cold vdd=2.7 | met |
-| step_low | at least 1.1 V | 1.0946 V | ss_cold vdd=5.5 | missed |
-| step_vok | at most 0 | 0 | tt vdd=2.7 | met |
-| nodvdd_vref | at most 0.05 V | 0.00067016 V | ss_cold vdd=2.7 | met |
-| nodvdd_vok | at most 0.1 V | 0.00074696 V | ss_cold vdd=5.5 | met |
-| fall_vok_error | at most 1.2 mV | 0.41567 mV | ss_cold vdd=2.7 | met |
+| psrr_1mhz_unloaded | at least 20 dB | 41.804 dB | ff_hot cload=1f vdd=2.7 | met |
+| wake_vok_error | at most 1.2 mV | 0.75533 mV | ff_hot vdd=5.5 | met |
+| ramp_vok_error | at most 1.2 mV | 0.50131 mV | ff_hot tramp=1e-05 vdd=5.5 | met |
+| step_up_time | at most 40 us | 7.2093 us | ss_cold vdd=2.7 | met |
+| step_down_time | at most 40 us | 7.7437 us | ss_cold vdd=5.5 | met |
+| step_peak | at most 1.32 V | 1.2053 V | ss_cold vdd=2.7 | met |
+| step_low | at least 1.1 V | 1.1917 V | ff_hot vdd=2.7 | met |
+| nodvdd_vref | at most 0.05 V | 0.00056192 V | ss_cold vdd=2.7 | met |
+| nodvdd_vok | at most 0.1 V | 0.00079189 V | ss_cold vdd=5.5 | met |
+| fall_vok_error | at most 1.2 mV | 0.16187 mV | ff_hot vdd=2.7 | met |
+| step_restarts | at most 0 | 0 | tt vdd=2.7 | met |
+| step_vok_error | at most 1.2 mV | 0.21144 mV | ff_hot vdd=2.7 | met |
+| step_slow_vok_error | at most 1.2 mV | 0.35408 mV | ff_hot edge=1e-05 vdd=2.7 | met (stretch) |
+| ripple_vok_falls | at most 0 | 0 | tt | met |
+| ripple_200khz | no limit dB | 50.869 dB | tt | measured (stretch) |
+| ripple_200khz_shift | no limit mV | -6.9267e-05 mV | tt | measured (stretch) |
+| psrr_min | at least 20 dB | 38.539 dB | ff_hot cload=1f vdd=2.7 | met |
+| brownout_peak | at most 1.32 V | 1.2149 V | ff_hot edge=0.001 vdd=2.7 | met |
+| brownout_time | at most 40 us | 31.965 us | ff_hot edge=5e-06 vdd=2.7 | met |
+| brownout_vok_error | at most 1.2 mV | 0.62963 mV | ff_hot edge=5e-06 vdd=2.7 | met |
+| wake_time_mismatch | at most 40 us | 35.115 us | ss_cold vdd=2.7 sample 24 | met |
+| wake_peak_mismatch | at most 1.32 V | 1.2192 V | ss_cold vdd=2.7 sample 13 | met |
+| wake_kick_margin | at least 0.1 V | 0.2061 V | ss_cold vdd=2.7 | met |
+| core_pm_spare | at least 55 deg | 57.315 deg | ss_cold vdd=2.7 | met |
+| core_gm_spare | at least 12 dB | 15.73 dB | ff_hot vdd=3.0 | met |
 | model_emission | at least 1, at most 1.03 | 1.0162 | tt | met |
+| flow_setup_slow_cold | at least 0 ns | 9.0974 ns | tt | met |
+| flow_hold_slow_cold | at least 0 ns | 0.1529 ns | tt | met |
 
-The rows from psrr_1mhz_unloaded down are the project's own (the rejection
-with no load, vok's meaning, the supply step, the missing logic supply, a
-slow fall of the supply, and the model's fitted emission, which a wrong PNP
-count moves); the others are the specification's. The pre-regulator's
-margins are read with its loop broken at the pass device's gate, where no
-Nyquist turn remains. ngspice drops the body temperature coefficient of
-res_xhigh_po. With the kit's stated coefficient (tc1 = -2.47e-3, tc2 =
-2.7e-6) put back into the same sweep as an estimate of the core current's
-shift (the trim bench's drift_kit_tc_ppm), the trimmed drift of the typical
-part is 37.2 ppm/C against 27.9 ppm/C as simulated (33.6 and 42.0 ppm/C at
-ss_cold and ff_hot); the model bench's own estimate, with the coefficient put
-into every xhigh_po resistor of the model, is 39.7 ppm/C at tt.
+The macro's figures come from the whole macro with vref_core and vref_trim
+extracted from their layouts and the other cells as schematics with estimated
+wire loads; model_agreement, trim_yield and model_emission come from the model
+bench (the Verilog-A model against the transistors at tt), logic_bench from
+the controller's RTL around the model, and the flow rows from the routed
+controller. Mismatch rows use 30 fixed-seed samples at each corner (10 at tt
+for the psrr row, 30 at ss_cold and 2.7 V for the wake rows in mismatch). A
+statistic names its sample count. Rows whose limit the locked file does not
+set are the project's own: the rejection with no load and its lowest point
+over the band, vok's meaning in every transient, the supply steps, the
+brown-out, the missing logic supply, a slow fall of the supply, the kick's
+headroom, the core loop's spare margin, the model's fitted emission and the
+slow corner at -40 C of the flow. ngspice drops the body temperature
+coefficient of res_xhigh_po, so the drift rows read the kit's resistors as
+flat; the curvature correction that the stretch drift row waits for is the
+next work.
 
-The iq bench also splits the active current by block, from the current of
-every device at the end of its wake (ngspice's savecurrents), with each rail
-that one block passes to another (vpre, vcore, vtop) charged to the devices
-that draw from it. The run fails when the blocks and the supplies differ by
-more than 0.05 uA or 0.2 %. At tt, on the circuit of commit ea1e743:
+The iq bench splits the active current by block from the current of every
+device at the end of its wake (ngspice's savecurrents), with each rail that
+one block passes to another (vpre, vcore, vtop) charged to the devices that
+draw from it, and fails when the blocks and the supplies differ by more than
+0.05 uA or 0.2 %. At tt in that run:
 
 | Block | Current |
 |---|---|
-| core branches and R5/R6 (vref_core, vref_trim) | 12.22 uA |
-| core OTA, its bias and Mrep (vref_ota) | 6.35 uA |
-| pre-regulator, bias and OTA2 (vref_prereg without R3/R4) | 21.58 uA |
+| core branches and R5/R6 (vref_core, vref_trim) | 12.23 uA |
+| core OTA, its tail reference and Mrep (vref_ota) | 10.92 uA |
+| pre-regulator, bias and OTA2 (vref_prereg without R3/R4) | 16.99 uA |
 | R3/R4 divider | 2.00 uA |
-| start-up, supply monitor and vok (vref_startup) | 2.28 uA |
+| start-up, supply monitor, edge detector and vok (vref_startup) | 5.72 uA |
 | level shifters | 0.13 nA |
-| total | 44.43 uA |
+| total | 47.87 uA |
 
 Wall time of each bench in that run, summed over its corners, supplies and
 samples, from the times of the files in each run folder (the runs share the
-cores, and the model bench runs three ngspice runs at a time):
+cores, and the model and logic benches run three ngspice runs at a time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| dc | 93 | 3.3 min | 3.1 s |
-| dropout | 6 | 1.9 min | 20.9 s |
-| fall | 3 | 2.9 min | 69.1 s |
-| flow | 1 | 1.4 min | 83.8 s |
-| iq | 1 | 0.4 min | 26.9 s |
-| logic | 1 | 0.1 min | 8.1 s |
-| loop | 9 | 0.4 min | 3.1 s |
-| model | 1 | 1.9 min | 112.2 s |
-| nodvdd | 6 | 2.3 min | 27.0 s |
-| pd | 3 | 0.1 min | 2.3 s |
-| psrr | 35 | 2.7 min | 5.9 s |
-| ramp | 12 | 13.2 min | 124.9 s |
-| ripple | 3 | 1.4 min | 29.1 s |
-| step | 6 | 4.3 min | 45.5 s |
-| trim | 93 | 18.7 min | 36.0 s |
-| wake | 6 | 4.4 min | 53.0 s |
+| brownout | 6 | 14.0 min | 207.8 s |
+| dc | 93 | 4.0 min | 4.0 s |
+| dropout | 6 | 1.6 min | 17.0 s |
+| fall | 3 | 2.7 min | 56.7 s |
+| flow | 1 | 2.1 min | 125.9 s |
+| iq | 1 | 0.8 min | 46.7 s |
+| logic | 1 | 2.9 min | 171.2 s |
+| loop | 9 | 0.4 min | 2.8 s |
+| model | 1 | 3.7 min | 220.3 s |
+| nodvdd | 6 | 2.1 min | 25.2 s |
+| pd | 3 | 0.1 min | 2.8 s |
+| psrr | 47 | 4.4 min | 11.3 s |
+| ramp | 12 | 33.9 min | 689.4 s |
+| ripple | 3 | 2.3 min | 48.9 s |
+| step | 12 | 10.6 min | 76.4 s |
+| trim | 93 | 20.7 min | 41.3 s |
+| wake | 36 | 27.4 min | 59.9 s |
 
 ## Ports
 
