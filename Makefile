@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-CELLS := vref_core vref_trim vref_ota vref_prereg vref_filter vref_startup vref_lshift vref_rail
+CELLS := vref_core vref_trim vref_ota vref_prereg vref_filter vref_startup vref_lshift
 BENCHES := dc dropout trim psrr ripple loop wake ramp iq pd step fall brownout nodvdd noise model logic flow
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv

@@ -220,6 +220,13 @@ In the wake bench of the clean-clone run of commit 27eb744, vok rose 33.0 us
 (ff_hot, 5.5 V) to 98.7 us (ss_cold, 2.7 V) after pd fell, 62.4 us at tt and
 5.5 V, with vref within 0.18 mV of its final value by then.
 
+vref settles within 40 us of pd falling at the locked corners (row
+wake_time). It does not at slow transistors with their high resistors above
+-40 C (row wake_time_slow_warm: 51.6 us at 125 C and 2.7 V, 41.6 us at 27 C),
+nor at fast transistors with high resistors (43.3 us at 27 C and 2.7 V, in the
+crossings record), where the trim switches' gates, which follow vpre, are
+still climbing as vref makes its last 25 mV.
+
 ready is the controller's view of the same state. It rises only after pd has
 been low and the synchronised vok high for WAIT_NS without a break, counted
 in cycles of a clock 20% faster than CLOCK_HZ, so that the hold lasts 40 us

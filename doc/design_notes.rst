@@ -981,14 +981,62 @@ Active current over the plan's budget
    from 21.6 to 17.0 uA. The three earlier cuts of the pre-regulator's bias
    are under pre-regulator bias and supply steps.
 
-Slow wake at ff transistors with high resistors
-   At the crossing of ff transistors with high resistors (27 C, 2.7 V) the
-   wake settles in 43.3 us against 40 us (crossings record). After the kick
-   and the floor let go, the last 30 mV take about 25 us: the trim ladder's
-   series switches take their gates from vpre, vpre follows vref through
-   vhalf, and with vpre near 2.1 to 2.4 V the switches are far from their
-   resistance at 2.5 V, so vref and vpre climb together. In development decks
-   of that crossing the same wake settled in 26.0 us with vhalf held at its
-   final value, in 29.0 us with the series switches' gate rail held at 2.5 V,
-   and in 43.3 us with the floor at its earlier level. Moving the switches'
-   gate rail or their size means redrawing the ladder, so the case is listed.
+Slow wake at slow transistors with high resistors above -40 C
+   At ss with high resistors and capacitors the wake takes 51.6 us at 125 C
+   and 2.7 V, 45.2 us at 125 C and 5.5 V and 41.6 us at 27 C and 2.7 V
+   against 40 us (row wake_time_slow_warm), and 43.3 us at the crossing of ff
+   transistors with high resistors (27 C, 2.7 V, crossings record). The
+   switches' gates take their high level from vpre, which follows vref
+   through vhalf, so they climb about 0.6 V while vref makes its last 25 mV.
+   The channel charge of the eleven wide switches, not their resistance,
+   slows the approach. A 100 mV step of an ideal gate rail at ss, 125 C and
+   2.7 V moved vref by only 0.12 mV at its end, but by 7.7 mV for some 10 us
+   on the way, because the charge enters the ladder beside nb, the core OTA's
+   input, so a rising rail acts as an input offset while vref settles. With
+   an ideal rail held at its final value from power-down the same wake took
+   32.7 us, and with the rail's movement scaled to 0.2, 0.33 and 0.5 of
+   vpre's it took 33.8, 38.6 and 42.6 us. The figures come from the wake,
+   ramp, psrr, loop and model decks of `signoff sim` rerun with edited
+   netlists.
+
+   Attempts, none kept:
+
+   * Dummy switches of the same device on the same gate nets, with their
+     channels on na, cancel the charge at the OTA's other input. With 3.0
+     times the switches' width the wake at 125 C took 30.1 us. The window was
+     narrow (2.5 and 3.5 times gave 44.8 and 47.3 us), and the dummies turned
+     on before the ladder did, so vref peaked at 1.81 V at ss_cold and 2.7 V
+     and at 1.52 V at tt.
+   * A gate rail of its own: an nfet diode over a pnp, so that an on switch
+     has the diode's overdrive over the ladder's VBE. Fed only a copy of ipre,
+     it charged the gate filters in tens of us, the ladder stayed open early
+     in the wake, and vref went to 2.3 to 2.5 V.
+   * The same rail charged from vpre while the kick pulls passed the wake
+     (32.7 us at 125 C). Fed from ipre, whose current carries vdda through its
+     mirror's output resistance, it took psrr_100hz from 115 to 73 dB at tt
+     and 5.5 V. Fed from a copy of the core OTA's tail reference, the slow
+     10 ms ramp at tt peaked at 1.39 V, because the rail sagged 0.2 V below
+     its level as the gate filters, not yet charged after the short kick of a
+     slow ramp, drew from it. Holding the charge while the pre-regulator was
+     in dropout cured that ramp but slowed the wake at ss_cold and 2.7 V from
+     28.2 to 35.4 us.
+   * The rail fed 3 uA from a VEB reference of its own on vpre, with the
+     charge from vpre held about 2 us past the kick by a weak pull-up and
+     0.5 pF, met every wake: 30.4 us at ss, 125 C and 2.7 V, 23.0 us at
+     ss_cold and 2.7 V, and 24.5 us at tt. The whole `make check` of that
+     circuit (commit 1af4644) missed three rows that the present circuit
+     meets: ramp_peak 1.464 V at ss_cold in the 10 ms ramp to 5.5 V, where
+     vref overshot during the start-up at 2.41 V while the rail still sat at
+     vpre (1.42 V with a four times stronger charge switch, 1.22 V with the
+     gates on vpre in the same deck); pre_gm 9.47 dB at ss_cold and 5.5 V,
+     with the rail's 4 uA on vpre; and trim_error_mismatch at tt sample 21,
+     rejected by the production trim at the step from code 31 to 32 (1.19 mV
+     against a slope of 2.38 mV), as the lower gate level raised the
+     switches' resistance to about 40 ohm and the ladder's worst step error
+     to 0.08 to 0.15 LSB (0.014 to 0.019 LSB before). The circuit went back
+     to the gates on vpre.
+
+   The fourth attempt failed on the start-up at low supply, the
+   pre-regulator's margin and the ladder's linearity, not on the wake. A gate
+   rail that also meets those, or switches with less channel charge on the
+   OTA's input, is still to be found.

@@ -483,3 +483,9 @@ start-up and vok.
        no restart and no fast edge; the edge detector's threshold sits
        between the ripple and the step.
      - ripple bench (ripple_vok_falls), step bench, datasheet
+   * - X4
+     - The trim switches' gates climb with vpre through the wake: 51.6 us at
+       ss, 125 C, 2.7 V.
+     - binding row (wake_time)
+     - Open, listed; four attempts are in the design notes.
+     - wake bench (wake_time_slow_warm)

@@ -31,7 +31,7 @@ DEVICES = [
     ("c.xdut.xmacro.cw_vpre", "xdut.vpre 0", {"i": 0.0}),
 ]
 SPLIT = {"core": 12.0, "ota": 3.0, "prereg": 6.0, "divider": 2.0, "startup": 5.6, "shifters": 8.2,
-         "rail": 0.0, "filter": 0.0, "other": 0.0}
+         "filter": 0.0, "other": 0.0}
 TOTAL_UA = 36.8
 
 

@@ -41,6 +41,7 @@ COMPARE_TEMPS = [-40.0] + [-32.5 + 15.0 * step for step in range(11)] + [125.0]
 MACRO_TEMPS = sorted(set(FIT_GRID) | set(COMPARE_TEMPS))
 MACRO_STEP = 7.5
 PLOT_CODES = [0, MID_CODE, CODES - 1]
+GATE_V = 2.5
 PNP_RATIO = 8.0
 # unit counts of the core's resistors in the schematic: R1 three units in parallel,
 # R2A nine in series of three in parallel, R2B eight, R5 two in series
@@ -72,41 +73,30 @@ KNEE_REACH = 0.1
 # the knee is fitted above the collapse by this much, clear of its edge
 KNEE_MARGIN_V = 0.02
 
-# the switches' gate rail as the macro makes it, with the ladder's foot at a vbe
-RAIL = """.include {root}/benches/gate_rail.spice
-xrail von foot gate_rail
-.nodeset v(von)=2.0 v(foot)=0.73 v(xrail.xrail.pb)=1.4 v(xrail.xrail.rr)=1.7 v(xrail.xrail.qt)=0.63 v(xrail.xrail.rt)=0.63 v(xrail.xrail.qr)=0.7"""
-
 # the core and its ladder at mid code with vtop forced, the ladder alone, and resistor units;
 # the trim level shifters invert, so a switch gate is high for a code bit at 0
 BLOCKS = """
 xcore vtop na nb trh vcore_ref vhalf 0 vref_core
 xtrim trh nb s0 s1 s2 s3 s4 s5 von 0 vref_trim
 vtop vtop 0 1.2
-""" + RAIL.format(root=ROOT) + """
-vc0 c0 0 1
-vc1 c1 0 1
-vc2 c2 0 1
-vc3 c3 0 1
-vc4 c4 0 1
-vc5 c5 0 0
-bs0 s0 0 v = v(von) * v(c0)
-bs1 s1 0 v = v(von) * v(c1)
-bs2 s2 0 v = v(von) * v(c2)
-bs3 s3 0 v = v(von) * v(c3)
-bs4 s4 0 v = v(von) * v(c4)
-bs5 s5 0 v = v(von) * v(c5)
+von von 0 {gate}
+vs0 s0 0 {gate}
+vs1 s1 0 {gate}
+vs2 s2 0 {gate}
+vs3 s3 0 {gate}
+vs4 s4 0 {gate}
+vs5 s5 0 0
 
 xladder ltrh lnb l0 l1 l2 l3 l4 l5 von 0 vref_trim
-elnb lnb 0 foot 0 1
+vlnb lnb 0 0.73
 iladder 0 ltrh 5u
 vcode code 0 0
-bl0 l0 0 v = v(von) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bl1 l1 0 v = v(von) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bl2 l2 0 v = v(von) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bl3 l3 0 v = v(von) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bl4 l4 0 v = v(von) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bl5 l5 0 v = v(von) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bl0 l0 0 v = {gate} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bl1 l1 0 v = {gate} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bl2 l2 0 v = {gate} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bl3 l3 0 v = {gate} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bl4 l4 0 v = {gate} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bl5 l5 0 v = {gate} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 .nodeset v(ltrh)=0.78
 
 xunit unit 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=18.5
@@ -132,12 +122,12 @@ LADDER_CODES = [0] + [1 << bit for bit in range(6)]
 
 def block_deck(header, netlist, temps):
     lines = ["rigor-vref model bench, block runs", header, f".include {netlist}",
-             BLOCKS, ".control", "set strict_errorhandling", "optran 1 0 0 0 1u 0",
+             BLOCKS.format(gate=GATE_V), ".control", "set strict_errorhandling", "optran 1 0 0 0 1u 0",
              "set wr_singlescale", "set wr_vecnames"]
     for index, temp in enumerate(temps):
         lines.append(f"option temp = {temp:g}")
         for code, (low, high) in BLOCK_CODES.items():
-            lines += [f"alter vc{bit} dc = {0 if code >> bit & 1 else 1}" for bit in range(6)]
+            lines += [f"alter vs{bit} dc = {0 if code >> bit & 1 else GATE_V}" for bit in range(6)]
             lines += [f"dc vtop {low:g} {high:g} 10m",
                       f"wrdata core_{index}_{code}.txt v(na) v(nb) v(xcore.ne2) v(trh) v(unit) v(long)"]
         # every code at tnom for the ladder's law, code 0 and the six bits elsewhere
@@ -335,9 +325,8 @@ def mismatch_deck(header, netlist):
         "xdut vdda 0 dvdd pd trim0 trim1 trim2 trim3 trim4 trim5 vref vok vref_top",
         ".param supply={vdd}", "vsup vsrc 0 {supply}", "vpd pd_src 0 0", ".options reltol=1e-6",
         "xladder ltrh lnb lg0 lg1 lg2 lg3 lg4 lg5 lvon 0 vref_trim", "iladder 0 ltrh 5u",
-        ".nodeset v(ltrh)=0.78", "elon lvon 0 xdut.xmacro.vgt 0 1", "elnb lnb 0 xdut.xmacro.nb 0 1"]
-        + [f"vlc{bit} lc{bit} 0 dc 1" for bit in range(6)]
-        + [f"blg{bit} lg{bit} 0 v = v(lvon) * v(lc{bit})" for bit in range(6)])
+        ".nodeset v(ltrh)=0.78", "vlnb lnb 0 0.73", f"vlon lvon 0 {GATE_V}"]
+        + [f"vlg{bit} lg{bit} 0 dc {GATE_V}" for bit in range(6)])
 
 
 MACRO_READS = [("vref", "v(vref)", TARGET_V), ("vtop", "v(xdut.vtop)", TARGET_V),
@@ -358,7 +347,7 @@ def run_mismatch(folder, header, netlist, supply, seed):
     for code in LADDER_CODES:
         # one parse for the sample at code 0, the deck's own gates, then the other gates by
         # alter, which keeps every draw
-        session.lines += [f"alter vlc{bit} dc = {0 if code >> bit & 1 else 1}" for bit in range(6)]
+        session.lines += [f"alter vlg{bit} dc = {0 if code >> bit & 1 else GATE_V}" for bit in range(6)]
         if code == 0:
             session.op(code=MID_CODE, temp=TNOM)
         else:

@@ -462,7 +462,6 @@ BLOCKS = (("divider", ("xprereg.xr3_", "xprereg.xr4_")),
           ("prereg", ("xprereg.",)),
           ("startup", ("xstartup.",)),
           ("shifters", ("xls",)),
-          ("rail", ("xrail.",)),
           ("filter", ("xfilter.",)))
 MACRO_PATH = "xdut.xmacro."
 # the currents that a transient does not serve (MOS gate and body) may leave this much unexplained
