@@ -251,6 +251,9 @@ the README, and names that run at its top. Every row of the specification is
 listed, with its limit and the least, typical and greatest figure over the
 corners and mismatch samples. A row that the run did not measure is written
 as not run. Stretch rows are reported and gate nothing.
+The drift rows read the res_xhigh_po bodies as flat, because ngspice drops
+the kit's stated temperature coefficient, and with that coefficient the
+trimmed drift misses the 50 ppm/C limit.
 
 .. include:: datasheet_rows.rst
 
@@ -326,8 +329,8 @@ The noise figures are an estimate. They come from ngspice's small-signal
 the noise bench (benches/noise.sp) and ``python3 -m rigor_vref.noise``. The
 bench has no row, so a whole sign-off run does not run it. The figures below
 are from ``signoff sim signoff/vref.toml noise --corner CORNER --samples 0``
-at each corner, run on 2026-12-22 on the circuit of commit 8ad215a with the
-noise bench added. Each run took about 8 s.
+at each corner, run on 2026-12-23 on the circuit of commit 13289f0. Each run
+took about 8 s.
 
 .. list-table::
    :header-rows: 1
@@ -338,33 +341,33 @@ noise bench added. Each run took about 8 s.
      - ss_cold
      - ff_hot
    * - Density at 1 kHz (nV/rtHz)
-     - 1009
-     - 992
-     - 1024
-   * - 0.1 to 10 Hz (uV rms)
-     - 56.7
-     - 57.7
-     - 54.0
-   * - 10 Hz to 100 kHz (uV rms)
-     - 166
-     - 156
-     - 183
-   * - res_xhigh_po body, estimated, at 1 kHz (nV/rtHz)
-     - 133
-     - 123
-     - 129
-   * - Negative device noise at 1 kHz (nV/rtHz)
-     - 0.008
-     - 0.004
-     - 0.009
-   * - Density at 1 kHz with both corrections (nV/rtHz)
-     - 1018
+     - 929
+     - 906
      - 1000
-     - 1032
+   * - 0.1 to 10 Hz (uV rms)
+     - 56.1
+     - 57.0
+     - 53.8
+   * - 10 Hz to 100 kHz (uV rms)
+     - 127
+     - 113
+     - 158
+   * - res_xhigh_po body, estimated, at 1 kHz (nV/rtHz)
+     - 132
+     - 123
+     - 128
+   * - Negative device noise at 1 kHz (nV/rtHz)
+     - 0.021
+     - 0.008
+     - 0.032
+   * - Density at 1 kHz with both corrections (nV/rtHz)
+     - 939
+     - 915
+     - 1008
    * - 10 Hz to 100 kHz with both corrections (uV rms)
-     - 171
-     - 160
-     - 188
+     - 133
+     - 119
+     - 161
 
 Below about 1 kHz the density falls as 1/f, and at 1 Hz about 64% of it comes
 from Q1 and most of the rest from the other PNP units and the core OTA. From
@@ -378,7 +381,7 @@ and ngspice gives such a source no noise, so only the two head resistors of
 each res_xhigh_po show thermal noise. A head is in series with its body and
 nothing else connects between them, so the body's thermal noise reaches vref
 as the head's does, scaled by the ratio of their resistances. The noise post
-step adds that scaled share for all 144 res_xhigh_po of the macro. It raises
+step adds that scaled share for all 146 res_xhigh_po of the macro. It raises
 the 1 kHz density by about 1% and the 0.1 to 10 Hz figure by less than 0.01%.
 The kit gives res_xhigh_po no flicker noise at all, so none is included.
 

@@ -31,8 +31,10 @@ in the results table of the README.
        drifts 63 to 88 ppm/C.
      - binding row in silicon, not visible in CI
      - vtop is centred between the two views (about 1.21 to 1.22 V, divider
-       0.983 to 0.990), where both give 32 to 42 ppm/C. R5 stays near 60 kohm
-       for the output pole.
+       0.983 to 0.990). The trim bench's estimate with the coefficient
+       (drift_kit_tc_ppm) moves only the core current; with the coefficient
+       in every resistor the trimmed drift misses 50 ppm/C. R5 stays near 60
+       kohm for the output pole.
      - trim bench (drift, drift_kit_tc_ppm); model bench (drift_kit_tc_ppm,
        the model with the stated coefficient in every xhigh_po resistor)
    * - R3

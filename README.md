@@ -205,7 +205,7 @@ and `signoff/vref_trim.toml` (DRC in the kit's KLayout deck and Magic's full
 rules, LVS with netgen, capacitance extraction and one row), and
 `signoff/vref.toml` simulates both extracted layouts inside the whole macro.
 
-The figures below come from the same clean-clone run of 27eb744 (unchanged since the drawing).
+The figures below come from the clean-clone run of 27eb744; the drawn cells have not changed since.
 
 | Cell | Area | Wiring capacitance | Row (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
