@@ -216,9 +216,11 @@ step_vok_error (1 us edges), step_slow_vok_error (10 us edges) and
 brownout_vok_error (5 us and 1 ms collapses) rows, and vok's falls under
 100 mVpp tones at 100 Hz and 1 MHz by the ripple_vok_falls row.
 
-In the wake bench of the clean-clone run of commit 27eb744, vok rose 33.0 us
-(ff_hot, 5.5 V) to 98.7 us (ss_cold, 2.7 V) after pd fell, 62.4 us at tt and
-5.5 V, with vref within 0.18 mV of its final value by then.
+In the wake bench of the clean-clone run of commit 13289f0, vok rose 34.5 us
+(ff_hot, 5.5 V) to 101.2 us (ss_cold, 2.7 V) after pd fell, 65.9 us at tt and
+5.5 V, with vref within 0.76 mV of its final value by then. At ss with high
+resistors, 125 C and 2.7 V, where vref takes 51.6 us, vok rose at 78.9 us with
+vref within 0.03 mV.
 
 vref settles within 40 us of pd falling at the locked corners (row
 wake_time). It does not at slow transistors with their high resistors above

@@ -36,8 +36,11 @@ settled, taken through the kit's stock OpenROAD flow, and a datasheet
 ## Results
 
 The table below is signoff's own (spec/table.md) from the whole run that
-`make check` made in the work tree at commit b2fcfad on 2026-12-23 (20 min 50 s
-on 8 cores), whose last line for `signoff/vref.toml` was SIGNOFF PASS.
+`.ci/run` made in a clean clone of commit 13289f0 on 2026-12-23 (16 min 44 s
+on 8 cores, empty HOME). Its last line for `signoff/vref.toml` was SIGNOFF
+OPEN: every row is met except wake_time_slow_warm, which stands in
+`signoff/pending` with its mechanism. vref_core and vref_trim ended SIGNOFF
+PASS.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -45,7 +48,7 @@ on 8 cores), whose last line for `signoff/vref.toml` was SIGNOFF PASS.
 | vref_spread | at least 1.125, at most 1.275 V | 1.167 V | ff_hot, 3sigma of 30 samples | met |
 | ota_offset | at most 1.5 mV | 0.70579 mV | ff_hot, sigma of 30 samples | met |
 | filter_drop | at most 0.1 V | 0.093577 V | ff_hot | met |
-| dropout | at most 0.2 V | 0.0096412 V | ff_hot temp=125 | met |
+| dropout | at most 0.2 V | 0.0096319 V | ff_hot temp=125 | met |
 | vpre | at least 2.45, at most 2.55 V | 2.5044 V | ff_hot | met |
 | trim_error | at most 3 mV | 0.2125 mV | ff_hot | met |
 | trim_error_mismatch | at most 3 mV | 1.2446 mV | ff_hot sample 18 | met |
@@ -103,6 +106,7 @@ on 8 cores), whose last line for `signoff/vref.toml` was SIGNOFF PASS.
 | brownout_peak | at most 1.32 V | 1.2149 V | ff_hot edge=0.001 vdd=2.7 | met |
 | brownout_time | at most 40 us | 31.965 us | ff_hot edge=5e-06 vdd=2.7 | met |
 | brownout_vok_error | at most 1.2 mV | 0.62963 mV | ff_hot edge=5e-06 vdd=2.7 | met |
+| wake_time_slow_warm | at most 40 us | 51.582 us | ss_cold temp=125 vdd=2.7 | missed |
 | wake_time_mismatch | at most 40 us | 35.115 us | ss_cold vdd=2.7 sample 24 | met |
 | wake_peak_mismatch | at most 1.32 V | 1.2192 V | ss_cold vdd=2.7 sample 13 | met |
 | wake_kick_margin | at least 0.1 V | 0.2061 V | ss_cold vdd=2.7 | met |
@@ -122,7 +126,8 @@ for the psrr row, 30 at ss_cold and 2.7 V for the wake rows in mismatch). A
 statistic names its sample count. Rows whose limit the locked file does not
 set are the project's own: the rejection with no load and its lowest point
 over the band, vok's meaning in every transient, the supply steps, the
-brown-out, the missing logic supply, a slow fall of the supply, the kick's
+brown-out, the missing logic supply, a slow fall of the supply, the wake at
+ss with its high resistors and capacitors at 27 and 125 C, the kick's
 headroom, the core loop's spare margin, the model's fitted emission and the
 slow corner at -40 C of the flow. ngspice drops the body temperature
 coefficient of res_xhigh_po, so the drift rows read the kit's resistors as
@@ -151,23 +156,23 @@ cores, and the model and logic benches run three ngspice runs at a time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| brownout | 6 | 14.0 min | 207.8 s |
-| dc | 93 | 4.0 min | 4.0 s |
-| dropout | 6 | 1.6 min | 17.0 s |
-| fall | 3 | 2.7 min | 56.7 s |
-| flow | 1 | 2.1 min | 125.9 s |
-| iq | 1 | 0.8 min | 46.7 s |
-| logic | 1 | 2.9 min | 171.2 s |
-| loop | 9 | 0.4 min | 2.8 s |
-| model | 1 | 3.7 min | 220.3 s |
-| nodvdd | 6 | 2.1 min | 25.2 s |
-| pd | 3 | 0.1 min | 2.8 s |
-| psrr | 47 | 4.4 min | 11.3 s |
-| ramp | 12 | 33.9 min | 689.4 s |
-| ripple | 3 | 2.3 min | 48.9 s |
-| step | 12 | 10.6 min | 76.4 s |
-| trim | 93 | 20.7 min | 41.3 s |
-| wake | 36 | 27.4 min | 59.9 s |
+| brownout | 6 | 10.8 min | 155.8 s |
+| dc | 93 | 3.4 min | 2.7 s |
+| dropout | 6 | 1.5 min | 14.8 s |
+| fall | 3 | 2.1 min | 46.3 s |
+| flow | 1 | 1.6 min | 98.2 s |
+| iq | 1 | 0.5 min | 30.1 s |
+| logic | 1 | 2.4 min | 141.3 s |
+| loop | 9 | 0.3 min | 2.3 s |
+| model | 1 | 2.9 min | 174.5 s |
+| nodvdd | 6 | 1.9 min | 26.4 s |
+| pd | 3 | 0.1 min | 2.0 s |
+| psrr | 47 | 3.4 min | 8.1 s |
+| ramp | 12 | 25.1 min | 510.2 s |
+| ripple | 3 | 1.5 min | 30.5 s |
+| step | 12 | 7.9 min | 52.8 s |
+| trim | 93 | 17.5 min | 35.6 s |
+| wake | 40 | 21.7 min | 37.4 s |
 
 ## Ports
 
