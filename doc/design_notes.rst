@@ -1027,14 +1027,14 @@ Slow wake at slow transistors with high resistors above -40 C
      circuit (commit 1af4644) missed three rows that the present circuit
      meets: ramp_peak 1.464 V at ss_cold in the 10 ms ramp to 5.5 V, where
      vref overshot during the start-up at 2.41 V while the rail still sat at
-     vpre (1.42 V with a four times stronger charge switch, 1.22 V with the
-     gates on vpre in the same deck); pre_gm 9.47 dB at ss_cold and 5.5 V,
+     vpre (1.42 V with a four times stronger charge switch and 2 pF on its
+     gate, 1.22 V with the gates on vpre in the same deck); pre_gm 9.47 dB at ss_cold and 5.5 V,
      with the rail's 4 uA on vpre; and trim_error_mismatch at tt sample 21,
      rejected by the production trim at the step from code 31 to 32 (1.19 mV
-     against a slope of 2.38 mV), as the lower gate level raised the
-     switches' resistance to about 40 ohm and the ladder's worst step error
-     to 0.08 to 0.15 LSB (0.014 to 0.019 LSB before). The circuit went back
-     to the gates on vpre.
+     against a slope of 2.38 mV); with the lower gate level a switch
+     measured about 40 ohm and the ladder's worst step error was 0.08 to
+     0.15 LSB (0.014 to 0.019 LSB before, ladder bench). The circuit went
+     back to the gates on vpre.
 
    The fourth attempt failed on the start-up at low supply, the
    pre-regulator's margin and the ladder's linearity, not on the wake. A gate
